@@ -1,0 +1,82 @@
+# ============================================================================
+# Makefile: build, check and sign off the chase-wire cells
+# ============================================================================
+
+CENTRAL  := chw_inv_4 chw_buf_8
+CELLS    := $(CENTRAL)
+VENV     := build/venv
+PY       := $(VENV)/bin/python
+Z3_ROOT   = $(abspath $(wildcard $(VENV)/lib/python3*/site-packages/z3))
+CHWGEN   := build/gen/chwgen
+JOBS     ?= $(shell nproc)
+
+.PHONY: all venv header header-check chwgen cells lef checks pin-access area signoff test \
+        test-python fault-cell clean
+
+all: signoff
+
+# ---- tools ----
+$(PY): requirements.txt
+	python3 -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $(PY)
+
+venv: $(PY)
+
+header: $(PY)
+	$(PY) tech/extract_template.py
+
+header-check: $(PY)
+	$(PY) tech/extract_template.py --check
+
+$(CHWGEN): $(PY) gen/CMakeLists.txt $(wildcard gen/src/*) gen/include/sg13g2_template.hpp
+	cmake -S gen -B build/gen -DZ3_ROOT=$(Z3_ROOT) > /dev/null
+	cmake --build build/gen -j $(JOBS)
+
+chwgen: $(CHWGEN)
+
+# ---- cells ----
+build/gds/%.gds build/lef/%.lef: cells/%.cdl cells/limits.txt $(CHWGEN)
+	$(CHWGEN) --cell $*
+
+cells: $(foreach c,$(CELLS),build/gds/$(c).gds)
+
+lef: cells
+	cp $(foreach c,$(CELLS),build/lef/$(c).lef) lef/
+
+# a planted fault re-solves one cell with a chwgen built from the patched copy
+fault-cell: $(PY)
+	cmake -S gen -B build/fault-gen -DZ3_ROOT=$(Z3_ROOT) > /dev/null
+	cmake --build build/fault-gen -j $(JOBS)
+	build/fault-gen/chwgen --cell $(FAULT_CELL)
+
+# ---- own checks ----
+pin-access: cells
+	$(PY) checks/pin_access.py --header gen/include/sg13g2_template.hpp \
+	  $(foreach c,$(CELLS),--gds build/gds/$(c).gds --lef build/lef/$(c).lef)
+
+area: cells
+	$(PY) checks/area.py --lef-dir lef --kit-lef $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+
+checks: pin-access area
+
+# ---- sign-off ----
+signoff: cells checks
+	signoff run signoff/central.toml
+
+# ---- tests ----
+STAGE := tools/stage.sh
+
+test-python: $(PY) cells
+	$(PY) -m pytest -q tests
+
+test:
+	$(STAGE) "installs and chwgen build" 6 $(MAKE) --no-print-directory venv chwgen header-check
+	$(STAGE) "solving the central cells" 5 $(MAKE) --no-print-directory cells
+	$(STAGE) "unit tests and own checks" 2 $(MAKE) --no-print-directory test-python checks
+	$(STAGE) "central sign-off" 12 signoff run signoff/central.toml
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

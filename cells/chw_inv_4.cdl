@@ -1,0 +1,7 @@
+* chw_inv_4: inverter at the drive of sg13g2_inv_4
+
+.SUBCKT chw_inv_4 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MP0 Y A VDD VDD sg13_lv_pmos w=4.48u l=0.13u ng=4
+MN0 Y A VSS VSS sg13_lv_nmos w=2.96u l=0.13u ng=4
+.ENDS

@@ -1,0 +1,275 @@
+==============================
+chase-wire design review table
+==============================
+
+This table follows every finding on the plan (chase-wire architecture) to the
+fix the project adopts and to the test or run that exercises it. Round 1 takes
+the fifteen findings of chase-wire design review, round 1. Round 2 holds six
+cases that came out of a second reading of the plan.
+
+A finding blocks when a requirement cannot be met, breaks when a check fails or
+a planted fault goes uncaught, and degrades when a figure is worse than it
+should be. The limits and bench settings are stated in the chase-wire
+specification and are not repeated here.
+
+
+1. Round 1
+==========
+
+The round 1 findings are listed below. Where a part is not built yet, the last
+column names the pending row that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 34 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A solve of the whole cell with three ranked objectives runs past any
+       resource limit that CI can afford, and the STR is the largest case.
+     - blocks
+     - The width is the objective, and the pitch is tied after it. chwgen
+       solves placement first and then checks routing. An unroutable placement
+       is blocked and the same width is solved again, and only an unsat
+       placement moves to the next site. Each check has a resource limit from
+       ``cells/limits.txt`` and no time limit. The STR is to be solved as
+       stage groups.
+     - ``tests/test_chwgen.py`` requires a non-zero exit naming the cell, the
+       stage and the status on unknown, on a spent limit and on unsat at the
+       greatest width. The solve records go to ``build/solve/CELL/``. The stage
+       groups are held by ``plan:chwgen:stage_groups``.
+   * - 2
+     - With columns at a fixed contacted pitch, every contact sits exactly at
+       the contact-to-gate spacing whatever the model says. Dropping
+       ``poly_cont_space`` then changes nothing and the planted fault goes
+       uncaught.
+     - breaks
+     - The contacted pitch (2*ph), the contact-to-gate space ``cs`` and the
+       left edge ``x0`` are solver variables under named assertions, and
+       ``poly_cont_space`` is one of them.
+     - With the fault ``poly_cont_dropped``, chwgen solves chw_inv_4 again at
+       4 sites and a 340 nm pitch, and the faults check of
+       ``signoff/central.toml`` requires drc to fail.
+       ``tests/test_fault_xor.py`` requires the XOR of the two GDS files to be
+       non-empty.
+   * - 3
+     - The Metal1 tracks next to the rails are too close to them, and a
+       horizontal wire can cross another net's vertical strap. That short is
+       invisible to DRC.
+     - breaks
+     - chwgen routes on the six usable Metal1 tracks only. Its routing problem
+       holds the rail clearance and the spacing between trunks and the straps
+       of other nets.
+     - chw_inv_4 and chw_buf_8 pass drc and lvs in ``signoff run
+       signoff/central.toml``. The property cases that tempt the outer tracks
+       and a crossing are held by ``plan:check:property``.
+   * - 4
+     - The flow's stock Metal2 tracks for the platform use a pitch other than
+       the tech LEF's, so a pin with two landings on one grid can have only
+       one on the block's grid.
+     - breaks
+     - The block will set MAKE_TRACKS from the tech LEF pitches, aligned to the
+       site grid. Pin access asks for landings at the block's phase and at
+       every phase of the Metal2 grid (chase-wire specification, Section 6).
+     - chwgen's routing problem holds the pin-access rule, and
+       ``checks/pin_access.py`` checks every phase. MAKE_TRACKS and the
+       comparison of the routed track grid with the header are held by
+       ``plan:block:central``.
+   * - 5
+     - One STR at mid-line on a 2 mm line driven by sg13g2_inv_4 can be slower
+       than the bare line, because B crosses 50 % late. The DC input threshold
+       hides this.
+     - degrades
+     - The sizing sweep minimises far-end delay on the ladder at 2 and 5 mm
+       with one or more STRs. It starts from both readings of the reference
+       document's ratio and reports the trip point measured in the transient.
+       The datasheet states the gain found or its absence.
+     - The committed sweep table with the trip point and ``speedup_pct`` is
+       held by ``plan:bench:str_rows``. The datasheet is held by
+       ``plan:doc:datasheets``.
+   * - 6
+     - If B is cut only between N1 and the gate of P3, B still pulses and D
+       still flips, so the rows read on B pass. Inner nets cannot be probed
+       when only pins are labelled.
+     - breaks
+     - The row ``str_drive`` judges the edge that P3 and N6 make on A. Nets B,
+       C, D, n1 and p4 are labelled in the layout's top cell. The node-B fault
+       patches the writer stage alone.
+     - The fault must fail lvs and ``spec:str_drive``. It is held by
+       ``plan:fault:str_node_b_cut``, with ``plan:bench:str_rows`` and
+       ``plan:chwgen:saved_model``.
+   * - 7
+     - A steady injection into a held line can park A in the band where both
+       halves fire, and the STR oscillates. The short-pulse bench still
+       passes.
+     - blocks
+     - The row ``str_dc_hold`` sweeps a steady injection of both polarities at
+       both held levels, with the steps set by round 2 case 2. The sizing
+       sweep keeps the band clear of the bench's range. The datasheet states
+       the band and the weakest holding driver allowed.
+     - ``str_dc_hold`` at both corners on the extracted netlist is held by
+       ``plan:bench:str_rows`` and ``plan:bench:str_dc_hold_steps``. The
+       datasheet is held by ``plan:doc:datasheets``.
+   * - 8
+     - signoff compares no Liberty figure of the STR or TR with ngspice, so
+       their leakage states and passive power would ship unchecked.
+     - breaks
+     - An own check compares each leakage state and energy with a second
+       ngspice run, and the energy once with a hand sum of the switched
+       capacitance.
+     - The check and its tests, with a Liberty copy whose two leakage states
+       are swapped and must fail, are held by ``plan:check:str_tr_liberty``.
+   * - 9
+     - The noise benches read the klayout-pex ladder, which exists only after
+       the line test, so a clean CI run finds no file.
+     - breaks
+     - Bench ladders are built from the tech LEF's Metal3 figures through the
+       generated header. The line test compares them with klayout-pex.
+     - ``signoff run --only spec`` from an empty build folder is held by
+       ``plan:bench:str_rows`` and ``plan:bench:tr_rows``. The comparison is
+       held by ``plan:linetest``.
+   * - 10
+     - A late copy of D taken after the weak keeper stretches the pulses past
+       the width limit at ss. A terminal-current probe reads the junction
+       displacement current of N2 as overlap.
+     - breaks
+     - The late copy of D comes from two small inverters on D itself, and the
+       chain length is set at ss. Overlap is read from each device's PSP
+       channel current. The row ``str_rate`` checks that the cell re-arms
+       between close edges.
+     - ``str_width``, ``str_rate`` and the two overlap rows at ss, on the
+       schematic first and then extracted, are held by ``plan:bench:str_rows``.
+   * - 11
+     - Every compared kit cell overrides the load index, so a short table would
+       leave STA extrapolating on long nets.
+     - degrades
+     - Each chw cell takes the load index of the kit cell it is compared with.
+       The Verilog delay point is each table's second index pair.
+     - The index comparison with the kit cell and a maximum-capacitance report
+       on a 2 mm line driven by chw_inv_8 are held by ``plan:char:liberty`` and
+       ``plan:char:verilog``.
+   * - 12
+     - Planted faults solve again in signoff's copy under limits set for the
+       clean cells, where a spent limit counts as a failed build and not as a
+       catch. Each block flow is slow.
+     - breaks
+     - Solve records are written to ``build/solve/CELL/``. The poly-contact
+       fault solves chw_inv_4 alone, and the node-B fault is to patch the
+       writer stage alone. Each fault sits in one configuration. The blocks
+       stay small and have no clock tree.
+     - ``poly_cont_dropped`` runs in ``signoff/central.toml``. The writer
+       start from a saved model, the STR faults and the blocks are held by
+       ``plan:chwgen:saved_model``, ``plan:fault:str_node_b_cut``,
+       ``plan:fault:str_chain_even``, ``plan:block:central`` and
+       ``plan:block:full``. The timed fault run waits for these rows.
+   * - 13
+     - Thirty random netlists of up to eight devices under the full objective
+       take far longer than the property test's budget.
+     - breaks
+     - The property test uses 2 to 6 devices, a width-only objective and a
+       stated resource-limit formula.
+     - The thirty solves timed on one core are held by
+       ``plan:check:property``.
+   * - 14
+     - The default interpreter is Python 3.11, so the virtual environment for
+       klayout-pex cannot be made and the line test cannot run.
+     - breaks
+     - ``.ci/run`` is to find Python 3.12 through the machine's Python version
+       manager, and the README is to say so.
+     - ``.ci/run`` with an empty HOME followed by ``kpex --version`` is held by
+       ``plan:linetest``.
+   * - 15
+     - The kit cells differ on the pSD overhang past the cell side, while the
+       plan both took the median and failed on any disagreement.
+     - breaks
+     - ``tech/extract_template.py`` takes the median and records the spread in
+       the generated header. It fails only on a missing figure or when one
+       cell's LEF and GDS disagree.
+     - ``tests/test_extract_template.py`` runs two differing fixture cells and
+       a garbled rule table. CI regenerates the header and compares it with
+       ``--check``.
+
+Three parts of the plan's model are not encoded in chwgen yet. Vertical Metal2
+is held by ``plan:chwgen:metal2``, split poly by ``plan:chwgen:split_poly``,
+and the one- and two-finger inverters that do not route yet by
+``plan:chwgen:narrow_pins``.
+
+
+2. Round 2
+==========
+
+The six cases below came out of a second reading of the plan. Each holds for the
+plan as far as reasoning shows. None could be simulated, because the STR, the
+TR, the clock buffer and the timing script are not built. The figures in the
+case column are hand estimates, not measurements.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 32 20
+
+   * - No.
+     - Case
+     - Holds
+     - Rule adopted
+     - Pending row
+   * - 1
+     - No line is given for ``str_pulse`` except the short noise-bench line.
+       On a 5 mm Metal3 line driven by sg13g2_inv_4 with chw_str_1 at
+       mid-line, each half is about 1290 ohm and 230 fF, so charge spreads
+       with a time constant near 120 ps, against about 5 ps on the short line.
+       After the shortest pulse the width limit allows, A can sag below the
+       trip point of C and fire the falling half.
+     - yes, by reasoning
+     - ``str_pulse``, ``str_width`` and ``str_rate`` run on three ladder
+       lengths driven by sg13g2_inv_4 at both corners, with B and C pulses
+       counted together after each edge. Line-test points with extra pulses
+       are rejected (chase-wire specification, Section 2).
+     - ``plan:bench:str_pulse_lines``
+   * - 2
+     - ``str_dc_hold`` names no current step, so a coarse step can pass over
+       the band in which the cell oscillates.
+     - yes, by reasoning
+     - The row takes the worst count over the whole current range in steps
+       fine enough to bound the move of A, at both polarities, both held
+       levels and both corners. Each step starts from the settled held state
+       (chase-wire specification, Section 2).
+     - ``plan:bench:str_dc_hold_steps``
+   * - 3
+     - ``tr_window`` reads the channel current after the edge with nothing
+       holding A off its rail. A chain that is too long leaves the stack fully
+       on with no voltage across it, so the current still reads below the
+       limit.
+     - yes, by reasoning
+     - A source holds A off the rail while the stack's channel current is
+       read, at both levels and both corners (chase-wire specification,
+       Section 3).
+     - ``plan:bench:tr_window_held``
+   * - 4
+     - A TR whose A_d follows A before A_n turns the stack on never drives the
+       line, yet it passes every TR row.
+     - yes, by reasoning
+     - A new row ``tr_drive`` takes the measurement and limit of
+       ``str_drive``, for both edges and both corners, and again with close
+       edges (chase-wire specification, Section 3).
+     - ``plan:bench:tr_drive``
+   * - 5
+     - Static timing sees the STR and TR only as pin capacitance. A real net
+       that is faster than the timed one can break hold or setup in silicon.
+       For a 5 mm clock branch of about 450 ps bare, a 20 % gain arrives
+       90 ps early.
+     - yes, by reasoning
+     - Early and late net delays with STR and TR are published by length and
+       corner from the line benches. A tested OpenSTA script assigns them, and
+       the datasheet requires it (chase-wire specification, Section 5).
+     - ``plan:timing:str_net_delay``
+   * - 6
+     - No row checks that chw_clkbuf_8 has equal rise and fall delay.
+     - yes, by reasoning
+     - A gating row compares the difference between rise and fall delay of
+       chw_clkbuf_8 with that of sg13g2_buf_8 (chase-wire specification,
+       Section 4).
+     - ``plan:bench:clkbuf_dcd``

@@ -1,0 +1,247 @@
+========================
+chase-wire specification
+========================
+
+This specification holds the rows against which the chase-wire cells are
+judged. Every figure below is a limit or a bench setting of the specification,
+and none is a measured result.
+
+
+1. Corners
+==========
+
+Every row runs at the two corners below, which are the kit's own, unless the
+row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+   * - typical
+     - tt
+     - 1.20 V
+     - 25 C
+   * - slow
+     - ss
+     - 1.08 V
+     - 125 C
+
+The rows run on the netlist that ``signoff extract`` writes. Before the STR
+layouts exist, the STR rows run on the schematic.
+
+
+2. Self-timed regenerator
+=========================
+
+These rows are not built yet and are held in the pending list as
+``plan:bench:str_rows``, ``plan:bench:str_pulse_lines`` and
+``plan:bench:str_dc_hold_steps``.
+
+2.1 Bench conditions
+--------------------
+
+Every ladder is a Metal3 line built from the tech LEF's Metal3 figures through
+the generated header, and sg13g2_inv_4 drives its near end. The benches use the
+setups below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Setup
+     - Conditions
+   * - line bench
+     - The cell sits at the middle of a ladder of 0.5, 2 or 5 mm, and every
+       row on the line bench runs on all three lengths. Pulses of B and C are
+       counted together after each edge on A.
+   * - close edges
+     - Edges on A follow each other 2 ns apart.
+   * - noise bench
+     - A is held by sg13g2_inv_4 through 0.5 mm of ladder. Every injection is
+       run with both polarities at both held levels.
+   * - pulse injection
+     - A current of 1 mA for 200 ps into A.
+   * - steady injection
+     - A steady current into A from 0 to 1 mA.
+   * - device current
+     - The PSP channel current (``ids``) of a named device, which the bench
+       finds in the netlist by its terminal nets (P2 is the PMOS from VDD to B
+       gated by D).
+
+2.2 Rows
+--------
+
+The rows below apply to chw_str_1 and chw_str_2. Pulse widths run from 50 % to
+50 %, and edge times from 20 % to 80 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 40 17 26
+
+   * - Row
+     - Bench figure
+     - Limit
+     - Meaning
+   * - str_pulse
+     - pulses per edge on the line bench
+     - exactly 1
+     - one driver pulse for each edge on A, and none after it
+   * - str_width
+     - width of the B low pulse and of the C high pulse on the line bench
+     - 40 to 600 ps
+     - the odd chain sets the width of the driver pulse
+   * - str_rate
+     - pulses per edge on the line bench with close edges
+     - exactly 1
+     - the cell re-arms in time for a 250 MHz clock net
+   * - str_drive
+     - edge time of A at the cell divided by that of the bare line
+     - below 1
+     - P3 and N6 drive A
+   * - str_overlap_up
+     - least device current of P2, N1 and N2 at the worst instant
+     - at most 1 uA
+     - P2, N1 and N2 never conduct together
+   * - str_overlap_dn
+     - least device current of P5, P4 and N5 at the worst instant
+     - at most 1 uA
+     - P5, P4 and N5 never conduct together
+   * - str_noise_hold
+     - error of A 3 ns after a pulse injection on the noise bench
+     - at most 10 % of VDD
+     - A returns to the level its driver holds
+   * - str_noise_d
+     - error of D at the same instant
+     - at most 10 % of VDD
+     - D returns to the state that matches A
+   * - str_dc_hold
+     - D edges during a steady injection on the noise bench, worst count over
+       all current steps
+     - at most 1
+     - the cell does not oscillate under DC noise
+   * - str_upset
+     - error of D 3 ns after D is forced to the wrong state
+     - at most 10 % of VDD
+     - P6 or N3 restores D
+   * - speedup_pct
+     - line delay with one cell at mid-line against none
+     - printed
+     - gates nothing
+
+In ``str_dc_hold``, neighbouring current steps must move the settled A by at
+most 20 mV. Each step starts from the settled held state and is held for
+10 ns.
+
+A line-test point at which any STR gives more than one pulse after an edge is
+rejected.
+
+
+3. Transparent repeater
+=======================
+
+These rows are not built yet and are held in the pending list as
+``plan:bench:tr_rows``, ``plan:bench:tr_window_held`` and
+``plan:bench:tr_drive``.
+
+The rows below apply to chw_tr_1 and use the setups of Section 2.1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 40 17 26
+
+   * - Row
+     - Bench figure
+     - Limit
+     - Meaning
+   * - tr_window
+     - channel current of the stack that drove the edge, read 1 ns after each
+       edge while a source holds A 10 % of VDD away from the rail it was
+       driven to, at both levels
+     - at most 1 uA
+     - the output has gone to high impedance
+   * - tr_drive
+     - edge time of A at the cell divided by that of the bare line, for both
+       edges, with single and with close edges
+     - below 1
+     - the stacks drive A before the window closes
+   * - tr_noise_hold
+     - error of A 3 ns after a pulse injection on the noise bench
+     - at most 10 % of VDD
+     - the line returns to the held level
+   * - tr_dc_hold
+     - A edges during a steady injection on the noise bench
+     - at most 1
+     - the cell does not oscillate under DC noise
+
+
+4. Clock buffer
+===============
+
+This row is not built yet and is held in the pending list as
+``plan:bench:clkbuf_dcd``.
+
+The row compares chw_clkbuf_8 with sg13g2_buf_8. Both cells are extracted and
+simulated with the same input slew and the same load, and delays run from 50 %
+of the input to 50 % of the output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 40 17 26
+
+   * - Row
+     - Bench figure
+     - Limit
+     - Meaning
+   * - clkbuf_dcd
+     - absolute difference between rise delay and fall delay of chw_clkbuf_8
+     - below that of sg13g2_buf_8 at the typical corner, printed at the slow
+       corner
+     - the clock buffer distorts the duty cycle less than the kit buffer
+
+
+5. Timing view
+==============
+
+This requirement is not built yet and is held in the pending list as
+``plan:timing:str_net_delay``.
+
+Static timing sees the STR and TR only as the capacitance of pin A, so the net
+delay it computes is not the delay of a net that carries one of them. The
+library must therefore supply the items below.
+
+* An early and a late delay of a net with each STR and TR cell, for each line
+  length of the line bench (Section 2.1) and for each corner, taken from the
+  line benches.
+* An OpenSTA script that assigns these delays to the nets that carry the
+  cells, with a test of its own.
+* A statement in the datasheet of each STR and TR cell that timing of a net
+  which carries the cell must use this script.
+
+
+6. Pin access
+=============
+
+Every signal pin is drawn on Metal1 and must offer Via1 landing points on the
+Metal2 grid, each with legal Metal1 and Metal2 enclosures against every other
+shape of the cell. The landings required are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Metal2 grid
+     - Landings per pin
+   * - the block's phase
+     - at least 2
+   * - every phase of a 0.48 um grid against the cell, in 5 nm steps
+     - at least 1
+
+chwgen holds this rule in its routing problem, and ``checks/pin_access.py``
+checks it on each written cell. The block's phase is the one that MAKE_TRACKS
+sets when the routed block is built (``plan:block:central``). The one- and
+two-finger inverters that do not route yet are a listed miss
+(``plan:chwgen:narrow_pins``).

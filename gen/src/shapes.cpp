@@ -1,0 +1,142 @@
+// ============================================================================
+// shapes.cpp: cell geometry on the row template
+// ============================================================================
+#include "shapes.hpp"
+
+#include <algorithm>
+
+#include "sg13g2_template.hpp"
+
+namespace chw {
+
+namespace {
+
+using namespace sg13g2;
+
+layer_key key(const gds_layer& l) { return {l.layer, l.datatype}; }
+
+}  // namespace
+
+cell_layout draw(const netlist& n, const placement& p, const columns_view& v, const routing& r) {
+  cell_layout c;
+  c.cell  = n.cell;
+  c.width = p.sites * site_width;
+  int w = c.width, h = row_height;
+  auto add = [&](const gds_layer& l, rect box) { c.layers[key(l)].push_back(box); };
+  auto dx = [&](int j) { return p.x0 + j * p.pitch; };
+  auto gx = [&](int col) { return p.x0 + col * p.pitch + p.pitch / 2; };
+  int half_rail = rail_width / 2, half_cont = cnt_a / 2, half_strap = cnt_a / 2 + m1_c;
+  int half_gate = gat_a / 2, half_bar = cnt_a / 2 + cnt_d;
+
+  // ---- template ----
+  add(boundary, {0, 0, w, h});
+  add(nwell, {-nwell_side, nwell_bottom, w + nwell_side, nwell_top});
+  add(psd, {-psd_side, psd_pmos_bottom, w + psd_side, psd_pmos_top});
+  add(psd, {-psd_side, psd_tap_bottom, w + psd_side, psd_tap_top});
+  for (int y : {0, h}) {
+    add(activ, {0, y - tap_half_height, w, y + tap_half_height});
+    add(metal1, {0, y - half_rail, w, y + half_rail});
+    for (int x = tap_cont_offset; x + half_cont <= w; x += tap_cont_pitch)
+      add(cont, {x - half_cont, y - half_cont, x + half_cont, y + half_cont});
+  }
+
+  // ---- Activ under each finger ----
+  for (int row = 0; row < 2; ++row)
+    for (int col = 0; col < p.columns; ++col) {
+      const auto& slot = v.gate[row][col];
+      if (slot.net.empty()) continue;
+      auto span = [&](int finger) {
+        return row == 0 ? std::pair<int, int>{nmos_active_bottom, nmos_active_bottom + finger}
+                        : std::pair<int, int>{pmos_active_top - finger, pmos_active_top};
+      };
+      auto [y0, y1] = span(slot.finger);
+      int left = dx(col) - half_cont - cnt_c, right = dx(col + 1) + half_cont + cnt_c;
+
+      // beside a narrower finger, the extra Activ keeps Gat.d from that finger's gate
+      int inner_left = left, inner_right = right;
+      if (col > 0 && !v.gate[row][col - 1].net.empty() && v.gate[row][col - 1].finger < slot.finger)
+        inner_left = gx(col - 1) + half_gate + gat_d;
+      if (col + 1 < p.columns && !v.gate[row][col + 1].net.empty() && v.gate[row][col + 1].finger < slot.finger)
+        inner_right = gx(col + 1) - half_gate - gat_d;
+      if (inner_left == left && inner_right == right) {
+        add(activ, {left, y0, right, y1});
+        continue;
+      }
+      int narrow = std::max(col > 0 && inner_left != left ? v.gate[row][col - 1].finger : 0,
+                            col + 1 < p.columns && inner_right != right ? v.gate[row][col + 1].finger : 0);
+      auto [n0, n1] = span(narrow);
+      add(activ, {left, n0, right, n1});
+      add(activ, {inner_left, y0, inner_right, y1});
+    }
+
+  // ---- gates, bars and gate contacts ----
+  std::map<std::string, gate_contact> contact_of;
+  for (const auto& gc : r.gates) contact_of[gc.net] = gc;
+  std::map<std::string, std::pair<int, int>> bar;
+  for (int col = 0; col < p.columns; ++col) {
+    const std::string& net = !v.gate[0][col].net.empty() ? v.gate[0][col].net : v.gate[1][col].net;
+    if (net.empty()) continue;
+    const auto& gc = contact_of.at(net);
+    int bottom = !v.gate[0][col].net.empty() ? nmos_active_bottom - gat_c : gc.y - half_bar;
+    int top = !v.gate[1][col].net.empty() ? pmos_active_top + gat_c : gc.y + half_bar;
+    add(gatpoly, {gx(col) - half_gate, bottom, gx(col) + half_gate, top});
+    auto it = bar.find(net);
+    if (it == bar.end()) bar[net] = {gx(col) - half_gate, gx(col) + half_gate};
+    else it->second.second = gx(col) + half_gate;
+  }
+  for (const auto& [net, span] : bar) {
+    const auto& gc = contact_of.at(net);
+    int x = dx(gc.column);
+    add(gatpoly, {std::min(span.first, x - half_bar), gc.y - half_bar, std::max(span.second, x + half_bar), gc.y + half_bar});
+    add(cont, {x - half_cont, gc.y - half_cont, x + half_cont, gc.y + half_cont});
+  }
+
+  // ---- diffusion contacts ----
+  for (auto [x, y] : r.contacts) add(cont, {x - half_cont, y - half_cont, x + half_cont, y + half_cont});
+
+  // ---- Metal1 by net ----
+  std::map<std::string, std::vector<rect>> metal;
+  metal["VSS"].push_back({0, -half_rail, w, half_rail});
+  metal["VDD"].push_back({0, h - half_rail, w, h + half_rail});
+  for (const auto& s : r.straps) metal[s.net].push_back({dx(s.column) - half_strap, s.y0, dx(s.column) + half_strap, s.y1});
+  for (const auto& t : r.trunks) metal[t.net].push_back({dx(t.lo) - half_strap, t.y - t.half, dx(t.hi) + half_strap, t.y + t.half});
+  for (const auto& [net, boxes] : metal)
+    for (const auto& b : boxes) add(metal1, b);
+
+  // ---- pins and labels ----
+  for (const auto& port : n.ports) {
+    pin_view pin;
+    pin.name      = port.name;
+    pin.direction = port.direction;
+    pin.metal1    = metal[port.name];
+    for (const auto& b : pin.metal1) add(metal1_pin, b);
+    label l{port.name, w / 2, port.name == "VSS" ? 0 : h};
+    if (!n.is_supply(port.name)) {
+      auto t = std::find_if(r.trunks.begin(), r.trunks.end(), [&](const trunk& tr) { return tr.net == port.name; });
+      if (t == r.trunks.end()) throw stage_error(n.cell + ": write: pin " + port.name + " has no trunk");
+      l = {port.name, (dx(t->lo) + dx(t->hi)) / 2, t->y};
+    }
+    c.labels[key(metal1_text)].push_back(l);
+
+    // antenna figures
+    for (int row = 0; row < 2; ++row) {
+      for (int col = 0; col < p.columns; ++col) {
+        const auto& slot = v.gate[row][col];
+        if (slot.net == port.name) pin.gate_area_um2 += slot.finger * 1e-3 * slot.l * 1e-3;
+      }
+      for (int j = 0; j <= p.columns; ++j) {
+        const auto& d = v.diff[row][j];
+        if (!d.used || d.net != port.name) continue;
+        int left  = j > 0 && !v.gate[row][j - 1].net.empty() ? gx(j - 1) + half_gate : dx(j) - half_cont - cnt_c;
+        int right = j < p.columns && !v.gate[row][j].net.empty() ? gx(j) - half_gate : dx(j) + half_cont + cnt_c;
+        pin.diff_area_um2 += (right - left) * 1e-3 * (d.top - d.bottom) * 1e-3;
+      }
+    }
+    c.pins.push_back(pin);
+    metal.erase(port.name);
+  }
+  for (const auto& [net, boxes] : metal) c.obstruction.insert(c.obstruction.end(), boxes.begin(), boxes.end());
+  return c;
+}
+
+}  // namespace chw

@@ -1,0 +1,45 @@
+// ============================================================================
+// shapes.hpp: cell geometry on the row template
+// ============================================================================
+#pragma once
+
+#include <map>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "model.hpp"
+
+namespace chw {
+
+struct rect {
+  int x0, y0, x1, y1;   // nm
+};
+
+struct label {
+  std::string text;
+  int         x, y;
+};
+
+using layer_key = std::pair<int, int>;   // GDS layer, datatype
+
+struct pin_view {
+  std::string       name;
+  char              direction = 'B';
+  std::vector<rect> metal1;
+  double            gate_area_um2 = 0;
+  double            diff_area_um2 = 0;
+};
+
+struct cell_layout {
+  std::string                           cell;
+  int                                   width = 0;   // nm
+  std::map<layer_key, std::vector<rect>> layers;
+  std::map<layer_key, std::vector<label>> labels;
+  std::vector<pin_view>                 pins;        // ports in netlist order
+  std::vector<rect>                     obstruction; // Metal1 of inner nets
+};
+
+cell_layout draw(const netlist& n, const placement& p, const columns_view& v, const routing& r);
+
+}  // namespace chw

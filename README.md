@@ -1,0 +1,49 @@
+# chase-wire
+
+chase-wire is a cell library for IHP SG13G2 that speeds up long Metal3 to Metal5 nets in digital blocks. It holds inverter and buffer repeaters, a clock buffer, self-timed regenerators and a transparent repeater. Every layout is placed and routed by an SMT model in a C++17 generator (`chwgen`) and solved with z3. Back-end teams use the LEF, Liberty, Verilog and GDS in an OpenROAD flow beside `sg13g2_stdcell`.
+
+## 1. State
+
+The first two cells are built. Both are as wide as the kit cells they are compared with.
+
+| Cell | Function | Width | Kit cell |
+|---|---|---|---|
+| chw_inv_4 | Y = !A | 6 sites | sg13g2_inv_4, 6 sites |
+| chw_buf_8 | X = A | 13 sites | sg13g2_buf_8, 13 sites |
+
+Everything else in the plan is listed in `signoff/pending`, which CI prints.
+
+## 2. Use
+
+Two commands cover set-up and use.
+
+    make         # builds the cells and signs them off
+    make test    # runs every test, the own checks and every sign-off configuration
+
+`make` creates a Python virtual environment in `build/venv` from `requirements.txt`. z3 comes from the `z3-solver` package pinned there, and chwgen links the C++ API and library that the package ships (`z3/include`, `z3/lib/libz3.so`). `.ci/run` installs the Debian packages the build uses and then calls `make test`.
+
+## 3. Tools
+
+The project needs these tools on PATH or in place.
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off command; only a last line of SIGNOFF PASS is signed off |
+| IHP SG13G2 kit under `$PDK_ROOT` | template figures, rule values, DRC and LVS decks |
+| cmake and g++ | chwgen |
+| python3 with venv | the template extractor, own checks and tests |
+
+`signoff run signoff/central.toml` judges the central cells. Its last line is SIGNOFF PASS, SIGNOFF OPEN (all that fails is on the pending list, not signed off) or SIGNOFF FAIL.
+
+## 4. Layout
+
+| Folder | Contents |
+|---|---|
+| `tech/` | template extractor (KLayout Python) |
+| `gen/` | chwgen sources and the generated template header |
+| `cells/` | hand-written CDL and per-cell solver limits |
+| `checks/` | pin access, area table, GDS and LEF read-back |
+| `lef/` | committed LEF abstracts |
+| `signoff/` | configurations, locked limits copies, pending list |
+| `tests/` | tests, `cases/` written here, `faults/` planted faults |
+| `doc/` | design review table and specification |
