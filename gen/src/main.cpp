@@ -116,6 +116,10 @@ int run(const options& o) {
         continue;
       }
 
+      // more diffusion contacts on the solved topology, for lower source and drain resistance
+      z3.raise("route", route_tag + "_contacts", wires.text(wires.topology_of(routed)), "contacts", wires.ints(),
+               wires.bools(), routed);
+
       cell_layout layout = draw(n, p, view, wires.read(routed));
       write_gds(layout, o.gds_dir + "/" + o.cell + ".gds");
       write_lef(layout, o.lef_dir + "/" + o.cell + ".lef");

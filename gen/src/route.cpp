@@ -119,7 +119,7 @@ std::string routing_problem::dx(const std::string& column) const {
 
 long long routing_problem::half_of(const std::string& net) const { return nl_.is_pin(net) ? pin_half_ : wire_half_; }
 
-std::string routing_problem::text() {
+std::string routing_problem::text(const std::map<std::string, long long>& topology) {
   smt_text t;
   ints_.clear();
   bools_.clear();
@@ -159,40 +159,54 @@ std::string routing_problem::text() {
   }
 
   // ---- terminals and their straps ----
+  // a strap covers a run of contact sites (first_i to last_i) and reaches its pad and trunk; its ends follow exactly
   std::vector<vertical> verticals;
+  std::vector<std::string> contacts;
   std::vector<std::vector<std::string>> attached(nets_.size());
+  auto lesser  = [](const std::string& x, const std::string& y) { return "(ite (< " + x + " " + y + ") " + x + " " + y + ")"; };
+  auto greater = [](const std::string& x, const std::string& y) { return "(ite (> " + x + " " + y + ") " + x + " " + y + ")"; };
   for (size_t i = 0; i < terminals_.size(); ++i) {
     const auto& term = terminals_[i];
-    std::string s0 = "s0_" + std::to_string(i), s1 = "s1_" + std::to_string(i);
+    std::string k = std::to_string(i);
+    std::string s0 = "s0_" + k, s1 = "s1_" + k;
     int_var(s0);
     int_var(s1);
     vertical vert{term.net, n(term.column), s0, s1, "true", term.kind == terminal::diff ? term.column : -1};
-    t.require("(< " + s0 + " " + s1 + ")");
+
+    // covered contact run
+    std::string first = "first_" + k, last = "last_" + k, low_site = "0", high_site = "0";
+    if (term.kind != terminal::gate) {
+      int_var(first);
+      int_var(last);
+      long long count = static_cast<long long>(term.sites.size());
+      t.require("(and (<= 0 " + first + ") (<= " + first + " " + last + ") (< " + last + " " + n(count) + "))");
+      if (term.kind == terminal::low_rail) t.require("(= " + first + " 0)");
+      if (term.kind == terminal::high_rail) t.require("(= " + last + " " + n(count - 1) + ")");
+      low_site  = n(term.sites.back());
+      high_site = n(term.sites.front());
+      for (long long j = count - 2; j >= 0; --j) {
+        low_site  = "(ite (= " + first + " " + n(j) + ") " + n(term.sites[j]) + " " + low_site + ")";
+        high_site = "(ite (= " + last + " " + n(count - 1 - j) + ") " + n(term.sites[count - 1 - j]) + " " + high_site + ")";
+      }
+      contacts.push_back("(+ 1 (- " + last + " " + first + "))");
+    }
 
     if (term.kind == terminal::low_rail || term.kind == terminal::high_rail) {
       bool low = term.kind == terminal::low_rail;
-      std::vector<std::string> covers;
-      for (auto y : term.sites)
-        covers.push_back(low ? "(>= " + s1 + " " + n(y + pad_half_) + ")" : "(<= " + s0 + " " + n(y - pad_half_) + ")");
-      t.require(any(covers));
-      t.require(low ? "(= " + s0 + " 0)" : "(= " + s1 + " " + n(g(row_height)) + ")");
-      t.require(low ? "(<= " + s1 + " " + n(term.sites.back() + pad_half_) + ")"
-                    : "(>= " + s0 + " " + n(term.sites.front() - pad_half_) + ")");
+      t.require(low ? "(= " + s0 + " 0)" : "(= " + s0 + " (- " + low_site + " " + n(pad_half_) + "))");
+      t.require(low ? "(= " + s1 + " (+ " + high_site + " " + n(pad_half_) + "))" : "(= " + s1 + " " + n(g(row_height)) + ")");
       t.require(low ? "(<= " + s1 + " " + n(signal_high_) + ")" : "(>= " + s0 + " " + n(signal_low_) + ")");
       verticals.push_back(vert);
       continue;
     }
 
     size_t a = std::find(nets_.begin(), nets_.end(), term.net) - nets_.begin();
-    std::string column = n(term.column);
-    t.require("(and (>= " + s0 + " " + n(signal_low_) + ") (<= " + s1 + " " + n(signal_high_) + "))");
+    std::string column = n(term.column), bottom, top;
     if (term.kind == terminal::diff) {
-      std::vector<std::string> covers;
-      for (auto y : term.sites)
-        covers.push_back("(and (<= " + s0 + " " + n(y - pad_half_) + ") (>= " + s1 + " " + n(y + pad_half_) + "))");
-      t.require(any(covers));
+      bottom = "(- " + low_site + " " + n(pad_half_) + ")";
+      top    = "(+ " + high_site + " " + n(pad_half_) + ")";
     } else {
-      std::string gc = "gc_" + std::to_string(i), gy = "gy_" + std::to_string(i);
+      std::string gc = "gc_" + k, gy = "gy_" + k;
       int_var(gc);
       int_var(gy);
       column = gc;
@@ -202,30 +216,24 @@ std::string routing_problem::text() {
       for (auto y : gate_tracks_) on.push_back("(= " + gy + " " + n(y) + ")");
       t.require(any(at));
       t.require(any(on));
-      t.require("(and (<= " + s0 + " (- " + gy + " " + n(pad_half_) + ")) (>= " + s1 + " (+ " + gy + " " +
-                n(pad_half_) + ")))");
+      bottom = "(- " + gy + " " + n(pad_half_) + ")";
+      top    = "(+ " + gy + " " + n(pad_half_) + ")";
     }
 
     // attach to one trunk of its net
-    std::string at = "at_" + std::to_string(i);
+    std::string at = "at_" + k;
     int_var(at);
     attached[a].push_back(at);
     t.require("(and (<= 0 " + at + ") (< " + at + " " + n(trunk_slots) + "))");
     long long h = half_of(term.net);
-
-    // strap no longer than its contacts or pad and its trunk
-    std::string reach_y = "(ite (= " + at + " 0) " + idx("ty", a, 0) + " (ite (= " + at + " 1) " + idx("ty", a, 1) +
-                          " " + idx("ty", a, 2) + "))";
-    std::string low  = term.kind == terminal::diff ? n(term.sites.front() - pad_half_) : "(- gy_" + std::to_string(i) + " " + n(pad_half_) + ")";
-    std::string high = term.kind == terminal::diff ? n(term.sites.back() + pad_half_) : "(+ gy_" + std::to_string(i) + " " + n(pad_half_) + ")";
-    t.require("(>= " + s0 + " (ite (< (- " + reach_y + " " + n(h) + ") " + low + ") (- " + reach_y + " " + n(h) + ") " + low + "))");
-    t.require("(<= " + s1 + " (ite (> (+ " + reach_y + " " + n(h) + ") " + high + ") (+ " + reach_y + " " + n(h) + ") " + high + "))");
-    for (int k = 0; k < trunk_slots; ++k) {
-      std::string ty = idx("ty", a, k);
-      t.require("(=> (= " + at + " " + n(k) + ") (and " + idx("en", a, k) + " (<= " + idx("lo", a, k) + " " + column +
-                ") (<= " + column + " " + idx("hi", a, k) + ") (<= " + s0 + " (- " + ty + " " + n(h) + ")) (>= " + s1 +
-                " (+ " + ty + " " + n(h) + "))))");
-    }
+    std::string reach = "(ite (= " + at + " 0) " + idx("ty", a, 0) + " (ite (= " + at + " 1) " + idx("ty", a, 1) + " " +
+                        idx("ty", a, 2) + "))";
+    t.require("(= " + s0 + " " + lesser(bottom, "(- " + reach + " " + n(h) + ")") + ")");
+    t.require("(= " + s1 + " " + greater(top, "(+ " + reach + " " + n(h) + ")") + ")");
+    t.require("(and (>= " + s0 + " " + n(signal_low_) + ") (<= " + s1 + " " + n(signal_high_) + "))");
+    for (int m = 0; m < trunk_slots; ++m)
+      t.require("(=> (= " + at + " " + n(m) + ") (and " + idx("en", a, m) + " (<= " + idx("lo", a, m) + " " + column +
+                ") (<= " + column + " " + idx("hi", a, m) + ")))");
     verticals.push_back(vert);
   }
 
@@ -323,7 +331,28 @@ std::string routing_problem::text() {
     }
     t.rule("pin_access_" + std::to_string(a), any(options));
   }
+
+  // ---- diffusion contacts ----
+  int_var("contacts");
+  t.require("(= contacts " + sum(contacts) + ")");
+
+  // a solved topology held while the contacts are raised
+  for (const auto& [name, value] : topology) {
+    bool is_bool = std::find(bools_.begin(), bools_.end(), name) != bools_.end();
+    t.require(is_bool ? (value ? name : "(not " + name + ")") : "(= " + name + " " + n(value) + ")");
+  }
   return t.str();
+}
+
+std::map<std::string, long long> routing_problem::topology_of(const std::map<std::string, long long>& v) const {
+  std::map<std::string, long long> held;
+  for (const auto& [name, value] : v) {
+    std::string stem = name.substr(0, name.find('_'));
+    if (stem == "en" || stem == "ty" || stem == "lo" || stem == "hi" || stem == "jn" || stem == "at" || stem == "gc" ||
+        stem == "gy")
+      held[name] = value;
+  }
+  return held;
 }
 
 routing routing_problem::read(const std::map<std::string, long long>& v) const {
@@ -337,8 +366,8 @@ routing routing_problem::read(const std::map<std::string, long long>& v) const {
     r.straps.push_back({term.net, column, y0, y1});
     if (term.kind == terminal::gate) r.gates.push_back({term.net, column, nm(v.at("gy_" + k))});
     else
-      for (auto y : term.sites)
-        if (nm(y - pad_half_) >= y0 && nm(y + pad_half_) <= y1) r.contacts.push_back({nm(x0_ + pitch_ * column), nm(y)});
+      for (long long j = v.at("first_" + k); j <= v.at("last_" + k); ++j)
+        r.contacts.push_back({nm(x0_ + pitch_ * column), nm(term.sites[j])});
   }
   for (size_t a = 0; a < nets_.size(); ++a) {
     int h = nm(half_of(nets_[a]));

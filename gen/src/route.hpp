@@ -16,7 +16,9 @@ class routing_problem {
  public:
   routing_problem(const netlist& nl, const placement& p, const columns_view& v);
 
-  std::string text();
+  // topology: trunk, attachment and gate-contact values to hold (empty for the first check)
+  std::string text(const std::map<std::string, long long>& topology = {});
+  std::map<std::string, long long> topology_of(const std::map<std::string, long long>& values) const;
   routing     read(const std::map<std::string, long long>& values) const;
 
   const std::vector<std::string>& ints() const { return ints_; }

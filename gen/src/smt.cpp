@@ -46,19 +46,13 @@ unsigned long long checker::rlimit_count(z3::solver& s) {
   return 0;
 }
 
-verdict checker::check(const std::string& stage, const std::string& tag, const std::string& text,
-                       const std::vector<std::string>& ints, const std::vector<std::string>& bools,
-                       std::map<std::string, long long>& values) {
-  std::ofstream(out_dir_ + "/" + tag + ".smt2") << text;
+z3::check_result checker::timed_check(z3::solver& solver, const std::string& stage) {
   if (budget_.used >= budget_.limit)
     throw stage_error(cell_ + ": " + stage + ": unknown (resource limit " + std::to_string(budget_.limit) + " spent)");
-
-  z3::solver solver(ctx_);
   z3::params params(ctx_);
   params.set("random_seed", 7u);
   params.set("rlimit", static_cast<unsigned>(budget_.limit - budget_.used));
   solver.set(params);
-  solver.from_string(text.c_str());
 
   // rlimit count is cumulative over the context
   auto before = rlimit_count(solver);
@@ -71,13 +65,14 @@ verdict checker::check(const std::string& stage, const std::string& tag, const s
   if (result == z3::unknown)
     throw stage_error(cell_ + ": " + stage + ": unknown (" + solver.reason_unknown() + ", rlimit used " +
                       std::to_string(budget_.used) + " of " + std::to_string(budget_.limit) + ")");
-  if (result == z3::unsat) {
-    std::ofstream(out_dir_ + "/" + tag + ".model") << "unsat\n";
-    return verdict::unsat;
-  }
+  return result;
+}
 
+void checker::read_model(z3::solver& solver, const std::string& stage, const std::string& path,
+                         const std::vector<std::string>& ints, const std::vector<std::string>& bools,
+                         std::map<std::string, long long>& values) {
   z3::model model = solver.get_model();
-  std::ofstream out(out_dir_ + "/" + tag + ".model");
+  std::ofstream out(path);
   out << "sat\n";
   for (const auto& name : ints) {
     z3::expr v = model.eval(ctx_.int_const(name.c_str()), true);
@@ -92,7 +87,42 @@ verdict checker::check(const std::string& stage, const std::string& tag, const s
     values[name] = v.is_true() ? 1 : 0;
     out << name << " " << values[name] << "\n";
   }
+}
+
+verdict checker::check(const std::string& stage, const std::string& tag, const std::string& text,
+                       const std::vector<std::string>& ints, const std::vector<std::string>& bools,
+                       std::map<std::string, long long>& values) {
+  std::ofstream(out_dir_ + "/" + tag + ".smt2") << text;
+  z3::solver solver(ctx_);
+  solver.from_string(text.c_str());
+  if (timed_check(solver, stage) == z3::unsat) {
+    std::ofstream(out_dir_ + "/" + tag + ".model") << "unsat\n";
+    return verdict::unsat;
+  }
+  read_model(solver, stage, out_dir_ + "/" + tag + ".model", ints, bools, values);
   return verdict::sat;
+}
+
+void checker::raise(const std::string& stage, const std::string& tag, const std::string& text,
+                    const std::string& figure, const std::vector<std::string>& ints,
+                    const std::vector<std::string>& bools, std::map<std::string, long long>& values) {
+  std::ofstream smt(out_dir_ + "/" + tag + ".smt2");
+  smt << text;
+  z3::solver solver(ctx_);
+  solver.from_string(text.c_str());
+  z3::expr counter = ctx_.int_const(figure.c_str());
+  for (long long least = values.at(figure) + 1;; least = values.at(figure) + 1) {
+    smt << "(push)\n(assert (>= " << figure << " " << least << "))\n(check-sat)\n(pop)\n";
+    solver.push();
+    solver.add(counter >= ctx_.int_val(static_cast<int64_t>(least)));
+    z3::check_result result = timed_check(solver, stage);
+    if (result == z3::unsat) {
+      solver.pop();
+      break;
+    }
+    read_model(solver, stage, out_dir_ + "/" + tag + ".model", ints, bools, values);
+    solver.pop();
+  }
 }
 
 }  // namespace chw

@@ -43,6 +43,11 @@ class checker {
                 const std::vector<std::string>& ints, const std::vector<std::string>& bools,
                 std::map<std::string, long long>& values);
 
+  // raise an integer figure of a sat problem one step at a time on one solver
+  void raise(const std::string& stage, const std::string& tag, const std::string& text, const std::string& figure,
+             const std::vector<std::string>& ints, const std::vector<std::string>& bools,
+             std::map<std::string, long long>& values);
+
   double seconds() const { return seconds_; }
 
  private:
@@ -53,6 +58,10 @@ class checker {
   double       seconds_ = 0;
 
   unsigned long long rlimit_count(z3::solver& s);
+  z3::check_result   timed_check(z3::solver& s, const std::string& stage);
+  void               read_model(z3::solver& s, const std::string& stage, const std::string& path,
+                                const std::vector<std::string>& ints, const std::vector<std::string>& bools,
+                                std::map<std::string, long long>& values);
 };
 
 }  // namespace chw
