@@ -51,11 +51,14 @@ column names the pending row that holds it.
      - The contacted pitch (2*ph), the contact-to-gate space ``cs`` and the
        left edge ``x0`` are solver variables under named assertions, and
        ``poly_cont_space`` is one of them.
-     - With the fault ``poly_cont_dropped``, chwgen solves chw_inv_4 again at
-       4 sites and a 340 nm pitch, and the faults check of
-       ``signoff/central.toml`` requires drc to fail.
-       ``tests/test_fault_xor.py`` requires the XOR of the two GDS files to be
-       non-empty.
+     - In the faults run of ``signoff run signoff/central.toml``, the fault
+       ``poly_cont_dropped`` makes chwgen solve chw_inv_4 again at 4 sites and
+       a 340 nm pitch, and the kit deck reports Cnt.f. The faults check cannot
+       match that drc item to the clean run's item, so the fault stays open
+       under the ``tool:`` row ``central:faults:poly_cont_dropped``.
+       ``tests/test_fault_xor.py`` stands in. It requires the XOR of the two
+       GDS files to be non-empty and finds Cont on Activ closer than Cnt.f to
+       GatPoly only in the faulty layout.
    * - 3
      - The Metal1 tracks next to the rails are too close to them, and a
        horizontal wire can cross another net's vertical strap. That short is

@@ -4,7 +4,7 @@ chase-wire is a cell library for IHP SG13G2 that speeds up long Metal3 to Metal5
 
 ## 1. State
 
-The first two cells are built. Both are as wide as the kit cells they are compared with.
+The first two cells are built. Both are as wide as the kit cells they are compared with. The widths below are the result lines that chwgen writes to `build/solve/CELL/result.txt` in `make cells`, and `checks/area.py` prints the same comparison.
 
 | Cell | Function | Width | Kit cell |
 |---|---|---|---|
