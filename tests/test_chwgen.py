@@ -53,12 +53,20 @@ def test_missing_limits_line(tmp_path):
     assert "chw_case: limits: no line" in r.stderr
 
 
-def test_garbled_limits(tmp_path):
+@pytest.mark.parametrize("line", ["chw_case lots 8", "chw_case 4294967296 8", "chw_case 5000000 0"])
+def test_garbled_limits(tmp_path, line):
     limits = tmp_path / "limits.txt"
-    limits.write_text("chw_case lots 8\n")
+    limits.write_text(line + "\n")
     r = run(tmp_path, "chw_case", CASES / "inverter.cdl", limits=limits)
     assert r.returncode == 1
     assert "limits: garbled line 1" in r.stderr
+
+
+def test_largest_rlimit_is_read(tmp_path):
+    limits = tmp_path / "limits.txt"
+    limits.write_text("chw_case 4294967295 8\n")
+    r = run(tmp_path, "chw_case", CASES / "inverter.cdl", limits=limits)
+    assert r.returncode == 0, r.stderr
 
 
 def test_missing_supply_port(tmp_path):

@@ -1,6 +1,7 @@
 // ============================================================================
 // main.cpp: chwgen, CDL to GDS and LEF through z3
 // ============================================================================
+#include <climits>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
@@ -61,7 +62,8 @@ void read_limits(const options& o, budget& b, int& greatest) {
     std::string cell, extra;
     unsigned long long rlimit = 0;
     int sites = 0;
-    if (!(words >> cell >> rlimit >> sites) || (words >> extra) || rlimit == 0 || sites <= 0)
+    // z3 takes the rlimit as an unsigned int
+    if (!(words >> cell >> rlimit >> sites) || (words >> extra) || rlimit == 0 || rlimit > UINT_MAX || sites <= 0)
       throw stage_error(o.cell + ": limits: garbled line " + std::to_string(number) + " of " + o.limits);
     if (cell == o.cell) {
       b.limit  = rlimit;

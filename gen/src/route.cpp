@@ -171,7 +171,7 @@ std::string routing_problem::text(const std::map<std::string, long long>& topolo
     std::string s0 = "s0_" + k, s1 = "s1_" + k;
     int_var(s0);
     int_var(s1);
-    vertical vert{term.net, n(term.column), s0, s1, "true", term.kind == terminal::diff ? term.column : -1};
+    vertical vert{term.net, n(term.column), s0, s1, "true", term.kind == terminal::gate ? -1 : term.column};
 
     // covered contact run
     std::string first = "first_" + k, last = "last_" + k, low_site = "0", high_site = "0";
