@@ -5,7 +5,9 @@ chase-wire design review table
 This table follows every finding on the plan (chase-wire architecture) to the
 fix the project adopts and to the test or run that exercises it. Round 1 takes
 the fifteen findings of chase-wire design review, round 1. Round 2 holds six
-cases that came out of a second reading of the plan.
+cases that came out of a second reading of the plan. Round 3 holds the findings
+of chase-wire design review, round 3 (the revised layout engine), as the work
+that covers each of them is done.
 
 A finding blocks when a requirement cannot be met, breaks when a check fails or
 a planted fault goes uncaught, and degrades when a figure is worse than it
@@ -53,9 +55,12 @@ column names the pending row that holds it.
        ``poly_cont_space`` is one of them.
      - In the faults run of ``signoff run signoff/central.toml``, the fault
        ``poly_cont_dropped`` makes chwgen solve chw_inv_4 again at 4 sites and
-       a 340 nm pitch, and the kit deck reports Cnt.f. The faults check cannot
-       match that drc item to the clean run's item, so the fault stays open
-       under the ``tool:`` row ``central:faults:poly_cont_dropped``.
+       a 340 nm pitch, and the kit deck reports the new item
+       ``chw_inv_4/Cnt.f``. The faults check credits a new item only when no
+       item of the clean run broke off, and the clean drc run holds error
+       items for the STR cells, whose files do not exist yet. The fault
+       therefore stays open under ``central:faults:poly_cont_dropped`` until
+       the STR layouts land (round 3, finding 17).
        ``tests/test_fault_xor.py`` stands in. It requires the XOR of the two
        GDS files to be non-empty and finds Cont on Activ closer than Cnt.f to
        GatPoly only in the faulty layout.
@@ -276,3 +281,37 @@ case column are hand estimates, not measurements.
        chw_clkbuf_8 with that of sg13g2_buf_8 (chase-wire specification,
        Section 4).
      - ``plan:bench:clkbuf_dcd``
+
+
+3. Round 3
+==========
+
+Round 3 of chase-wire design review covers the revised layout engine. Finding
+17 is below. The engine findings of that round join this table with the engine
+work that covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 17
+     - The pending row for ``poly_cont_dropped`` blamed the faults check's item
+       naming and carried a ``tool:`` reason. In fact the clean drc run holds
+       error items for chw_str_1 and chw_str_2, whose files do not exist yet,
+       and the faults check credits a new item (here ``chw_inv_4/Cnt.f``) only
+       when no item of the clean run broke off.
+     - breaks
+     - The row is a plain open item that gives this cause. The fault is caught
+       once every cell of the central configuration has its files. The
+       committed configuration keeps all four central cells.
+     - A scratch clone of commit b3153b7 with ``cells`` narrowed to chw_inv_4
+       and chw_buf_8, run as ``signoff run signoff/central.toml --only
+       drc,faults`` (signoff 1.6c), gave ``PASS faults 1 of 1 items passed``.
+       The narrowed configuration was never committed. The catch in the
+       committed configuration waits for the STR layouts, and
+       ``tests/test_fault_xor.py`` stands in until then.

@@ -44,7 +44,9 @@ def xor_area(a_path, b_path):
     return total
 
 
-# Cnt.f stand-in: signoff's faults check cannot match a drc item of this fault
+# Cnt.f stand-in until the STR layouts exist
+# The faults check credits the fault's new drc item only when no clean item broke off,
+# and the missing STR files break off today.
 def contact_gate_pairs(path):
     figures, layers = lefread.read_header(HEADER, ["cnt_f"], ["cont", "activ", "gatpoly"])
     ly = db.Layout()
