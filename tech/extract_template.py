@@ -69,6 +69,20 @@ LAYER_ORDER = (
     "via1", "metal2", "metal2_pin", "metal2_text", "boundary",
 )
 
+# ---- Metal3 wire figures: tech LEF key, header name ----
+WIRE_FIGURES = (
+    ("WIDTH",                  "metal3_width"),
+    ("RESISTANCE RPERSQ",      "metal3_rpersq"),
+    ("CAPACITANCE CPERSQDIST", "metal3_cpersqdist"),
+    ("EDGECAPACITANCE",        "metal3_edgecap"),
+)
+WIRE_UNITS = {
+    "metal3_width":      ("int",    "nm"),
+    "metal3_rpersq":     ("double", "ohm per square"),
+    "metal3_cpersqdist": ("double", "pF per um2 to ground"),
+    "metal3_edgecap":    ("double", "pF per um of each edge"),
+}
+
 FIGURES = (
     "rail_width", "nwell_bottom", "nwell_top", "nwell_side", "psd_pmos_bottom",
     "psd_pmos_top", "psd_tap_bottom", "psd_tap_top", "psd_side", "tap_half_height",
@@ -240,6 +254,45 @@ def read_tech_lef(path, grid):
                 fail(f"{name} {key} missing from tech LEF {path}")
             figures[f"{prefix}_{key.lower()}"] = to_nm(decimal(layers[name][key], f"{name} {key}"), f"{name} {key}", grid)
     return figures
+
+
+def read_wire(path, grid, name="Metal3"):
+    """Width and sheet figures of one routing layer, as the tech LEF states them."""
+    statements = []
+    inside = False
+    words_so_far = []
+    for words in lef_lines(read_text(path, "tech LEF")):
+        if words[:2] == ["LAYER", name]:
+            inside = True
+            continue
+        if inside and words[:2] == ["END", name]:
+            break
+        if inside:
+            for word in words:
+                if word == ";":
+                    statements.append(words_so_far)
+                    words_so_far = []
+                else:
+                    words_so_far.append(word)
+
+    found = {}
+    for words in statements:
+        key = " ".join(words[:2]) if words[0] in ("RESISTANCE", "CAPACITANCE") else words[0]
+        if key in dict(WIRE_FIGURES):
+            values = words[len(key.split()):]
+            if len(values) != 1:
+                fail(f"{name} {key} in tech LEF {path} is not one number: {' '.join(words)}")
+            found[key] = values[0]
+
+    wire = {}
+    for key, figure in WIRE_FIGURES:
+        if key not in found:
+            fail(f"{name} {key} missing from tech LEF {path}")
+        value = decimal(found[key], f"{name} {key}")
+        if value <= 0:
+            fail(f"{name} {key} in tech LEF {path} is not positive: {found[key]}")
+        wire[figure] = str(to_nm(value, f"{name} {key}", grid)) if key == "WIDTH" else found[key]
+    return wire
 
 
 def read_cell_lef(path, grid):
@@ -472,6 +525,7 @@ def extract(paths, cells):
     layers.update(read_deck_layers(paths.layers))
     site_width, row_height, lef_cells = read_cell_lef(paths.stdcell_lef, grid)
     pitches = read_tech_lef(paths.tech_lef, grid)
+    wire = read_wire(paths.tech_lef, grid)
     layout = read_layout(paths.gds)
 
     samples = {figure: [] for figure in FIGURES}
@@ -509,7 +563,7 @@ def extract(paths, cells):
         ("nmos_active_bottom", figures["nmos_active_bottom"]),
         ("pmos_active_top", figures["pmos_active_top"]),
     ]
-    return render(template, notes, layers, rules, rule_notes, tracks)
+    return render(template, notes, layers, rules, rule_notes, tracks, wire)
 
 
 # ========================================================================
@@ -524,7 +578,7 @@ def noted(lines, notes):
     ]
 
 
-def render(template, notes, layers, rules, rule_notes, tracks):
+def render(template, notes, layers, rules, rule_notes, tracks, wire):
     name_width = max(len(name) for name, value in template)
     layer_width = max(len(name) for name in LAYER_ORDER)
     rule_width = max(len(name) for name, key in RULES)
@@ -554,6 +608,16 @@ def render(template, notes, layers, rules, rule_notes, tracks):
         "// ---- usable Metal1 tracks (y, nm) ----",
         f"constexpr int usable_track_count = {len(tracks)};",
         "constexpr int usable_tracks[usable_track_count] = {" + ", ".join(str(y) for y in tracks) + "};",
+        "",
+        "// ---- Metal3 wire at minimum width (tech LEF) ----",
+    ]
+    wire_lines = [
+        (f"constexpr {WIRE_UNITS[name][0]:<6} {name:<17} = {wire[name]};", WIRE_UNITS[name][1])
+        for key, name in WIRE_FIGURES
+    ]
+    width = max(len(line) for line, unit in wire_lines)
+    lines += [f"{line:<{width}}  // {unit}" for line, unit in wire_lines]
+    lines += [
         "",
         "}  // namespace sg13g2",
     ]

@@ -63,6 +63,19 @@ LAYER Metal2
   PITCH 0.48 ;
   OFFSET 0.0 ;
 END Metal2
+
+LAYER Metal3
+  TYPE ROUTING ;
+  PITCH 0.42 ;
+  WIDTH 0.20 ;
+  SPACINGTABLE
+  PARALLELRUNLENGTH 0.00 1.00
+  WIDTH 0.00 0.21 0.21
+  WIDTH 0.39 0.21 0.24 ;
+  RESISTANCE RPERSQ 0.103 ;
+  CAPACITANCE CPERSQDIST 1.20E-05 ;
+  EDGECAPACITANCE 4.48E-05 ;
+END Metal3
 """
 
 DECK = 'end.().output("M2.c1", "Min. Metal2 endcap enclosure of Via1 = 0.05")\n'
@@ -125,7 +138,7 @@ END {name}
 """
 
 
-def make_kit(folder, cells, rules=None, rules_text=None):
+def make_kit(folder, cells, rules=None, rules_text=None, tech_lef=TECH_LEF):
     layout = db.Layout()
     layout.dbu = 0.001
     lef = f"SITE CoreSite\n  CLASS CORE ;\n  SIZE {um(SITE_WIDTH)} BY {um(ROW_HEIGHT)} ;\nEND CoreSite\n\n"
@@ -145,7 +158,7 @@ def make_kit(folder, cells, rules=None, rules_text=None):
     }
     layout.write(str(files["gds"]))
     files["stdcell-lef"].write_text(lef)
-    files["tech-lef"].write_text(TECH_LEF)
+    files["tech-lef"].write_text(tech_lef)
     files["map"].write_text(MAP)
     files["layers"].write_text(LAYERS)
     files["rules"].write_text(rules_text if rules_text is not None else json.dumps({"drc_rules": rules or RULES}))
@@ -286,6 +299,29 @@ def test_missing_cell_and_file_fail(tmp_path):
     assert_fails(run([*options, "--cells=cell_a,cell_c"], tmp_path / "out.hpp"), "cell_c")
     (tmp_path / "tech.lef").unlink()
     assert_fails(run(options, tmp_path / "out.hpp"), "tech LEF")
+
+
+# ---- Metal3 wire figures, spacing table widths aside ----
+def test_metal3_wire_figures(tmp_path):
+    out = tmp_path / "template.hpp"
+    assert run(make_kit(tmp_path, two_cells()), out).returncode == 0
+    text = out.read_text()
+    assert header_values(out)["metal3_width"] == 200
+    assert "metal3_rpersq     = 0.103;" in text
+    assert "metal3_cpersqdist = 1.20E-05;" in text
+    assert "metal3_edgecap    = 4.48E-05;" in text
+
+
+def test_missing_metal3_resistance_fails(tmp_path):
+    lef = TECH_LEF.replace("  RESISTANCE RPERSQ 0.103 ;\n", "")
+    assert_fails(run(make_kit(tmp_path, two_cells(), tech_lef=lef), tmp_path / "out.hpp"), "Metal3", "RPERSQ")
+
+
+def test_garbled_metal3_capacitance_fails(tmp_path):
+    lef = TECH_LEF.replace("CPERSQDIST 1.20E-05", "CPERSQDIST 1.20E-05 2.0")
+    assert_fails(run(make_kit(tmp_path, two_cells(), tech_lef=lef), tmp_path / "out.hpp"), "CPERSQDIST", "one number")
+    lef = TECH_LEF.replace("EDGECAPACITANCE 4.48E-05", "EDGECAPACITANCE 4.48pF")
+    assert_fails(run(make_kit(tmp_path, two_cells(), tech_lef=lef), tmp_path / "out.hpp"), "EDGECAPACITANCE", "not a number")
 
 
 def test_check_reports_stale_header(tmp_path):

@@ -82,4 +82,10 @@ constexpr int psd_d  = 180;
 constexpr int usable_track_count = 6;
 constexpr int usable_tracks[usable_track_count] = {840, 1260, 1680, 2100, 2520, 2940};
 
+// ---- Metal3 wire at minimum width (tech LEF) ----
+constexpr int    metal3_width      = 200;       // nm
+constexpr double metal3_rpersq     = 0.103;     // ohm per square
+constexpr double metal3_cpersqdist = 1.20E-05;  // pF per um2 to ground
+constexpr double metal3_edgecap    = 4.48E-05;  // pF per um of each edge
+
 }  // namespace sg13g2
