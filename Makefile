@@ -10,7 +10,7 @@ Z3_ROOT   = $(abspath $(wildcard $(VENV)/lib/python3*/site-packages/z3))
 CHWGEN   := build/gen/chwgen
 JOBS     ?= $(shell nproc)
 
-.PHONY: all venv header header-check chwgen cells lef checks pin-access area signoff test \
+.PHONY: all venv header header-check ladder ladder-check chwgen cells lef checks pin-access area signoff test \
         test-python fault-cell clean
 
 all: signoff
@@ -28,6 +28,12 @@ header: $(PY)
 
 header-check: $(PY)
 	$(PY) tech/extract_template.py --check
+
+ladder: $(PY)
+	$(PY) benches/ladder.py
+
+ladder-check: $(PY)
+	$(PY) benches/ladder.py --check
 
 $(CHWGEN): $(PY) gen/CMakeLists.txt $(wildcard gen/src/*) gen/include/sg13g2_template.hpp
 	cmake -S gen -B build/gen -DZ3_ROOT=$(Z3_ROOT) > /dev/null
@@ -71,7 +77,7 @@ test-python: $(PY) cells
 	$(PY) -m pytest -q tests
 
 test:
-	$(STAGE) "installs and chwgen build" 6 $(MAKE) --no-print-directory venv chwgen header-check
+	$(STAGE) "installs and chwgen build" 6 $(MAKE) --no-print-directory venv chwgen header-check ladder-check
 	$(STAGE) "solving the central cells" 5 $(MAKE) --no-print-directory cells
 	$(STAGE) "unit tests and own checks" 2 $(MAKE) --no-print-directory test-python checks
 	$(STAGE) "central sign-off" 12 signoff run signoff/central.toml

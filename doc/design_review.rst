@@ -96,9 +96,11 @@ column names the pending row that holds it.
        with one or more STRs. It starts from both readings of the reference
        document's ratio and reports the trip point measured in the transient.
        The datasheet states the gain found or its absence.
-     - The committed sweep table with the trip point and ``speedup_pct`` is
-       held by ``plan:bench:str_rows``. The datasheet is held by
-       ``plan:doc:datasheets``.
+     - ``benches/str_sizing/report.rst`` and ``results.csv`` hold the sweep
+       with the transient trip points, and ``speedup_pct`` runs in
+       ``signoff/central.toml`` on the schematic. The draft datasheets
+       (``doc/datasheets/chw_str_1.rst`` and ``chw_str_2.rst``) state the gain
+       found. The finished datasheets are held by ``plan:doc:datasheets``.
    * - 6
      - If B is cut only between N1 and the gate of P3, B still pulses and D
        still flips, so the rows read on B pass. Inner nets cannot be probed
@@ -107,9 +109,10 @@ column names the pending row that holds it.
      - The row ``str_drive`` judges the edge that P3 and N6 make on A. Nets B,
        C, D, n1 and p4 are labelled in the layout's top cell. The node-B fault
        patches the writer stage alone.
-     - The fault must fail lvs and ``spec:str_drive``. It is held by
-       ``plan:fault:str_node_b_cut``, with ``plan:bench:str_rows`` and
-       ``plan:chwgen:saved_model``.
+     - The row ``str_drive`` runs on the schematic and misses on the 0.5 and
+       2 mm lines (``central:spec:str_drive/schematic``). The fault, which
+       must fail lvs and ``spec:str_drive``, is held by
+       ``plan:fault:str_node_b_cut`` and ``plan:chwgen:saved_model``.
    * - 7
      - A steady injection into a held line can park A in the band where both
        halves fire, and the STR oscillates. The short-pulse bench still
@@ -119,9 +122,10 @@ column names the pending row that holds it.
        both held levels, with the steps set by round 2 case 2. The sizing
        sweep keeps the band clear of the bench's range. The datasheet states
        the band and the weakest holding driver allowed.
-     - ``str_dc_hold`` at both corners on the extracted netlist is held by
-       ``plan:bench:str_rows`` and ``plan:bench:str_dc_hold_steps``. The
-       datasheet is held by ``plan:doc:datasheets``.
+     - ``str_dc_hold`` passes on the schematic at both corners with the steps
+       of round 2 case 2. On the extracted netlist it is held by
+       ``central:spec:str_dc_hold``. The draft datasheets state the band and
+       the weakest holding driver.
    * - 8
      - signoff compares no Liberty figure of the STR or TR with ngspice, so
        their leakage states and passive power would ship unchecked.
@@ -137,9 +141,11 @@ column names the pending row that holds it.
      - breaks
      - Bench ladders are built from the tech LEF's Metal3 figures through the
        generated header. The line test compares them with klayout-pex.
-     - ``signoff run --only spec`` from an empty build folder is held by
-       ``plan:bench:str_rows`` and ``plan:bench:tr_rows``. The comparison is
-       held by ``plan:linetest``.
+     - ``benches/ladder.py`` writes the bench ladders from the header, and
+       ``tests/test_ladder.py`` compares them with hand sums. CI runs the STR
+       rows in ``signoff run signoff/central.toml`` from a fresh clone. The TR
+       rows are held by ``plan:bench:tr_rows`` and the comparison with
+       klayout-pex by ``plan:linetest``.
    * - 10
      - A late copy of D taken after the weak keeper stretches the pulses past
        the width limit at ss. A terminal-current probe reads the junction
@@ -150,7 +156,10 @@ column names the pending row that holds it.
        channel current. The row ``str_rate`` checks that the cell re-arms
        between close edges.
      - ``str_width``, ``str_rate`` and the two overlap rows at ss, on the
-       schematic first and then extracted, are held by ``plan:bench:str_rows``.
+       schematic first and then extracted. They pass on the schematic, and the
+       extracted items are held by their ``central:spec`` rows. The fault
+       ``str_late_copy_dropped`` gates P2 and N5 by D again and must fail
+       ``str_overlap_up``.
    * - 11
      - Every compared kit cell overrides the load index, so a short table would
        leave STA extrapolating on long nets.
@@ -211,9 +220,10 @@ and the one- and two-finger inverters that do not route yet by
 ==========
 
 The six cases below came out of a second reading of the plan. Each holds for the
-plan as far as reasoning shows. None could be simulated, because the STR, the
-TR, the clock buffer and the timing script are not built. The figures in the
-case column are hand estimates, not measurements.
+plan as far as reasoning shows. The figures in the case column are hand estimates, not measurements. Cases
+1 and 2 are now benches of ``signoff/central.toml`` and pass on the STR
+schematics. Cases 3 to 6 wait for the TR, the clock buffer and the timing
+script, which are not built.
 
 .. list-table::
    :header-rows: 1
@@ -223,7 +233,7 @@ case column are hand estimates, not measurements.
      - Case
      - Holds
      - Rule adopted
-     - Pending row
+     - Pending row or bench
    * - 1
      - No line is given for ``str_pulse`` except the short noise-bench line.
        On a 5 mm Metal3 line driven by sg13g2_inv_4 with chw_str_1 at
@@ -236,7 +246,7 @@ case column are hand estimates, not measurements.
        lengths driven by sg13g2_inv_4 at both corners, with B and C pulses
        counted together after each edge. Line-test points with extra pulses
        are rejected (chase-wire specification, Section 2).
-     - ``plan:bench:str_pulse_lines``
+     - built (``str_line`` bench)
    * - 2
      - ``str_dc_hold`` names no current step, so a coarse step can pass over
        the band in which the cell oscillates.
@@ -245,7 +255,7 @@ case column are hand estimates, not measurements.
        fine enough to bound the move of A, at both polarities, both held
        levels and both corners. Each step starts from the settled held state
        (chase-wire specification, Section 2).
-     - ``plan:bench:str_dc_hold_steps``
+     - built (``str_dc_noise`` bench)
    * - 3
      - ``tr_window`` reads the channel current after the edge with nothing
        holding A off its rail. A chain that is too long leaves the stack fully

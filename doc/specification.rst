@@ -37,9 +37,9 @@ layouts exist, the STR rows run on the schematic.
 2. Self-timed regenerator
 =========================
 
-These rows are not built yet and are held in the pending list as
-``plan:bench:str_rows``, ``plan:bench:str_pulse_lines`` and
-``plan:bench:str_dc_hold_steps``.
+The rows below are benches of ``signoff/central.toml`` and run on both STR
+cells at both corners. Until the STR layouts exist they are judged on the
+schematic.
 
 2.1 Bench conditions
 --------------------
@@ -55,18 +55,25 @@ setups below.
    * - Setup
      - Conditions
    * - line bench
-     - The cell sits at the middle of a ladder of 0.5, 2 or 5 mm, and every
-       row on the line bench runs on all three lengths. Pulses of B and C are
-       counted together after each edge on A.
+     - The cell sits at the middle of a ladder of 0.5, 2 or 5 mm, sg13g2_inv_1
+       receives the far end, and every row on the line bench runs on all
+       three lengths. The same line without the cell is the bare line. Two
+       isolated edges are 6 ns apart. Pulses of B and C are counted together
+       after each edge on A.
    * - close edges
      - Edges on A follow each other 2 ns apart.
    * - noise bench
      - A is held by sg13g2_inv_4 through 0.5 mm of ladder. Every injection is
        run with both polarities at both held levels.
    * - pulse injection
-     - A current of 1 mA for 200 ps into A.
+     - A current of 1 mA for 200 ps into A, with 20 ps edges. Errors are read
+       3 ns after the injection reaches half its height.
    * - steady injection
      - A steady current into A from 0 to 1 mA.
+   * - upset
+     - D is clamped to the wrong rail through 10 ohm for 2 ns on the noise
+       bench with no injection, then released. The error is read 3 ns after
+       the release.
    * - device current
      - The PSP channel current (``ids``) of a named device, which the bench
        finds in the netlist by its terminal nets (P2 is the PMOS from VDD to B
@@ -134,7 +141,7 @@ The rows below apply to chw_str_1 and chw_str_2. Pulse widths run from 50 % to
 
 In ``str_dc_hold``, neighbouring current steps must move the settled A by at
 most 20 mV. Each step starts from the settled held state and is held for
-10 ns.
+10 ns. A D edge is a swing of D through both 40 % and 60 % of VDD.
 
 A line-test point at which any STR gives more than one pulse after an edge is
 rejected.

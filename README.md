@@ -11,6 +11,8 @@ The first two cells are built. Both are as wide as the kit cells they are compar
 | chw_inv_4 | Y = !A | 6 sites | sg13g2_inv_4, 6 sites |
 | chw_buf_8 | X = A | 13 sites | sg13g2_buf_8, 13 sites |
 
+The two self-timed regenerators, chw_str_1 and chw_str_2, exist as schematics (`cells/`) with a sizing study (`benches/str_sizing/report.rst`) and draft datasheets (`doc/datasheets/`). Every STR row of the specification runs on their schematics at both corners in `signoff run signoff/central.toml`. On SG13G2 Metal3 they do not speed up the lines studied, and the row `str_drive` is missed on the 0.5 and 2 mm lines. Their layouts are not drawn yet.
+
 Everything else in the plan is listed in `signoff/pending`, which CI prints.
 
 ## 2. Use
@@ -31,6 +33,7 @@ The project needs these tools on PATH or in place.
 | `signoff` | the project's sign-off command; only a last line of SIGNOFF PASS is signed off |
 | IHP SG13G2 kit under `$PDK_ROOT` | template figures, rule values, DRC and LVS decks |
 | cmake and g++ | chwgen |
+| ngspice with the kit's PSP OSDI model | STR benches, the sizing sweep and their tests |
 | python3 with venv | the template extractor, own checks and tests |
 
 `signoff run signoff/central.toml` judges the central cells. Its last line is SIGNOFF PASS, SIGNOFF OPEN (all that fails is on the pending list, not signed off) or SIGNOFF FAIL.
@@ -42,8 +45,9 @@ The project needs these tools on PATH or in place.
 | `tech/` | template extractor (KLayout Python) |
 | `gen/` | chwgen sources and the generated template header |
 | `cells/` | hand-written CDL and per-cell solver limits |
+| `benches/` | Metal3 ladder library, STR benches (`str/`) and the STR sizing sweep (`str_sizing/`) |
 | `checks/` | pin access, area table, GDS and LEF read-back |
 | `lef/` | committed LEF abstracts |
 | `signoff/` | configurations, locked limits copies, pending list |
 | `tests/` | tests, `cases/` written here, `faults/` planted faults |
-| `doc/` | design review table and specification |
+| `doc/` | design review table, specification and datasheets |
