@@ -2,7 +2,6 @@
 # test_ladder.py: Metal3 bench ladders against hand sums
 # ========================================================================
 
-import os
 import re
 import subprocess
 import sys

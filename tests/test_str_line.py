@@ -231,7 +231,7 @@ def test_main_prints_figures(tmp_path, capsys):
     (lambda text: text.replace("time", "when", 1), "time column"),
     (lambda text: text.replace("v(in)", "v(mid_2)", 1), "distinct"),
     (lambda text: text + "1e-8 2 3\n", "columns"),
-    (lambda text: re.sub(r"(?m)^(\S+) \S+", r"\1 garbage", text, count=2), "numbers"),
+    (lambda text: re.sub(r"(?m)^(\S+) \S+", r"\1 garbage", text, count=2), "not a number"),
     (lambda text: re.sub(r"(?m)^(\S+) \S+", r"\1 nan", text, count=2), "finite"),
     (lambda text: text + " ".join(["1e-9"] * 8) + "\n", "backwards"),
 ])

@@ -4,9 +4,10 @@
 # ========================================================================
 
 import argparse
-import math
 import re
 import sys
+
+import wrdata
 
 CLOSE_GAP   = 3e-9                                   # edges nearer than this are close edges
 MID_COLUMN  = re.compile(r"v\(mid_(\w+)\)")
@@ -22,37 +23,14 @@ class FigureError(Exception):
 # ========================================================================
 
 def read_waves(path):
-    """{column name: values} of a wrdata table with one time column and a name row."""
+    """{column name: values} of a wrdata table of one run."""
     try:
-        with open(path, encoding="utf-8") as stream:
-            lines = [line for line in stream.read().splitlines() if line.strip()]
-    except (OSError, UnicodeDecodeError) as error:
-        raise FigureError(f"{path}: cannot read waveforms ({error})") from None
-    if not lines:
-        raise FigureError(f"{path}: no waveforms")
-
-    names = [name.lower() for name in lines[0].split()]
-    if not names or names[0] != "time" or len(set(names)) != len(names):
-        raise FigureError(f"{path}: first row is not a time column and distinct vector names")
-
-    columns = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if len(words) != len(names):
-            raise FigureError(f"{path}:{number}: {len(words)} columns, not {len(names)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise FigureError(f"{path}:{number}: not a row of numbers") from None
-        if not all(map(math.isfinite, values)):
-            raise FigureError(f"{path}:{number}: value is not finite")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-
-    times = columns["time"]
-    if len(times) < 2 or any(later < earlier for earlier, later in zip(times, times[1:])):
-        raise FigureError(f"{path}: time column is too short or runs backwards")
-    return columns
+        blocks = wrdata.read_blocks(path)
+    except wrdata.WaveError as error:
+        raise FigureError(str(error)) from None
+    if len(blocks) != 1:
+        raise FigureError(f"{path}: expected one run, found {len(blocks)}")
+    return blocks[0]
 
 
 def column(waves, name):

@@ -5,9 +5,9 @@
 
 import argparse
 import bisect
-import math
 import sys
-from pathlib import Path
+
+import wrdata
 
 MEASURE_DELAY = 3e-9     # after the injection onset or the release of D
 HOLD_TIME     = 10e-9    # least time at full injection in each DC step
@@ -34,43 +34,9 @@ class FigureError(Exception):
 def read_blocks(path):
     """Blocks of wrdata columns, one per 'time ...' header line."""
     try:
-        text = Path(path).read_text(encoding="utf-8")
-    except (OSError, UnicodeDecodeError) as error:
-        raise FigureError(f"{path}: cannot read waveforms ({error})") from None
-
-    blocks, names = [], None
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0] == "time":
-            if len(set(fields)) != len(fields):
-                raise FigureError(f"{path}:{number}: repeated column name")
-            names = fields
-            blocks.append({name: [] for name in names})
-            continue
-        if names is None:
-            raise FigureError(f"{path}:{number}: data before the column names")
-        if len(fields) != len(names):
-            raise FigureError(f"{path}:{number}: {len(fields)} columns, expected {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise FigureError(f"{path}:{number}: not a number") from None
-        if not all(map(math.isfinite, values)):
-            raise FigureError(f"{path}:{number}: value is not finite")
-        for name, value in zip(names, values):
-            blocks[-1][name].append(value)
-
-    if not blocks:
-        raise FigureError(f"{path}: no waveforms")
-    for index, block in enumerate(blocks, 1):
-        times = block["time"]
-        if len(times) < 2:
-            raise FigureError(f"{path}: block {index} has fewer than two rows")
-        if any(later < earlier for earlier, later in zip(times, times[1:])):
-            raise FigureError(f"{path}: block {index} runs backwards in time")
-    return blocks
+        return wrdata.read_blocks(path)
+    except wrdata.WaveError as error:
+        raise FigureError(str(error)) from None
 
 
 def column(block, name):
