@@ -105,6 +105,12 @@ def held_levels(block, vdd):
     raise FigureError(f"driver input at {drive:g} V is neither 0 nor vdd ({vdd:g} V)")
 
 
+def one_run(blocks):
+    if len(blocks) != 1:
+        raise FigureError(f"expected one run, found {len(blocks)}")
+    return blocks[0]
+
+
 def level_name(target_a):
     return "A held high" if target_a else "A held low"
 
@@ -114,9 +120,7 @@ def level_name(target_a):
 # ========================================================================
 
 def noise(blocks, cell, vdd):
-    if len(blocks) != 1:
-        raise FigureError(f"expected one run, found {len(blocks)}")
-    block = blocks[0]
+    block = one_run(blocks)
     times, shape = block["time"], column(block, "v(shape)")
     target_a, target_d = held_levels(block, vdd)
 
@@ -137,9 +141,7 @@ def noise(blocks, cell, vdd):
 # ========================================================================
 
 def upset(blocks, cell, vdd):
-    if len(blocks) != 1:
-        raise FigureError(f"expected one run, found {len(blocks)}")
-    block = blocks[0]
+    block = one_run(blocks)
     times, d = block["time"], column(block, "v(xdut.d)")
     target_a, target_d = held_levels(block, vdd)
 
