@@ -4,13 +4,14 @@
 
 CENTRAL  := chw_inv_4 chw_buf_8
 CELLS    := $(CENTRAL)
+CASES    := lone_gate_pad inv_chain3 inv2_pins nand2_flip nor2_series chw_one chw_two
 VENV     := build/venv
 PY       := $(VENV)/bin/python
 Z3_ROOT   = $(abspath $(wildcard $(VENV)/lib/python3*/site-packages/z3))
 CHWGEN   := build/gen/chwgen
 JOBS     ?= $(shell nproc)
 
-.PHONY: all venv header header-check ladder ladder-check chwgen cells lef checks pin-access area signoff test \
+.PHONY: all venv header header-check ladder ladder-check chwgen chwgen-cases cells lef checks pin-access area signoff test \
         test-python fault-cell clean
 
 all: signoff
@@ -46,6 +47,14 @@ build/gds/%.gds build/lef/%.lef: cells/%.cdl cells/limits.txt $(CHWGEN)
 	$(CHWGEN) --cell $*
 
 cells: $(foreach c,$(CELLS),build/gds/$(c).gds)
+
+# ---- solver cases ----
+# A case that does not solve leaves no GDS, and its drawn items in signoff/cases.toml fail.
+chwgen-cases: $(CHWGEN)
+	@for c in $(CASES); do \
+	  $(CHWGEN) --cell $$c --cdl tests/cases/chwgen/$$c.cdl --limits tests/cases/chwgen/limits.txt \
+	    --gds build/cases/gds --lef build/cases/lef --solve build/cases/solve || echo "$$c: no layout"; \
+	done
 
 lef: cells
 	cp $(foreach c,$(CELLS),build/lef/$(c).lef) lef/

@@ -11,8 +11,7 @@
 #include "cdl.hpp"
 #include "gds.hpp"
 #include "lef.hpp"
-#include "place.hpp"
-#include "route.hpp"
+#include "problem.hpp"
 #include "shapes.hpp"
 #include "smt.hpp"
 
@@ -21,19 +20,30 @@ using namespace chw;
 
 namespace {
 
+// one incremental solver cost less than a fresh solver per width wherever the lower bound was not the width
+const char* default_mode = "incremental";
+
 struct options {
-  std::string cell, cdl, limits = "cells/limits.txt";
+  std::string cell, cdl, limits = "cells/limits.txt", mode = default_mode;
   std::string gds_dir = "build/gds", lef_dir = "build/lef", solve_dir = "build/solve";
+  bool        plain = false;
 };
 
 const char* usage =
     "usage: chwgen --cell NAME [--cdl cells/NAME.cdl] [--limits cells/limits.txt]\n"
-    "              [--gds build/gds] [--lef build/lef] [--solve build/solve]\n";
+    "              [--gds build/gds] [--lef build/lef] [--solve build/solve]\n"
+    "              [--mode fresh|incremental] [--plain]\n"
+    "  --plain  widths from one site, each on a fresh solver with the width asserted and no\n"
+    "           symmetry breaking; prints the result line and writes no layout\n";
 
 options parse(int argc, char** argv) {
   options o;
   for (int i = 1; i < argc; ++i) {
     std::string a = argv[i];
+    if (a == "--plain") {
+      o.plain = true;
+      continue;
+    }
     if (i + 1 >= argc) throw std::invalid_argument("option " + a + " needs a value");
     std::string value = argv[++i];
     if (a == "--cell") o.cell = value;
@@ -42,9 +52,11 @@ options parse(int argc, char** argv) {
     else if (a == "--gds") o.gds_dir = value;
     else if (a == "--lef") o.lef_dir = value;
     else if (a == "--solve") o.solve_dir = value;
+    else if (a == "--mode") o.mode = value;
     else throw std::invalid_argument("unknown option " + a);
   }
   if (o.cell.empty()) throw std::invalid_argument("--cell is required");
+  if (o.mode != "fresh" && o.mode != "incremental") throw std::invalid_argument("unknown mode " + o.mode);
   if (o.cdl.empty()) o.cdl = "cells/" + o.cell + ".cdl";
   return o;
 }
@@ -74,68 +86,142 @@ void read_limits(const options& o, budget& b, int& greatest) {
   throw stage_error(o.cell + ": limits: no line for the cell in " + o.limits);
 }
 
+std::string joined(const std::vector<std::string>& words) {
+  std::string s;
+  for (const auto& w : words) s += (s.empty() ? "" : " ") + w;
+  return s;
+}
+
+// the core again on every column the cell could hold, so that the rules that exclude them show;
+// a spent limit leaves the core of the width search
+bool telling_core(const netlist& n, const options& o, budget& b, int greatest, const std::string& out_dir,
+                  std::vector<std::string>& core) {
+  try {
+    cell_problem wide(n, {greatest, greatest, true, true});
+    fs::create_directories(out_dir + "/core");
+    std::ofstream(out_dir + "/core/problem.smt2") << "(set-logic QF_FD)\n" << wide.text();
+    checker diagnosis(o.cell, b, out_dir + "/core", wide.rules(), wide.constants());
+    diagnosis.load(wide.text());
+    diagnosis.require_under("rule_width", wide.sites_literal(greatest));
+    if (diagnosis.check("width", {"rule_width"}, true) == verdict::sat) return false;
+    core = diagnosis.core();
+    return true;
+  } catch (const stage_error&) {
+    return false;
+  }
+}
+
 int run(const options& o) {
   netlist n = read_cdl(o.cdl, o.cell);
   budget b;
   int greatest = 0;
   read_limits(o, b, greatest);
+  int lower = width_lower_bound(n);
+  int least = o.plain ? 1 : std::min(lower, greatest);
+  std::string mode = o.plain ? "plain" : o.mode;
 
   std::string out_dir = o.solve_dir + "/" + o.cell;
   fs::remove_all(out_dir);
   fs::create_directories(out_dir);
+
+  cell_problem problem(n, {least, greatest, !o.plain});
+  std::ofstream(out_dir + "/problem.smt2") << "(set-logic QF_FD)\n" << problem.text();
+  checker z3(o.cell, b, out_dir, problem.rules(), problem.constants());
+
+  auto result = [&](const std::string& status, const std::string& stage, int sites, int pitch) {
+    char line[320];
+    std::snprintf(line, sizeof line,
+                  "%s status %s sites %d lower_bound %d pitch_nm %d rlimit %llu of %llu seconds %.2f checks %d mode %s%s%s",
+                  o.cell.c_str(), status.c_str(), sites, lower, pitch, b.used, b.limit, z3.seconds(), z3.checks(),
+                  mode.c_str(), stage.empty() ? "" : " stage ", stage.c_str());
+    std::ofstream(out_dir + "/result.txt") << line << "\n";
+    return std::string(line);
+  };
+
+  // ---- width: from the lower bound up, one model per width ----
+  int sites = 0;
+  std::vector<std::string> width_assumption;
+  try {
+    for (int w = least; w <= greatest && !sites; ++w) {
+      std::string width = problem.sites_literal(w);
+      if (mode == "incremental") {
+        if (w == least) z3.load(problem.text());
+        width_assumption = {width};
+      } else {
+        z3.load(problem.text());
+        if (o.plain) {
+          z3.require(width);
+          width_assumption = {};
+        } else {
+          z3.require_under("rule_width", width);
+          width_assumption = {"rule_width"};
+        }
+      }
+      if (z3.check("width", width_assumption, w == greatest && !o.plain) == verdict::sat) sites = w;
+    }
+  } catch (const stage_error&) {
+    result("unknown", "width", 0, 0);
+    throw;
+  }
+  if (!sites) {
+    std::vector<std::string> core = z3.core();
+    std::string which = "unsat core";
+    if (!o.plain && telling_core(n, o, b, greatest, out_dir, core)) which = "unsat core on every column";
+    result("unsat", "width", greatest, 0);
+    throw stage_error(o.cell + ": width: unsat at the greatest width of " + std::to_string(greatest) +
+                      " sites; " + which + ": " + joined(core));
+  }
+  auto values = z3.model();
+  int pitch = problem.read(values).p.pitch;
+  if (o.plain) {
+    std::cout << result("sat", "", sites, pitch) << "\n";
+    return 0;
+  }
+
+  try {
+    // ---- pitch tie-break at the solved width ----
+    for (;;) {
+      z3.push();
+      z3.forbid(problem.pitches_from(pitch));
+      verdict v = z3.check("pitch", width_assumption);
+      if (v == verdict::sat) {
+        values = z3.model();
+        pitch  = problem.read(values).p.pitch;
+      }
+      z3.pop();
+      if (v == verdict::unsat) break;
+    }
+
+    // ---- more diffusion contacts on the solved topology ----
+    z3.hold(problem.topology(), values);
+    for (;;) {
+      unsigned count = 0;
+      for (const auto& c : problem.contacts()) count += values.at(c);
+      z3.push();
+      z3.at_least(problem.contacts(), count + 1);
+      verdict v = z3.check("contacts", width_assumption);
+      if (v == verdict::sat) values = z3.model();
+      z3.pop();
+      if (v == verdict::unsat) break;
+    }
+  } catch (const stage_error& e) {
+    result("unknown", std::string(e.what()).find(": pitch:") != std::string::npos ? "pitch" : "contacts", sites, pitch);
+    throw;
+  }
+
+  {
+    std::ofstream model(out_dir + "/model.txt");
+    model << "sat\n";
+    for (const auto& [name, value] : values) model << name << " " << value << "\n";
+  }
+  solved_cell cell = problem.read(values);
+  cell_layout layout = draw(n, cell.p, cell.v, cell.r);
   fs::create_directories(o.gds_dir);
   fs::create_directories(o.lef_dir);
-  checker z3(o.cell, b, out_dir);
-  placement_problem places(n);
-
-  // widths from one site up; a placement that does not route is blocked
-  for (int sites = 1; sites <= greatest; ++sites) {
-    std::vector<placement> blocked;
-    for (int attempt = 0;; ++attempt) {
-      std::string tag = "place_" + std::to_string(sites) + "_" + std::to_string(attempt);
-      std::map<std::string, long long> values;
-      if (z3.check("place", tag, places.text(sites, 0, blocked), places.ints(), places.bools(), values) ==
-          verdict::unsat)
-        break;
-
-      // pitch tie-break
-      for (int step = 0;; ++step) {
-        std::map<std::string, long long> lower;
-        std::string tie = tag + "_pitch_" + std::to_string(step);
-        if (z3.check("place", tie, places.text(sites, static_cast<int>(values.at("ph")), blocked), places.ints(),
-                     places.bools(), lower) == verdict::unsat)
-          break;
-        values = lower;
-      }
-      placement p = places.read(sites, values);
-      columns_view view = view_of(n, p);
-
-      routing_problem wires(n, p, view);
-      std::string route_tag = "route_" + std::to_string(sites) + "_" + std::to_string(attempt);
-      std::map<std::string, long long> routed;
-      if (z3.check("route", route_tag, wires.text(), wires.ints(), wires.bools(), routed) == verdict::unsat) {
-        blocked.push_back(p);
-        continue;
-      }
-
-      // more diffusion contacts on the solved topology, for lower source and drain resistance
-      z3.raise("route", route_tag + "_contacts", wires.text(wires.topology_of(routed)), "contacts", wires.ints(),
-               wires.bools(), routed);
-
-      cell_layout layout = draw(n, p, view, wires.read(routed));
-      write_gds(layout, o.gds_dir + "/" + o.cell + ".gds");
-      write_lef(layout, o.lef_dir + "/" + o.cell + ".lef");
-
-      char line[256];
-      std::snprintf(line, sizeof line, "%s status sat sites %d pitch_nm %d rlimit %llu of %llu seconds %.2f",
-                    o.cell.c_str(), sites, p.pitch, b.used, b.limit, z3.seconds());
-      std::ofstream(out_dir + "/result.txt") << line << "\n";
-      std::cout << line << "\n";
-      return 0;
-    }
-  }
-  std::ofstream(out_dir + "/result.txt") << o.cell << " status unsat sites " << greatest << "\n";
-  throw stage_error(o.cell + ": place: unsat at the greatest width of " + std::to_string(greatest) + " sites");
+  write_gds(layout, o.gds_dir + "/" + o.cell + ".gds");
+  write_lef(layout, o.lef_dir + "/" + o.cell + ".lef");
+  std::cout << result("sat", "", sites, cell.p.pitch) << "\n";
+  return 0;
 }
 
 }  // namespace

@@ -48,7 +48,7 @@ struct placement {
   int              sites       = 0;
   int              pitch       = 0;   // contacted pitch, nm
   int              cont_space  = 0;   // contact edge to gate edge, nm
-  int              x0          = 0;   // centre of diffusion column 0, nm
+  int              x0          = 0;   // left margin: centre of diffusion column 0, nm
   int              columns     = 0;   // gate columns in use
   std::vector<int> start;             // first gate column of each device
   std::vector<int> flip;              // first finger swapped
@@ -86,14 +86,17 @@ struct strap {
 
 struct trunk {
   std::string net;
-  int lo = 0, hi = 0;                 // diffusion columns
+  int x0 = 0, x1 = 0;                 // metal ends, nm
   int y = 0, half = 0;                // nm
 };
 
+// one gate contact and the poly bar that joins its fingers
 struct gate_contact {
   std::string net;
-  int column = 0;
+  int column = 0;                     // diffusion column of the contact
   int y      = 0;
+  int first = 0, last = 0;            // gate columns of its fingers
+  bool rows[2] = {false, false};      // nmos, pmos
 };
 
 struct routing {

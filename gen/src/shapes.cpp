@@ -70,24 +70,25 @@ cell_layout draw(const netlist& n, const placement& p, const columns_view& v, co
     }
 
   // ---- gates, bars and gate contacts ----
-  std::map<std::string, gate_contact> contact_of;
-  for (const auto& gc : r.gates) contact_of[gc.net] = gc;
-  std::map<std::string, std::pair<int, int>> bar;
+  // a column with one finger carries its poly to the bar of that finger's contact
   for (int col = 0; col < p.columns; ++col) {
     const std::string& net = !v.gate[0][col].net.empty() ? v.gate[0][col].net : v.gate[1][col].net;
     if (net.empty()) continue;
-    const auto& gc = contact_of.at(net);
-    int bottom = !v.gate[0][col].net.empty() ? nmos_active_bottom - gat_c : gc.y - half_bar;
-    int top = !v.gate[1][col].net.empty() ? pmos_active_top + gat_c : gc.y + half_bar;
+    int bottom = nmos_active_bottom - gat_c, top = pmos_active_top + gat_c;
+    for (int row = 0; row < 2; ++row) {
+      if (!v.gate[1 - row][col].net.empty()) continue;
+      auto gc = std::find_if(r.gates.begin(), r.gates.end(), [&](const gate_contact& g) {
+        return g.rows[row] && g.first <= col && col <= g.last && g.net == net;
+      });
+      if (gc == r.gates.end()) throw stage_error(n.cell + ": write: gate column " + std::to_string(col) + " has no contact");
+      (row == 0 ? top : bottom) = row == 0 ? gc->y + half_bar : gc->y - half_bar;
+    }
     add(gatpoly, {gx(col) - half_gate, bottom, gx(col) + half_gate, top});
-    auto it = bar.find(net);
-    if (it == bar.end()) bar[net] = {gx(col) - half_gate, gx(col) + half_gate};
-    else it->second.second = gx(col) + half_gate;
   }
-  for (const auto& [net, span] : bar) {
-    const auto& gc = contact_of.at(net);
+  for (const auto& gc : r.gates) {
     int x = dx(gc.column);
-    add(gatpoly, {std::min(span.first, x - half_bar), gc.y - half_bar, std::max(span.second, x + half_bar), gc.y + half_bar});
+    add(gatpoly, {std::min(gx(gc.first) - half_gate, x - half_bar), gc.y - half_bar,
+                  std::max(gx(gc.last) + half_gate, x + half_bar), gc.y + half_bar});
     add(cont, {x - half_cont, gc.y - half_cont, x + half_cont, gc.y + half_cont});
   }
 
@@ -99,7 +100,7 @@ cell_layout draw(const netlist& n, const placement& p, const columns_view& v, co
   metal["VSS"].push_back({0, -half_rail, w, half_rail});
   metal["VDD"].push_back({0, h - half_rail, w, h + half_rail});
   for (const auto& s : r.straps) metal[s.net].push_back({dx(s.column) - half_strap, s.y0, dx(s.column) + half_strap, s.y1});
-  for (const auto& t : r.trunks) metal[t.net].push_back({dx(t.lo) - half_strap, t.y - t.half, dx(t.hi) + half_strap, t.y + t.half});
+  for (const auto& t : r.trunks) metal[t.net].push_back({t.x0, t.y - t.half, t.x1, t.y + t.half});
   for (const auto& [net, boxes] : metal)
     for (const auto& b : boxes) add(metal1, b);
 
@@ -114,7 +115,7 @@ cell_layout draw(const netlist& n, const placement& p, const columns_view& v, co
     if (!n.is_supply(port.name)) {
       auto t = std::find_if(r.trunks.begin(), r.trunks.end(), [&](const trunk& tr) { return tr.net == port.name; });
       if (t == r.trunks.end()) throw stage_error(n.cell + ": write: pin " + port.name + " has no trunk");
-      l = {port.name, (dx(t->lo) + dx(t->hi)) / 2, t->y};
+      l = {port.name, (t->x0 + t->x1) / 2 / grid * grid, t->y};
     }
     c.labels[key(metal1_text)].push_back(l);
 

@@ -1,26 +1,13 @@
 // ============================================================================
-// smt.cpp: SMT-LIB2 text and z3 checks under a resource limit
+// smt.cpp: SMT-LIB2 helpers and z3 checks under one resource limit
 // ============================================================================
 #include "smt.hpp"
 
 #include <chrono>
-#include <fstream>
 
 namespace chw {
 
 // ---- text ----
-void smt_text::int_var(const std::string& name) { lines_.push_back("(declare-const " + name + " Int)"); }
-void smt_text::bool_var(const std::string& name) { lines_.push_back("(declare-const " + name + " Bool)"); }
-void smt_text::require(const std::string& expr) { lines_.push_back("(assert " + expr + ")"); }
-void smt_text::rule(const std::string& name, const std::string& expr) {
-  lines_.push_back("(assert (! " + expr + " :named " + name + "))");
-}
-std::string smt_text::str() const {
-  std::string out;
-  for (const auto& l : lines_) out += l + "\n";
-  return out;
-}
-
 std::string num(long long v) { return v < 0 ? "(- " + std::to_string(-v) + ")" : std::to_string(v); }
 
 static std::string fold(const std::string& op, const std::vector<std::string>& terms, const std::string& empty) {
@@ -35,94 +22,124 @@ std::string any(const std::vector<std::string>& terms) { return fold("or", terms
 std::string all(const std::vector<std::string>& terms) { return fold("and", terms, "true"); }
 
 // ---- checks ----
-checker::checker(std::string cell, budget& b, std::string out_dir)
-    : cell_(std::move(cell)), budget_(b), out_dir_(std::move(out_dir)) {}
+checker::checker(std::string cell, budget& b, const std::string& out_dir, std::vector<std::string> rules,
+                 std::vector<std::string> constants)
+    : cell_(std::move(cell)), budget_(b), rules_(std::move(rules)), constants_(std::move(constants)),
+      log_(out_dir + "/checks.smt2") {
+  log_ << "; checks on problem.smt2, in order; each solver starts from (reset) and problem.smt2\n";
+}
 
-unsigned long long checker::rlimit_count(z3::solver& s) {
-  auto stats = s.statistics();
+z3::expr checker::lit(const std::string& name) {
+  if (name.compare(0, 5, "(not ") == 0) return !ctx_.bool_const(name.substr(5, name.size() - 6).c_str());
+  return ctx_.bool_const(name.c_str());
+}
+
+void checker::load(const std::string& text) {
+  solver_ = std::make_unique<z3::solver>(ctx_, "QF_FD");
+  solver_->from_string(text.c_str());
+  log_ << "(reset)\n";
+}
+
+void checker::push() {
+  solver_->push();
+  log_ << "(push)\n";
+}
+
+void checker::pop() {
+  solver_->pop();
+  log_ << "(pop)\n";
+}
+
+void checker::require(const std::string& l) {
+  solver_->add(lit(l));
+  log_ << "(assert " << l << ")\n";
+}
+
+void checker::require_under(const std::string& rule, const std::string& l) {
+  solver_->add(z3::implies(ctx_.bool_const(rule.c_str()), lit(l)));
+  log_ << "(declare-const " << rule << " Bool)\n(assert (=> " << rule << " " << l << "))\n";
+}
+
+void checker::forbid(const std::vector<std::string>& lits) {
+  for (const auto& l : lits) {
+    solver_->add(!lit(l));
+    log_ << "(assert (not " << l << "))\n";
+  }
+}
+
+void checker::hold(const std::vector<std::string>& names, const std::map<std::string, bool>& values) {
+  for (const auto& n : names) {
+    bool v = values.at(n);
+    solver_->add(v ? lit(n) : !lit(n));
+    log_ << "(assert " << (v ? n : "(not " + n + ")") << ")\n";
+  }
+}
+
+void checker::at_least(const std::vector<std::string>& lits, unsigned count) {
+  z3::expr_vector v(ctx_);
+  for (const auto& l : lits) v.push_back(lit(l));
+  solver_->add(z3::atleast(v, count));
+  log_ << "(assert ((_ at-least " << count << ")";
+  for (const auto& l : lits) log_ << " " << l;
+  log_ << "))\n";
+}
+
+unsigned long long checker::rlimit_count() {
+  auto stats = solver_->statistics();
   for (unsigned i = 0; i < stats.size(); ++i)
     if (stats.key(i) == "rlimit count")
       return stats.is_uint(i) ? stats.uint_value(i) : static_cast<unsigned long long>(stats.double_value(i));
   return 0;
 }
 
-z3::check_result checker::timed_check(z3::solver& solver, const std::string& stage) {
+verdict checker::check(const std::string& stage, const std::vector<std::string>& extra, bool small_core) {
   if (budget_.used >= budget_.limit)
     throw stage_error(cell_ + ": " + stage + ": unknown (resource limit " + std::to_string(budget_.limit) + " spent)");
   z3::params params(ctx_);
   params.set("random_seed", 7u);
+  params.set("core.minimize", small_core);
   params.set("rlimit", static_cast<unsigned>(budget_.limit - budget_.used));
-  solver.set(params);
+  solver_->set(params);
+
+  z3::expr_vector assumptions(ctx_);
+  log_ << "(check-sat-assuming (";
+  for (const std::vector<std::string>* list : {static_cast<const std::vector<std::string>*>(&rules_), &extra})
+    for (const auto& a : *list) {
+      assumptions.push_back(lit(a));
+      log_ << " " << a;
+    }
+  log_ << "))";
 
   // rlimit count is cumulative over the context
-  auto before = rlimit_count(solver);
-  auto start = std::chrono::steady_clock::now();
-  z3::check_result result = solver.check();
+  auto before = rlimit_count();
+  auto start  = std::chrono::steady_clock::now();
+  z3::check_result result = solver_->check(assumptions);
   seconds_ += std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-  auto after = rlimit_count(solver);
-  budget_.used += after > before ? after - before : 0;
+  auto after = rlimit_count();
+  unsigned long long spent = after > before ? after - before : 0;
+  budget_.used += spent;
+  ++checks_;
+  log_ << " ; " << stage << " " << (result == z3::sat ? "sat" : result == z3::unsat ? "unsat" : "unknown")
+       << ", rlimit " << spent << "\n";
 
   if (result == z3::unknown)
-    throw stage_error(cell_ + ": " + stage + ": unknown (" + solver.reason_unknown() + ", rlimit used " +
+    throw stage_error(cell_ + ": " + stage + ": unknown (" + solver_->reason_unknown() + ", rlimit used " +
                       std::to_string(budget_.used) + " of " + std::to_string(budget_.limit) + ")");
-  return result;
+  return result == z3::sat ? verdict::sat : verdict::unsat;
 }
 
-void checker::read_model(z3::solver& solver, const std::string& stage, const std::string& path,
-                         const std::vector<std::string>& ints, const std::vector<std::string>& bools,
-                         std::map<std::string, long long>& values) {
-  z3::model model = solver.get_model();
-  std::ofstream out(path);
-  out << "sat\n";
-  for (const auto& name : ints) {
-    z3::expr v = model.eval(ctx_.int_const(name.c_str()), true);
-    int64_t n = 0;
-    if (!v.is_numeral_i64(n))
-      throw stage_error(cell_ + ": " + stage + ": model value of " + name + " is not an integer");
-    values[name] = n;
-    out << name << " " << n << "\n";
-  }
-  for (const auto& name : bools) {
-    z3::expr v = model.eval(ctx_.bool_const(name.c_str()), true);
-    values[name] = v.is_true() ? 1 : 0;
-    out << name << " " << values[name] << "\n";
-  }
+std::map<std::string, bool> checker::model() const {
+  z3::model m = solver_->get_model();
+  std::map<std::string, bool> values;
+  for (const auto& n : constants_) values[n] = m.eval(const_cast<z3::context&>(ctx_).bool_const(n.c_str()), true).is_true();
+  return values;
 }
 
-verdict checker::check(const std::string& stage, const std::string& tag, const std::string& text,
-                       const std::vector<std::string>& ints, const std::vector<std::string>& bools,
-                       std::map<std::string, long long>& values) {
-  std::ofstream(out_dir_ + "/" + tag + ".smt2") << text;
-  z3::solver solver(ctx_);
-  solver.from_string(text.c_str());
-  if (timed_check(solver, stage) == z3::unsat) {
-    std::ofstream(out_dir_ + "/" + tag + ".model") << "unsat\n";
-    return verdict::unsat;
-  }
-  read_model(solver, stage, out_dir_ + "/" + tag + ".model", ints, bools, values);
-  return verdict::sat;
-}
-
-void checker::raise(const std::string& stage, const std::string& tag, const std::string& text,
-                    const std::string& figure, const std::vector<std::string>& ints,
-                    const std::vector<std::string>& bools, std::map<std::string, long long>& values) {
-  std::ofstream smt(out_dir_ + "/" + tag + ".smt2");
-  smt << text;
-  z3::solver solver(ctx_);
-  solver.from_string(text.c_str());
-  z3::expr counter = ctx_.int_const(figure.c_str());
-  for (long long least = values.at(figure) + 1;; least = values.at(figure) + 1) {
-    smt << "(push)\n(assert (>= " << figure << " " << least << "))\n(check-sat)\n(pop)\n";
-    solver.push();
-    solver.add(counter >= ctx_.int_val(static_cast<int64_t>(least)));
-    z3::check_result result = timed_check(solver, stage);
-    if (result == z3::unsat) {
-      solver.pop();
-      break;
-    }
-    read_model(solver, stage, out_dir_ + "/" + tag + ".model", ints, bools, values);
-    solver.pop();
-  }
+std::vector<std::string> checker::core() const {
+  std::vector<std::string> names;
+  auto core = solver_->unsat_core();
+  for (unsigned i = 0; i < core.size(); ++i) names.push_back(core[i].to_string());
+  return names;
 }
 
 }  // namespace chw

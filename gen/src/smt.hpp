@@ -1,9 +1,11 @@
 // ============================================================================
-// smt.hpp: SMT-LIB2 text and z3 checks under a resource limit
+// smt.hpp: SMT-LIB2 helpers and z3 checks under one resource limit
 // ============================================================================
 #pragma once
 
+#include <fstream>
 #include <map>
+#include <memory>
 #include <string>
 #include <vector>
 
@@ -13,19 +15,6 @@
 
 namespace chw {
 
-// SMT-LIB2 problem text
-class smt_text {
- public:
-  void int_var(const std::string& name);
-  void bool_var(const std::string& name);
-  void require(const std::string& expr);
-  void rule(const std::string& name, const std::string& expr);   // named assertion
-  std::string str() const;
-
- private:
-  std::vector<std::string> lines_;
-};
-
 std::string sum(const std::vector<std::string>& terms);
 std::string any(const std::vector<std::string>& terms);
 std::string all(const std::vector<std::string>& terms);
@@ -33,35 +22,41 @@ std::string num(long long v);
 
 enum class verdict { sat, unsat };
 
-// one z3 context shared by every check of one cell
+// the checks of one cell on one z3 context; every check counts against the cell's rlimit
 class checker {
  public:
-  checker(std::string cell, budget& b, std::string out_dir);
+  checker(std::string cell, budget& b, const std::string& out_dir, std::vector<std::string> rules,
+          std::vector<std::string> constants);
 
-  // solve, save text and model as STAGE_TAG.smt2 and .model, read back the named values
-  verdict check(const std::string& stage, const std::string& tag, const std::string& text,
-                const std::vector<std::string>& ints, const std::vector<std::string>& bools,
-                std::map<std::string, long long>& values);
+  void load(const std::string& text);   // a fresh solver holding the problem
+  void push();
+  void pop();
+  void require(const std::string& lit);                             // an ordinary constraint
+  void require_under(const std::string& rule, const std::string& lit);   // a constraint on a tracking literal
+  void forbid(const std::vector<std::string>& lits);
+  void hold(const std::vector<std::string>& names, const std::map<std::string, bool>& values);
+  void at_least(const std::vector<std::string>& lits, unsigned count);
 
-  // raise an integer figure of a sat problem one step at a time on one solver
-  void raise(const std::string& stage, const std::string& tag, const std::string& text, const std::string& figure,
-             const std::vector<std::string>& ints, const std::vector<std::string>& bools,
-             std::map<std::string, long long>& values);
+  // assumes every rule literal and the extra literals; a small core costs a further search
+  verdict check(const std::string& stage, const std::vector<std::string>& extra, bool small_core = false);
 
-  double seconds() const { return seconds_; }
+  std::map<std::string, bool> model() const;
+  std::vector<std::string>    core() const;
+  double                      seconds() const { return seconds_; }
+  int                         checks() const { return checks_; }
 
  private:
-  std::string  cell_;
-  budget&      budget_;
-  std::string  out_dir_;
-  z3::context  ctx_;
-  double       seconds_ = 0;
+  std::string                  cell_;
+  budget&                      budget_;
+  std::vector<std::string>     rules_, constants_;
+  z3::context                  ctx_;
+  std::unique_ptr<z3::solver>  solver_;
+  std::ofstream                log_;
+  double                       seconds_ = 0;
+  int                          checks_  = 0;
 
-  unsigned long long rlimit_count(z3::solver& s);
-  z3::check_result   timed_check(z3::solver& s, const std::string& stage);
-  void               read_model(z3::solver& s, const std::string& stage, const std::string& path,
-                                const std::vector<std::string>& ints, const std::vector<std::string>& bools,
-                                std::map<std::string, long long>& values);
+  z3::expr           lit(const std::string& name);
+  unsigned long long rlimit_count();
 };
 
 }  // namespace chw

@@ -1,0 +1,1135 @@
+// ============================================================================
+// problem.cpp: joint placement and routing model of one cell
+// ============================================================================
+#include "problem.hpp"
+
+#include <algorithm>
+#include <functional>
+#include <numeric>
+#include <set>
+#include <sstream>
+
+#include "smt.hpp"
+#include "sg13g2_template.hpp"
+
+namespace chw {
+
+namespace {
+
+using namespace sg13g2;
+
+constexpr int up(int nm) { return (nm + grid - 1) / grid * grid; }
+
+// ---- derived template figures (nm) ----
+constexpr int strap_half  = cnt_a / 2 + m1_c;          // vertical Metal1 over a contact column
+constexpr int pad_half    = cnt_a / 2 + m1_c1;         // Metal1 end past a contact
+constexpr int wire_half   = m1_a / 2;
+constexpr int pin_half    = std::max(wire_half, (v1_a + 2 * v1_c + 1) / 2);
+constexpr int bar_half    = cnt_a / 2 + cnt_d;         // poly around a gate contact
+constexpr int signal_low  = rail_width / 2 + m1_b;
+constexpr int signal_high = row_height - rail_width / 2 - m1_b;
+constexpr int edge_gap    = up((m1_b + 1) / 2);        // Metal1 to the cell side
+constexpr int via_inset   = v1_c1 + v1_a / 2;          // Via1 centre from a Metal1 end
+constexpr int area_length = up((m1_d + 2 * strap_half - 1) / (2 * strap_half));
+
+// ---- rules on the contacted pitch (nm) ----
+struct pitch_rule {
+  const char* name;
+  int         least;
+};
+const std::vector<pitch_rule> pitch_rules = {
+    {"poly_cont_space", gat_a + 2 * cnt_f + cnt_a},
+    {"poly_space",      gat_a + gat_b},
+    {"cont_space",      cnt_a + cnt_b},
+    {"metal1_space",    cnt_a + 2 * m1_c + m1_b},
+};
+constexpr int active_space_pitch = cnt_a + 2 * cnt_c + act_b;   // one empty column as a diffusion break
+
+// ---- rules on the outer diffusion columns (centre to cell side, nm) ----
+const std::vector<pitch_rule> edge_rules = {
+    {"edge_active", up((act_b + 1) / 2) + cnt_c + cnt_a / 2},
+    {"edge_metal1", up((m1_b + 1) / 2) + cnt_a / 2 + m1_c},
+    {"edge_psd",    psd_c - psd_side + cnt_c + cnt_a / 2},
+    {"edge_poly",   up((gat_b + 1) / 2) + cnt_a / 2 + cnt_d},
+};
+
+// contacted pitch is gate length, contact and two contact offsets; the offset steps by the grid
+std::vector<int> candidate_pitches() {
+  int base = gat_a + cnt_a, step = 2 * grid;
+  auto on_step = [&](int v) { return base + std::max(0, (v - base + step - 1) / step * step); };
+  std::set<int> p = {base, on_step(active_space_pitch)};
+  for (const auto& r : pitch_rules) p.insert(on_step(r.least));
+  p.insert(*p.rbegin() + step);
+  return {p.begin(), p.end()};
+}
+
+int least_pitch() {
+  int least = 0;
+  for (const auto& r : pitch_rules) least = std::max(least, r.least);
+  for (int p : candidate_pitches())
+    if (p >= least) return p;
+  throw stage_error("template: no candidate pitch meets the pitch rules");
+}
+
+int edge_margin() {
+  int least = 0;
+  for (const auto& r : edge_rules) least = std::max(least, r.least);
+  return least;
+}
+
+std::string neg(const std::string& l) {
+  if (l == "true") return "false";
+  if (l == "false") return "true";
+  if (l.compare(0, 5, "(not ") == 0) return l.substr(5, l.size() - 6);
+  return "(not " + l + ")";
+}
+
+std::string name(const std::string& stem, std::initializer_list<long> parts) {
+  std::string s = stem;
+  for (long p : parts) s += "_" + std::to_string(p);
+  return s;
+}
+
+bool truth(const std::map<std::string, bool>& values, const std::string& lit) {
+  if (lit == "true") return true;
+  if (lit == "false") return false;
+  if (lit.compare(0, 5, "(not ") == 0) return !truth(values, lit.substr(5, lit.size() - 6));
+  auto it = values.find(lit);
+  if (it == values.end()) throw stage_error("read: no model value for " + lit);
+  return it->second;
+}
+
+// ---- SMT-LIB2 text of Boolean clauses under named rules ----
+class builder {
+ public:
+  std::ostringstream       out;
+  std::vector<std::string> rules, constants, topology;
+
+  std::string var(const std::string& n, bool held = false) {
+    out << "(declare-const " << n << " Bool)\n";
+    constants.push_back(n);
+    if (held) topology.push_back(n);
+    return n;
+  }
+
+  std::string rule(const std::string& n) {
+    std::string lit = "rule_" + n;
+    if (std::find(rules.begin(), rules.end(), lit) == rules.end()) {
+      out << "(declare-const " << lit << " Bool)\n";
+      rules.push_back(lit);
+    }
+    return lit;
+  }
+
+  // an empty rule name asserts the clause unconditionally
+  void clause(const std::string& rule_name, const std::vector<std::string>& lits) {
+    std::vector<std::string> kept;
+    for (const auto& l : lits) {
+      if (l == "true") return;
+      if (l != "false") kept.push_back(l);
+    }
+    if (!rule_name.empty()) kept.insert(kept.begin(), neg(rule(rule_name)));
+    out << "(assert " << any(kept) << ")\n";
+  }
+
+  std::string define(const std::string& n, bool conjunction, const std::vector<std::string>& lits) {
+    std::vector<std::string> kept;
+    for (const auto& l : lits) {
+      if (l == (conjunction ? "false" : "true")) return l;
+      if (l != (conjunction ? "true" : "false")) kept.push_back(l);
+    }
+    if (kept.empty()) return conjunction ? "true" : "false";
+    bool compound = kept[0][0] == '(' && kept[0].compare(0, 5, "(not ") != 0;
+    if (kept.size() == 1 && !compound) return kept[0];
+    var(n);
+    out << "(assert (= " << n << " " << (conjunction ? all(kept) : any(kept)) << "))\n";
+    return n;
+  }
+  std::string both(const std::string& n, const std::vector<std::string>& lits) { return define(n, true, lits); }
+  std::string either(const std::string& n, const std::vector<std::string>& lits) { return define(n, false, lits); }
+
+  void at_most_one(const std::vector<std::string>& lits) {
+    std::vector<std::string> kept;
+    for (const auto& l : lits)
+      if (l != "false") kept.push_back(l);
+    if (kept.size() < 2) return;
+    out << "(assert ((_ at-most 1)";
+    for (const auto& l : kept) out << " " << l;
+    out << "))\n";
+  }
+  void exactly_one(const std::vector<std::string>& lits) {
+    at_most_one(lits);
+    clause("", lits);
+  }
+};
+
+// order encoding: le[i] is x <= values[i]
+struct ladder {
+  std::vector<int>         values;
+  std::vector<std::string> le;
+
+  std::string at_most(long v) const {
+    auto it = std::upper_bound(values.begin(), values.end(), v);
+    if (it == values.begin()) return "false";
+    return le[it - values.begin() - 1];
+  }
+  std::string at_least(long v) const {
+    auto it = std::lower_bound(values.begin(), values.end(), v);
+    if (it == values.begin()) return "true";
+    return neg(le[it - values.begin() - 1]);
+  }
+  // literals of a clause that excludes x == v
+  std::vector<std::string> not_equal(long v) const { return {neg(at_most(v)), at_most(v - 1)}; }
+  int value(const std::map<std::string, bool>& m) const {
+    for (size_t i = 0; i < values.size(); ++i)
+      if (truth(m, le[i])) return values[i];
+    return values.back();
+  }
+};
+
+ladder make_ladder(builder& b, const std::string& stem, std::vector<int> values, bool held) {
+  std::sort(values.begin(), values.end());
+  values.erase(std::unique(values.begin(), values.end()), values.end());
+  ladder l;
+  l.values = values;
+  for (size_t i = 0; i + 1 < values.size(); ++i) l.le.push_back(b.var(name(stem, {values[i]}), held));
+  l.le.push_back("true");
+  for (size_t i = 0; i + 2 < values.size(); ++i) b.clause("", {neg(l.le[i]), l.le[i + 1]});
+  return l;
+}
+
+std::vector<int> range(int first, int last, int step = 1) {
+  std::vector<int> v;
+  for (int x = first; x <= last; x += step) v.push_back(x);
+  return v;
+}
+
+// ---- diffusion-break lower bound: trails that cover each row's diffusion graph ----
+int row_columns(const netlist& n, row_kind row) {
+  std::map<std::string, std::string> parent;
+  std::function<std::string(const std::string&)> find = [&](const std::string& x) {
+    auto it = parent.find(x);
+    if (it == parent.end()) return parent[x] = x;
+    return it->second == x ? x : it->second = find(it->second);
+  };
+  std::map<std::string, int> degree;
+  int fingers = 0;
+  for (const auto& d : n.devices) {
+    if (d.row != row) continue;
+    fingers += d.ng;
+    // an even finger count ends on one terminal, so it adds no odd end; joining both nets keeps the bound low
+    parent[find(d.source)] = find(d.drain);
+    if (d.ng % 2 == 1) ++degree[d.source], ++degree[d.drain];
+    else degree[d.source] += 0;
+  }
+  if (fingers == 0) return 0;
+  std::map<std::string, int> odd;
+  std::set<std::string> roots;
+  for (const auto& [net, p] : parent) {
+    roots.insert(find(net));
+    if (degree[net] % 2 == 1) ++odd[find(net)];
+  }
+  int trails = 0;
+  for (const auto& r : roots) trails += std::max(1, odd[r] / 2);
+  return fingers + trails - 1;
+}
+
+}  // namespace
+
+int width_lower_bound(const netlist& n) {
+  int cols = std::max(row_columns(n, row_kind::nmos), row_columns(n, row_kind::pmos));
+  int width = 2 * edge_margin() + cols * least_pitch();
+  return (width + site_width - 1) / site_width;
+}
+
+// ============================================================================
+// model
+// ============================================================================
+struct cell_problem::impl {
+  // devices that share one gate contact: one device, or a P and N pair
+  struct group {
+    std::vector<size_t>      devices;
+    std::string              net, signature;
+    int                      ng = 1;
+    bool                     rows[2] = {false, false};
+    ladder                   start;
+    std::vector<std::string> start_eq, occupies, offset, track, at;
+  };
+  struct trunk_vars {
+    std::string                           en, el, er;
+    std::vector<std::string>              track, cover;
+    std::vector<std::vector<std::string>> on;   // [track][column]
+    ladder                                lo, hi;
+  };
+  struct net_info {
+    std::string             name;
+    bool                    pin = false, supply = false;
+    int                     half = 0;
+    std::string             multi = "false";   // joined by trunks
+    std::vector<trunk_vars> trunks;
+  };
+  // vertical Metal1: a diffusion strap, a gate pad or a joiner between two trunks
+  struct strap_vars {
+    enum kind_t { slot, gate, joiner } kind;
+    std::string              id;
+    int                      row = -1, column = -1, trunk = -1;
+    size_t                   group = 0;
+    int                      net = -1;   // fixed net, or -1 for a diffusion slot
+    std::string              present;
+    std::vector<std::string> at;         // [column]
+    ladder                   y0, y1;
+  };
+
+  const netlist&  n;
+  problem_options o;
+  builder         b;
+  std::string     text;
+
+  std::vector<int>         pitches;
+  std::vector<std::string> pitch_lit;
+  int                      C = 0;   // gate columns in the model
+  std::vector<int>         tracks, gate_tracks;
+  std::vector<int>         site_y[2], site_need[2];
+  std::vector<std::string> sites_lit;
+  ladder                   xl, ncol;
+  std::vector<std::string> used_column;   // [c] column c is inside the cell's columns
+
+  std::vector<group>       groups;
+  std::vector<size_t>      group_of;
+  std::vector<std::string> flip;
+  std::vector<net_info>    nets;
+  std::vector<std::vector<std::vector<std::string>>> dn;   // [row][column][net]
+  std::vector<std::vector<std::string>>              present_slot;
+  std::vector<std::vector<std::vector<std::string>>> cu;   // [row][column][site]
+  std::vector<std::string>                           contact_lits;
+  std::vector<strap_vars>                            straps;
+  std::map<std::pair<int, int>, size_t>              slot_strap;
+
+  impl(const netlist& nl, const problem_options& opt) : n(nl), o(opt) {}
+
+  int net_index(const std::string& s) const { return n.net_id(s); }
+  std::string samenet(const strap_vars& e, int a) const {
+    if (e.kind == strap_vars::slot) return dn[e.row][e.column][a];
+    return e.net == a ? "true" : "false";
+  }
+
+  void check_netlist();
+  void geometry();
+  void widths();
+  void placement_vars();
+  void diffusion();
+  void net_vars();
+  void strap_vars_all();
+  void contacts();
+  void attachments();
+  void strap_spacing();
+  void trunk_spacing();
+  void gate_vars();
+  void pin_access();
+  void metal1_area();
+  void symmetry();
+};
+
+// ---- netlist checks the model relies on ----
+void cell_problem::impl::check_netlist() {
+  for (const auto& d : n.devices) {
+    const char* wrong = d.row == row_kind::nmos ? "VDD" : "VSS";
+    if (d.drain == wrong || d.source == wrong)
+      throw stage_error(n.cell + ": model: " + d.name + " has " + wrong + " on its row, which is not encoded");
+    if (n.is_supply(d.gate)) throw stage_error(n.cell + ": model: a gate on " + d.gate + " is not encoded");
+  }
+  std::set<std::string> touched;
+  for (const auto& d : n.devices) touched.insert({d.drain, d.gate, d.source});
+  for (const auto& p : n.ports)
+    if (n.is_pin(p.name) && !touched.count(p.name))
+      throw stage_error(n.cell + ": model: pin " + p.name + " touches no device");
+}
+
+// ---- tracks, contact sites and the column count ----
+void cell_problem::impl::geometry() {
+  pitches = candidate_pitches();
+  int greatest = o.greatest_sites * site_width;
+  int most = 0;
+  for (const auto& d : n.devices) most += d.ng + 1;
+  C = o.every_column ? std::min(most, greatest / pitches.front())
+                     : std::min(most, std::max(0, (greatest - 2 * edge_margin()) / least_pitch()));
+
+  int n_top = nmos_active_bottom, p_bottom = pmos_active_top, widest[2] = {0, 0};
+  for (const auto& d : n.devices) {
+    int r = d.row == row_kind::pmos;
+    widest[r] = std::max(widest[r], d.finger);
+    if (r == 0) n_top = std::max(n_top, nmos_active_bottom + d.finger);
+    else p_bottom = std::min(p_bottom, pmos_active_top - d.finger);
+  }
+  for (int i = 0; i < usable_track_count; ++i) {
+    int y = usable_tracks[i];
+    tracks.push_back(y);
+    bool clear = y - cnt_a / 2 - cnt_e >= n_top && y + cnt_a / 2 + cnt_e <= p_bottom &&
+                 y - bar_half - gat_d >= n_top && y + bar_half + gat_d <= p_bottom;
+    if (clear) gate_tracks.push_back(y);
+  }
+  if (gate_tracks.empty()) throw stage_error(n.cell + ": model: no Metal1 track clears both Activ rows for a gate contact");
+
+  // contact sites from the row's Activ edge; each needs a finger at least this wide
+  int edge_to_centre = cnt_c + cnt_a / 2;
+  for (int k = 0;; ++k) {
+    int need = 2 * edge_to_centre + k * (cnt_a + cnt_b);
+    bool any_row = false;
+    for (int r = 0; r < 2; ++r)
+      if (need <= widest[r]) {
+        site_y[r].push_back(r == 0 ? nmos_active_bottom + edge_to_centre + k * (cnt_a + cnt_b)
+                                   : pmos_active_top - edge_to_centre - k * (cnt_a + cnt_b));
+        site_need[r].push_back(need);
+        any_row = true;
+      }
+    if (!any_row) break;
+  }
+}
+
+// ---- width, pitch and margins ----
+void cell_problem::impl::widths() {
+  for (int w = o.least_sites; w <= o.greatest_sites; ++w) sites_lit.push_back(b.var(name("sites", {w})));
+  b.at_most_one(sites_lit);
+
+  for (int p : pitches) pitch_lit.push_back(b.var(name("cs", {(p - gat_a - cnt_a) / 2}), true));
+  b.exactly_one(pitch_lit);
+  for (const auto& r : pitch_rules)
+    for (size_t i = 0; i < pitches.size(); ++i)
+      if (pitches[i] < r.least) b.clause(r.name, {neg(pitch_lit[i])});
+
+  int widest_margin = edge_margin() + site_width - grid;
+  xl = make_ladder(b, "xl", range(0, widest_margin, grid), true);
+  ncol = make_ladder(b, "ncol", range(1, std::max(1, C)), true);
+  for (int c = 0; c < C; ++c) used_column.push_back(ncol.at_least(c + 1));
+
+  for (const auto& r : edge_rules) {
+    b.clause(r.name, {xl.at_least(r.least)});
+    for (size_t i = 0; i < pitches.size(); ++i)
+      for (int cols = 1; cols <= C; ++cols)
+        for (int w = o.least_sites; w <= o.greatest_sites; ++w)
+          b.clause(r.name, {neg(pitch_lit[i]), neg(used_column[cols - 1]), neg(sites_lit[w - o.least_sites]),
+                            xl.at_most(static_cast<long>(w) * site_width - cols * pitches[i] - r.least)});
+  }
+}
+
+// ---- device groups, columns and flips ----
+void cell_problem::impl::placement_vars() {
+  std::vector<bool> taken(n.devices.size(), false);
+  group_of.assign(n.devices.size(), 0);
+  for (size_t i = 0; i < n.devices.size(); ++i) {
+    if (taken[i]) continue;
+    group g;
+    g.devices = {i};
+    taken[i] = true;
+    const auto& d = n.devices[i];
+    for (size_t j = i + 1; j < n.devices.size(); ++j) {
+      const auto& e = n.devices[j];
+      if (!taken[j] && e.row != d.row && e.gate == d.gate && e.ng == d.ng) {
+        g.devices.push_back(j);
+        taken[j] = true;
+        break;
+      }
+    }
+    g.net = d.gate;
+    g.ng  = d.ng;
+    std::vector<std::string> sig;
+    for (size_t k : g.devices) {
+      const auto& e = n.devices[k];
+      g.rows[e.row == row_kind::pmos] = true;
+      sig.push_back(std::to_string(e.row == row_kind::pmos) + " " + e.drain + " " + e.gate + " " + e.source + " " +
+                    std::to_string(e.w) + " " + std::to_string(e.l) + " " + std::to_string(e.ng));
+    }
+    std::sort(sig.begin(), sig.end());
+    for (const auto& s : sig) g.signature += s + ";";
+    for (size_t k : g.devices) group_of[k] = groups.size();
+    groups.push_back(g);
+  }
+
+  for (size_t i = 0; i < n.devices.size(); ++i) flip.push_back(b.var(name("f", {static_cast<long>(i)}), true));
+
+  for (size_t gi = 0; gi < groups.size(); ++gi) {
+    auto& g = groups[gi];
+    long G = static_cast<long>(gi);
+    int last_start = C - g.ng;
+    if (last_start < 0) {
+      b.clause("device_span", {});
+      last_start = 0;
+    }
+    g.start = make_ladder(b, name("st", {G}), range(0, last_start), true);
+    for (int s = 0; s <= last_start; ++s) {
+      g.start_eq.push_back(b.both(name("se", {G, s}), {g.start.at_most(s), g.start.at_least(s)}));
+      if (s + g.ng - 1 < C) b.clause("device_span", {neg(g.start.at_least(s)), used_column[s + g.ng - 1]});
+    }
+    for (int c = 0; c < C; ++c)
+      g.occupies.push_back(b.both(name("oc", {G, c}), {g.start.at_most(c), g.start.at_least(c - g.ng + 1)}));
+  }
+
+  // one finger per row and column, and one gate net per column
+  for (size_t gi = 0; gi < groups.size(); ++gi)
+    for (size_t hi = gi + 1; hi < groups.size(); ++hi) {
+      const auto& g = groups[gi];
+      const auto& h = groups[hi];
+      bool share_row = (g.rows[0] && h.rows[0]) || (g.rows[1] && h.rows[1]);
+      if (!share_row && g.net == h.net) continue;
+      for (int c = 0; c < C; ++c)
+        b.clause(share_row ? "row_overlap" : "split_poly", {neg(g.occupies[c]), neg(h.occupies[c])});
+    }
+}
+
+// ---- diffusion net of every column ----
+void cell_problem::impl::diffusion() {
+  size_t nets_count = n.nets.size();
+  dn.assign(2, std::vector<std::vector<std::string>>(C + 1, std::vector<std::string>(nets_count, "false")));
+  for (int r = 0; r < 2; ++r)
+    for (int j = 0; j <= C; ++j) {
+      std::vector<std::vector<std::string>> terms(nets_count);
+      for (size_t i = 0; i < n.devices.size(); ++i) {
+        const auto& d = n.devices[i];
+        if ((d.row == row_kind::pmos) != (r == 1)) continue;
+        const auto& g = groups[group_of[i]];
+        for (int s = 0; s < static_cast<int>(g.start_eq.size()); ++s) {
+          int p = j - s;
+          if (p < 0 || p > d.ng) continue;
+          // an unflipped device has its source at even ends
+          bool odd = p % 2 == 1;
+          for (const std::string* net : {&d.source, &d.drain}) {
+            bool want_flip = (net == &d.source) == odd;
+            std::string f = d.source == d.drain ? "true" : want_flip ? flip[i] : neg(flip[i]);
+            int a = net_index(*net);
+            terms[a].push_back(f == "true" ? g.start_eq[s] : "(and " + g.start_eq[s] + " " + f + ")");
+            if (d.source == d.drain) break;
+          }
+        }
+      }
+      for (size_t a = 0; a < nets_count; ++a)
+        dn[r][j][a] = b.either(name("dn", {r, j, static_cast<long>(a)}), terms[a]);
+      for (size_t a = 0; a < nets_count; ++a)
+        for (size_t c = a + 1; c < nets_count; ++c) b.clause("diffusion_net", {neg(dn[r][j][a]), neg(dn[r][j][c])});
+    }
+
+  // a single empty column between two fingers is a diffusion break at the Activ spacing
+  std::vector<std::string> row_used[2], gaps;
+  for (int r = 0; r < 2; ++r)
+    for (int c = 0; c < C; ++c) {
+      std::vector<std::string> in_row;
+      for (const auto& g : groups)
+        if (g.rows[r]) in_row.push_back(g.occupies[c]);
+      row_used[r].push_back(b.either(name("ru", {r, c}), in_row));
+    }
+  for (int r = 0; r < 2; ++r)
+    for (int c = 1; c + 1 < C; ++c)
+      gaps.push_back(b.both(name("gap", {r, c}), {row_used[r][c - 1], neg(row_used[r][c]), row_used[r][c + 1]}));
+  std::string gap_one = b.either("gap_one", gaps);
+  for (size_t i = 0; i < pitches.size(); ++i)
+    if (pitches[i] < active_space_pitch) b.clause("active_space", {neg(gap_one), neg(pitch_lit[i])});
+}
+
+// ---- nets and their trunks ----
+void cell_problem::impl::net_vars() {
+  std::map<std::string, int> gate_count, ends;
+  for (const auto& g : groups) ++gate_count[g.net];
+  for (const auto& d : n.devices) ends[d.drain] += 1, ends[d.source] += 1;
+
+  for (size_t a = 0; a < n.nets.size(); ++a) {
+    net_info info;
+    info.name   = n.nets[a];
+    info.supply = n.is_supply(info.name);
+    info.pin    = n.is_pin(info.name);
+    info.half   = info.pin ? pin_half : wire_half;
+    int gates = gate_count[info.name], diffusion_ends = ends[info.name];
+    if (info.supply) {
+      nets.push_back(info);
+      continue;
+    }
+    // a net on one diffusion column alone needs no contact (a series node, or an open end)
+    if (info.pin || gates >= 2 || (gates == 1 && diffusion_ends >= 1)) info.multi = "true";
+    else if (gates == 0 && diffusion_ends >= 2) {
+      std::vector<std::string> slots;
+      for (int r = 0; r < 2; ++r)
+        for (int j = 0; j <= C; ++j)
+          if (dn[r][j][a] != "false") slots.push_back(dn[r][j][a]);
+      std::string m = b.var(name("multi", {static_cast<long>(a)}));
+      b.out << "(assert (= " << m << " ((_ at-least 2)";
+      for (const auto& s : slots) b.out << " " << s;
+      b.out << ")))\n";
+      info.multi = m;
+    }
+
+    if (info.multi != "false") {
+      int count = info.pin || gates + diffusion_ends >= 4 ? 3 : 2;
+      for (int k = 0; k < count; ++k) {
+        long A = static_cast<long>(a);
+        trunk_vars t;
+        t.en = k == 0 ? (info.multi == "true" ? "true" : info.multi) : b.var(name("te", {A, k}), true);
+        if (k > 0) b.clause("", {neg(t.en), info.trunks[k - 1].en});
+        t.el = b.var(name("tl", {A, k}), true);
+        t.er = b.var(name("tr", {A, k}), true);
+        for (size_t y = 0; y < tracks.size(); ++y) t.track.push_back(b.var(name("tt", {A, k, static_cast<long>(y)}), true));
+        b.exactly_one(t.track);
+        t.lo = make_ladder(b, name("lo", {A, k}), range(0, C), true);
+        t.hi = make_ladder(b, name("hi", {A, k}), range(0, C), true);
+        for (int j = 0; j < C; ++j) b.clause("", {t.lo.at_most(j), t.hi.at_least(j + 1)});
+        for (int j = 1; j <= C; ++j) b.clause("", {neg(t.hi.at_least(j)), used_column[j - 1]});
+        // an edge run fixes the unused end, so one trunk has one encoding
+        for (int j = 1; j <= C; ++j) b.clause("", {neg(t.er), neg(t.hi.at_least(j)), t.lo.at_least(j)});
+        for (int j = 0; j < C; ++j) b.clause("", {neg(t.el), neg(t.lo.at_most(j)), t.hi.at_most(j)});
+        b.clause("", {neg(t.el), neg(t.er), t.lo.at_most(0)});
+        b.clause("", {t.en, neg(t.el)});
+        b.clause("", {t.en, neg(t.er)});
+        b.clause("", {t.en, t.track[0]});
+        b.clause("", {t.en, t.lo.at_most(0)});
+        b.clause("", {t.en, t.hi.at_most(0)});
+        for (int j = 0; j <= C; ++j) {
+          std::string left  = b.either(name("cl", {A, k, j}), {t.lo.at_most(j), t.el});
+          std::string right = b.either(name("cr", {A, k, j}), {t.hi.at_least(j), t.er});
+          t.cover.push_back(b.both(name("cv", {A, k, j}), {t.en, left, right}));
+        }
+        t.on.assign(tracks.size(), {});
+        for (size_t y = 0; y < tracks.size(); ++y)
+          for (int j = 0; j <= C; ++j)
+            t.on[y].push_back(b.both(name("on", {A, k, static_cast<long>(y), j}), {t.track[y], t.cover[j]}));
+        info.trunks.push_back(t);
+      }
+    }
+    nets.push_back(info);
+  }
+}
+
+// ---- gate contacts: a head beside a finger of the group, on a gate track ----
+void cell_problem::impl::gate_vars() {
+  for (size_t gi = 0; gi < groups.size(); ++gi) {
+    auto& g = groups[gi];
+    long G = static_cast<long>(gi);
+    for (int k = 0; k <= g.ng; ++k) g.offset.push_back(b.var(name("go", {G, k}), true));
+    b.exactly_one(g.offset);
+    for (size_t t = 0; t < gate_tracks.size(); ++t) g.track.push_back(b.var(name("gt", {G, static_cast<long>(t)}), true));
+    b.exactly_one(g.track);
+    for (int j = 0; j <= C; ++j) {
+      std::vector<std::string> ways;
+      for (int s = 0; s < static_cast<int>(g.start_eq.size()); ++s)
+        if (j - s >= 0 && j - s <= g.ng) ways.push_back("(and " + g.start_eq[s] + " " + g.offset[j - s] + ")");
+      g.at.push_back(b.either(name("ga", {G, j}), ways));
+    }
+  }
+
+  // no other gate net on either side of a contact head
+  for (size_t gi = 0; gi < groups.size(); ++gi)
+    for (size_t hi = 0; hi < groups.size(); ++hi) {
+      if (groups[gi].net == groups[hi].net) continue;
+      for (int j = 0; j <= C; ++j)
+        for (int c : {j - 1, j})
+          if (c >= 0 && c < C) b.clause("contact_flank", {neg(groups[gi].at[j]), neg(groups[hi].occupies[c])});
+    }
+}
+
+// ---- vertical Metal1 and its end positions ----
+void cell_problem::impl::strap_vars_all() {
+  std::vector<int> low = {0, signal_low}, high = {row_height, signal_high};
+  for (int r = 0; r < 2; ++r)
+    for (int y : site_y[r]) low.push_back(y - pad_half), high.push_back(y + pad_half);
+  for (int y : tracks)
+    for (int h : {wire_half, pin_half, pad_half}) low.push_back(y - h), high.push_back(y + h);
+
+  auto add = [&](strap_vars e) {
+    e.y0 = make_ladder(b, "y0_" + e.id, low, false);
+    e.y1 = make_ladder(b, "y1_" + e.id, high, false);
+    straps.push_back(e);
+  };
+
+  // diffusion straps: a rail net, or a net with more than one terminal
+  present_slot.assign(2, std::vector<std::string>(C + 1, "false"));
+  for (int r = 0; r < 2; ++r)
+    for (int j = 0; j <= C; ++j) {
+      std::vector<std::string> needed;
+      for (size_t a = 0; a < nets.size(); ++a) {
+        if (dn[r][j][a] == "false") continue;
+        std::string need = nets[a].supply ? "true" : nets[a].multi;
+        needed.push_back(b.both(name("pn", {r, j, static_cast<long>(a)}), {dn[r][j][a], need}));
+      }
+      strap_vars e;
+      e.kind    = strap_vars::slot;
+      e.id      = "s" + std::to_string(r) + "_" + std::to_string(j);
+      e.row     = r;
+      e.column  = j;
+      e.present = present_slot[r][j] = b.either(name("ps", {r, j}), needed);
+      for (int c = 0; c <= C; ++c) e.at.push_back(c == j ? "true" : "false");
+      slot_strap[{r, j}] = straps.size();
+      add(e);
+    }
+
+  for (size_t gi = 0; gi < groups.size(); ++gi) {
+    strap_vars e;
+    e.kind    = strap_vars::gate;
+    e.id      = "g" + std::to_string(gi);
+    e.group   = gi;
+    e.net     = net_index(groups[gi].net);
+    e.present = "true";
+    e.at      = groups[gi].at;
+    add(e);
+    const auto& s = straps.back();
+    for (size_t t = 0; t < gate_tracks.size(); ++t) {
+      b.clause("gate_pad", {neg(groups[gi].track[t]), s.y0.at_most(gate_tracks[t] - pad_half)});
+      b.clause("gate_pad", {neg(groups[gi].track[t]), s.y1.at_least(gate_tracks[t] + pad_half)});
+    }
+  }
+
+  // a joiner ties trunk k of a net to its first trunk
+  for (size_t a = 0; a < nets.size(); ++a)
+    for (size_t k = 1; k < nets[a].trunks.size(); ++k) {
+      const auto& first = nets[a].trunks[0];
+      const auto& t     = nets[a].trunks[k];
+      strap_vars e;
+      e.kind    = strap_vars::joiner;
+      e.id      = "j" + std::to_string(a) + "_" + std::to_string(k);
+      e.net     = static_cast<int>(a);
+      e.trunk   = static_cast<int>(k);
+      e.present = t.en;
+      for (int j = 0; j <= C; ++j) e.at.push_back(b.var(name("jn", {static_cast<long>(a), static_cast<long>(k), j}), true));
+      b.at_most_one(e.at);
+      std::vector<std::string> somewhere = {neg(t.en)};
+      somewhere.insert(somewhere.end(), e.at.begin(), e.at.end());
+      b.clause("attach", somewhere);
+      for (int j = 0; j <= C; ++j) {
+        b.clause("attach", {neg(e.at[j]), t.en});
+        b.clause("attach", {neg(e.at[j]), first.cover[j]});
+        b.clause("attach", {neg(e.at[j]), t.cover[j]});
+        if (j > 0) b.clause("attach", {neg(e.at[j]), used_column[j - 1]});
+      }
+      add(e);
+      const auto& s = straps.back();
+      int h = nets[a].half;
+      for (const auto* end : {&first, &t})
+        for (size_t y = 0; y < tracks.size(); ++y) {
+          b.clause("attach", {neg(t.en), neg(end->track[y]), s.y0.at_most(tracks[y] - h)});
+          b.clause("attach", {neg(t.en), neg(end->track[y]), s.y1.at_least(tracks[y] + h)});
+        }
+    }
+}
+
+// ---- diffusion contacts, rails and the signal band ----
+void cell_problem::impl::contacts() {
+  int vss = net_index("VSS"), vdd = net_index("VDD");
+  cu.assign(2, std::vector<std::vector<std::string>>(C + 1));
+  for (int r = 0; r < 2; ++r)
+    for (int j = 0; j <= C; ++j) {
+      const auto& e = straps[slot_strap[{r, j}]];
+      std::vector<std::string> any_site = {neg(e.present)};
+      for (size_t k = 0; k < site_y[r].size(); ++k) {
+        std::string lit = b.var(name("cu", {r, j, static_cast<long>(k)}));
+        cu[r][j].push_back(lit);
+        contact_lits.push_back(lit);
+        any_site.push_back(lit);
+        b.clause("contact_sites", {neg(lit), e.present});
+        for (const auto& g : groups)
+          for (size_t i : g.devices) {
+            const auto& d = n.devices[i];
+            if ((d.row == row_kind::pmos) != (r == 1) || d.finger >= site_need[r][k]) continue;
+            for (int c : {j - 1, j})
+              if (c >= 0 && c < C) b.clause("contact_sites", {neg(lit), neg(g.occupies[c])});
+          }
+        b.clause("contact_sites", {neg(lit), e.y0.at_most(site_y[r][k] - pad_half)});
+        b.clause("contact_sites", {neg(lit), e.y1.at_least(site_y[r][k] + pad_half)});
+      }
+      b.clause("contact_sites", any_site);
+
+      if (r == 0) {
+        b.clause("rail_space", {neg(dn[0][j][vss]), e.y0.at_most(0)});
+        b.clause("rail_space", {neg(e.present), dn[0][j][vss], e.y0.at_least(signal_low)});
+        b.clause("rail_space", {neg(e.present), e.y1.at_most(signal_high)});
+      } else {
+        b.clause("rail_space", {neg(dn[1][j][vdd]), e.y1.at_least(row_height)});
+        b.clause("rail_space", {neg(e.present), dn[1][j][vdd], e.y1.at_most(signal_high)});
+        b.clause("rail_space", {neg(e.present), e.y0.at_least(signal_low)});
+      }
+    }
+  for (const auto& e : straps)
+    if (e.kind != strap_vars::slot) {
+      b.clause("rail_space", {neg(e.present), e.y0.at_least(signal_low)});
+      b.clause("rail_space", {neg(e.present), e.y1.at_most(signal_high)});
+    }
+}
+
+// ---- every terminal of a routed net reaches one of its trunks ----
+void cell_problem::impl::attachments() {
+  for (size_t a = 0; a < nets.size(); ++a) {
+    const auto& info = nets[a];
+    if (info.trunks.empty()) continue;
+    long A = static_cast<long>(a);
+    std::vector<std::vector<std::string>> users(info.trunks.size());
+    auto reach = [&](const std::string& at, const strap_vars& e, const trunk_vars& t) {
+      for (size_t y = 0; y < tracks.size(); ++y) {
+        b.clause("attach", {neg(at), neg(t.track[y]), e.y0.at_most(tracks[y] - info.half)});
+        b.clause("attach", {neg(at), neg(t.track[y]), e.y1.at_least(tracks[y] + info.half)});
+      }
+    };
+
+    for (int r = 0; r < 2; ++r)
+      for (int j = 0; j <= C; ++j) {
+        if (dn[r][j][a] == "false") continue;
+        const auto& e = straps[slot_strap[{r, j}]];
+        std::vector<std::string> need = {neg(dn[r][j][a]), neg(info.multi)};
+        for (size_t k = 0; k < info.trunks.size(); ++k) {
+          std::string at = b.var(name("as", {r, j, A, static_cast<long>(k)}), true);
+          need.push_back(at);
+          users[k].push_back(at);
+          b.clause("attach", {neg(at), dn[r][j][a]});
+          b.clause("attach", {neg(at), info.trunks[k].cover[j]});
+          reach(at, e, info.trunks[k]);
+        }
+        b.clause("attach", need);
+      }
+
+    for (const auto& e : straps) {
+      if (e.kind != strap_vars::gate || e.net != static_cast<int>(a)) continue;
+      std::vector<std::string> need;
+      for (size_t k = 0; k < info.trunks.size(); ++k) {
+        std::string at = b.var(name("ag", {static_cast<long>(e.group), static_cast<long>(k)}), true);
+        need.push_back(at);
+        users[k].push_back(at);
+        b.clause("attach", {neg(at), info.trunks[k].en});
+        for (int j = 0; j <= C; ++j) b.clause("attach", {neg(at), neg(e.at[j]), info.trunks[k].cover[j]});
+        reach(at, e, info.trunks[k]);
+      }
+      b.clause("attach", need);
+    }
+
+    // a further trunk serves a terminal of its own
+    for (size_t k = 1; k < info.trunks.size(); ++k) {
+      std::vector<std::string> served = {neg(info.trunks[k].en)};
+      served.insert(served.end(), users[k].begin(), users[k].end());
+      b.clause("attach", served);
+    }
+  }
+}
+
+// ---- straps in one column: apart by M1.b, or one net joined ----
+void cell_problem::impl::strap_spacing() {
+  auto below = [&](const strap_vars& e, const strap_vars& f, size_t u, size_t w) {
+    std::string lit = b.var(name("sb", {static_cast<long>(u), static_cast<long>(w)}));
+    for (int v : e.y1.values) b.clause("", {neg(lit), neg(e.y1.at_least(v)), f.y0.at_least(v + m1_b)});
+    return lit;
+  };
+  auto joined = [&](const strap_vars& e, const strap_vars& f, const std::string& same, size_t u, size_t w) {
+    std::string lit = b.var(name("sj", {static_cast<long>(u), static_cast<long>(w)}));
+    b.clause("", {neg(lit), same});
+    for (int v : e.y0.values) b.clause("", {neg(lit), neg(e.y0.at_least(v)), f.y1.at_least(v)});
+    for (int v : f.y0.values) b.clause("", {neg(lit), neg(f.y0.at_least(v)), e.y1.at_least(v)});
+    return lit;
+  };
+  // rows and gate pads keep their order: N diffusion, gate pad, P diffusion
+  auto rank = [](const strap_vars& s) {
+    return s.kind == strap_vars::slot ? (s.row == 0 ? 0 : 2) : s.kind == strap_vars::gate ? 1 : -1;
+  };
+
+  for (size_t u = 0; u < straps.size(); ++u)
+    for (size_t w = u + 1; w < straps.size(); ++w) {
+      const auto& e = straps[u];
+      const auto& f = straps[w];
+      if (e.kind == strap_vars::slot && f.kind == strap_vars::slot && e.column != f.column) continue;
+      std::vector<std::string> common;
+      for (int j = 0; j <= C; ++j)
+        if (e.at[j] != "false" && f.at[j] != "false")
+          common.push_back(b.both(name("cj", {static_cast<long>(u), static_cast<long>(w), j}), {e.at[j], f.at[j]}));
+      std::string colocated = b.either(name("co", {static_cast<long>(u), static_cast<long>(w)}), common);
+      if (colocated == "false") continue;
+
+      std::string same;
+      if (e.kind == strap_vars::slot && f.kind == strap_vars::slot) {
+        std::vector<std::string> shared;
+        for (size_t a = 0; a < nets.size(); ++a)
+          if (!nets[a].supply && dn[e.row][e.column][a] != "false" && dn[f.row][f.column][a] != "false")
+            shared.push_back("(and " + dn[e.row][e.column][a] + " " + dn[f.row][f.column][a] + ")");
+        same = b.either(name("sn", {static_cast<long>(u), static_cast<long>(w)}), shared);
+      } else if (e.kind == strap_vars::slot) same = samenet(e, f.net);
+      else same = samenet(f, e.net);
+
+      std::vector<std::string> options = {neg(e.present), neg(f.present), neg(colocated)};
+      if (rank(e) < 0 || rank(f) < 0 || rank(e) < rank(f)) options.push_back(below(e, f, u, w));
+      if (rank(e) < 0 || rank(f) < 0 || rank(f) < rank(e)) options.push_back(below(f, e, w, u));
+      if (same != "false") options.push_back(joined(e, f, same, u, w));
+      b.clause("strap_space", options);
+    }
+}
+
+// ---- trunks against trunks and straps ----
+void cell_problem::impl::trunk_spacing() {
+  for (size_t a = 0; a < nets.size(); ++a)
+    for (size_t c = a + 1; c < nets.size(); ++c)
+      for (const auto& t : nets[a].trunks)
+        for (const auto& s : nets[c].trunks)
+          for (size_t y = 0; y < tracks.size(); ++y)
+            for (int j = 0; j <= C; ++j) b.clause("trunk_space", {neg(t.on[y][j]), neg(s.on[y][j])});
+
+  for (size_t a = 0; a < nets.size(); ++a) {
+    if (nets[a].trunks.empty()) continue;
+    int h = nets[a].half;
+    for (size_t y = 0; y < tracks.size(); ++y) {
+      int ty = tracks[y];
+      for (size_t u = 0; u < straps.size(); ++u) {
+        const auto& e = straps[u];
+        std::string same = samenet(e, static_cast<int>(a));
+        std::string join = same == "false" ? "false"
+                                           : b.both(name("jt", {static_cast<long>(u), static_cast<long>(a), static_cast<long>(y)}),
+                                                    {same, e.y0.at_most(ty + h), e.y1.at_least(ty - h)});
+        std::string clear_below = e.y1.at_most(ty - h - m1_b), clear_above = e.y0.at_least(ty + h + m1_b);
+        for (const auto& t : nets[a].trunks)
+          for (int j = 0; j <= C; ++j)
+            if (e.at[j] != "false")
+              b.clause("trunk_cross", {neg(t.on[y][j]), neg(e.present), neg(e.at[j]), clear_below, clear_above, join});
+      }
+    }
+  }
+}
+
+// ---- pins: two Via1 landings at the block's Metal2 phase, so one at every phase ----
+void cell_problem::impl::pin_access() {
+  int greatest = o.greatest_sites * site_width;
+  for (size_t a = 0; a < nets.size(); ++a) {
+    if (!nets[a].pin) continue;
+    std::vector<std::string> options;
+    for (size_t k = 0; k < nets[a].trunks.size(); ++k) {
+      const auto& t = nets[a].trunks[k];
+      for (int m = 0; m2_offset + (m + 1) * m2_pitch + edge_gap + via_inset <= greatest; ++m) {
+        int left = m2_offset + m * m2_pitch, right = left + m2_pitch;
+        if (left < edge_gap + via_inset) continue;
+        std::string pa = b.var(name("pa", {static_cast<long>(a), static_cast<long>(k), m}));
+        options.push_back(pa);
+        b.clause("pin_access", {neg(pa), t.en});
+        if (left < edge_gap + via_inset) b.clause("pin_access", {neg(pa), neg(t.el)});
+        for (size_t i = 0; i < pitches.size(); ++i)
+          for (int j = 0; j <= C; ++j) {
+            std::vector<std::string> lo = {neg(pa), t.el, neg(pitch_lit[i])}, hi = {neg(pa), t.er, neg(pitch_lit[i])};
+            for (const auto& l : t.lo.not_equal(j)) lo.push_back(l);
+            for (const auto& l : t.hi.not_equal(j)) hi.push_back(l);
+            lo.push_back(xl.at_most(static_cast<long>(left) - via_inset + strap_half - j * pitches[i]));
+            hi.push_back(xl.at_least(static_cast<long>(right) + via_inset - strap_half - j * pitches[i]));
+            b.clause("pin_access", lo);
+            b.clause("pin_access", hi);
+          }
+        for (int w = o.least_sites; w <= o.greatest_sites; ++w)
+          if (w * site_width - edge_gap - via_inset < right)
+            b.clause("pin_access", {neg(pa), neg(t.er), neg(sites_lit[w - o.least_sites])});
+      }
+    }
+    b.clause("pin_access", options);
+  }
+}
+
+// ---- every Metal1 piece meets M1.d ----
+void cell_problem::impl::metal1_area() {
+  std::map<size_t, std::string> long_enough;
+  auto long_strap = [&](size_t u) {
+    auto it = long_enough.find(u);
+    if (it != long_enough.end()) return it->second;
+    const auto& e = straps[u];
+    std::string lit = b.var(name("lg", {static_cast<long>(u)}));
+    for (int v : e.y0.values) b.clause("", {neg(lit), neg(e.y0.at_least(v)), e.y1.at_least(v + area_length)});
+    return long_enough[u] = lit;
+  };
+
+  // a gate pad of a net with no other terminal stands alone
+  for (size_t u = 0; u < straps.size(); ++u) {
+    const auto& e = straps[u];
+    if (e.kind != strap_vars::gate || !nets[e.net].trunks.empty()) continue;
+    for (int v : e.y0.values) b.clause("metal1_area", {neg(e.y0.at_least(v)), e.y1.at_least(v + area_length)});
+  }
+
+  // a routed net holds a trunk over two columns, or a long strap
+  for (size_t a = 0; a < nets.size(); ++a) {
+    const auto& info = nets[a];
+    if (info.trunks.empty()) continue;
+    long A = static_cast<long>(a);
+    std::vector<std::string> options = {neg(info.multi)};
+    for (size_t k = 0; k < info.trunks.size(); ++k) {
+      std::vector<std::string> spans;
+      for (int j = 0; j < C; ++j)
+        spans.push_back(b.both(name("s2", {A, static_cast<long>(k), j}), {info.trunks[k].cover[j], info.trunks[k].cover[j + 1]}));
+      options.push_back(b.either(name("sp", {A, static_cast<long>(k)}), spans));
+    }
+    for (size_t u = 0; u < straps.size(); ++u) {
+      std::string same = samenet(straps[u], static_cast<int>(a));
+      if (same == "false") continue;
+      options.push_back(b.both(name("la", {static_cast<long>(u), A}), {same, straps[u].present, long_strap(u)}));
+    }
+    b.clause("metal1_area", options);
+  }
+}
+
+// ---- search narrowing that keeps one image of every layout ----
+void cell_problem::impl::symmetry() {
+  if (!o.symmetry || groups.empty()) return;
+
+  // mirror broken by position: the group with most fingers starts in the left half
+  size_t star = 0;
+  for (size_t gi = 1; gi < groups.size(); ++gi)
+    if (groups[gi].ng > groups[star].ng) star = gi;
+  const auto& g = groups[star];
+  for (int s = 0; s < static_cast<int>(g.start_eq.size()); ++s) {
+    int c = 2 * s + g.ng - 1;
+    b.clause("mirror_break", {neg(g.start.at_least(s)), c < C ? used_column[c] : "false"});
+  }
+
+  // identical groups keep netlist order
+  for (size_t gi = 0; gi < groups.size(); ++gi)
+    for (size_t hi = gi + 1; hi < groups.size(); ++hi) {
+      if (groups[hi].signature != groups[gi].signature) continue;
+      for (int s = 0; s < static_cast<int>(groups[hi].start_eq.size()); ++s)
+        b.clause("identical_order", {neg(groups[hi].start.at_most(s)), groups[gi].start.at_most(s - 1)});
+      break;
+    }
+}
+
+// ============================================================================
+// interface
+// ============================================================================
+cell_problem::cell_problem(const netlist& n, const problem_options& o) : m_(new impl(n, o)) {
+  auto& m = *m_;
+  m.b.out << "; chwgen joint model of " << n.cell << ", " << o.least_sites << " to " << o.greatest_sites
+          << " sites, symmetry " << (o.symmetry ? "broken" : "kept") << "\n";
+  m.check_netlist();
+  m.geometry();
+  m.widths();
+  m.placement_vars();
+  m.diffusion();
+  m.net_vars();
+  m.gate_vars();
+  m.strap_vars_all();
+  m.contacts();
+  m.attachments();
+  m.strap_spacing();
+  m.trunk_spacing();
+  m.pin_access();
+  m.metal1_area();
+  m.symmetry();
+  m.text = m.b.out.str();
+}
+
+cell_problem::~cell_problem() = default;
+
+const std::string&              cell_problem::text() const { return m_->text; }
+const std::vector<std::string>& cell_problem::rules() const { return m_->b.rules; }
+const std::vector<std::string>& cell_problem::constants() const { return m_->b.constants; }
+const std::vector<std::string>& cell_problem::topology() const { return m_->b.topology; }
+const std::vector<std::string>& cell_problem::contacts() const { return m_->contact_lits; }
+int                             cell_problem::columns() const { return m_->C; }
+
+std::string cell_problem::sites_literal(int sites) const {
+  return m_->sites_lit.at(static_cast<size_t>(sites - m_->o.least_sites));
+}
+
+std::vector<std::string> cell_problem::pitches_from(int pitch_nm) const {
+  std::vector<std::string> lits;
+  for (size_t i = 0; i < m_->pitches.size(); ++i)
+    if (m_->pitches[i] >= pitch_nm) lits.push_back(m_->pitch_lit[i]);
+  return lits;
+}
+
+solved_cell cell_problem::read(const std::map<std::string, bool>& v) const {
+  const auto& m = *m_;
+  solved_cell out;
+  placement& p = out.p;
+  for (int w = m.o.least_sites; w <= m.o.greatest_sites; ++w)
+    if (truth(v, m.sites_lit[w - m.o.least_sites])) p.sites = w;
+  for (size_t i = 0; i < m.pitches.size(); ++i)
+    if (truth(v, m.pitch_lit[i])) p.pitch = m.pitches[i];
+  if (p.sites == 0 || p.pitch == 0) throw stage_error(m.n.cell + ": read: the model holds no width or pitch");
+  p.cont_space = (p.pitch - gat_a - cnt_a) / 2;
+  p.x0         = m.xl.value(v);
+  p.columns    = m.ncol.value(v);
+  for (size_t i = 0; i < m.n.devices.size(); ++i) {
+    p.start.push_back(m.groups[m.group_of[i]].start.value(v));
+    p.flip.push_back(truth(v, m.flip[i]) ? 1 : 0);
+  }
+  out.v = view_of(m.n, p);
+
+  auto x = [&](int j) { return p.x0 + j * p.pitch; };
+  auto column_of = [&](const std::vector<std::string>& at) {
+    for (size_t j = 0; j < at.size(); ++j)
+      if (truth(v, at[j])) return static_cast<int>(j);
+    throw stage_error(m.n.cell + ": read: a strap has no column");
+  };
+  for (const auto& e : m.straps) {
+    if (!truth(v, e.present)) continue;
+    int column = column_of(e.at);
+    std::string net = e.net >= 0 ? m.n.nets[e.net] : "";
+    for (size_t a = 0; e.kind == impl::strap_vars::slot && a < m.nets.size(); ++a)
+      if (truth(v, m.dn[e.row][e.column][a])) net = m.n.nets[a];
+    out.r.straps.push_back({net, column, e.y0.value(v), e.y1.value(v)});
+    if (e.kind == impl::strap_vars::slot)
+      for (size_t k = 0; k < m.cu[e.row][e.column].size(); ++k)
+        if (truth(v, m.cu[e.row][e.column][k])) out.r.contacts.push_back({x(column), m.site_y[e.row][k]});
+  }
+
+  for (const auto& g : m.groups) {
+    gate_contact gc;
+    gc.net    = g.net;
+    gc.column = column_of(g.at);
+    for (size_t t = 0; t < g.track.size(); ++t)
+      if (truth(v, g.track[t])) gc.y = m.gate_tracks[t];
+    gc.first   = g.start.value(v);
+    gc.last    = gc.first + g.ng - 1;
+    gc.rows[0] = g.rows[0];
+    gc.rows[1] = g.rows[1];
+    out.r.gates.push_back(gc);
+  }
+
+  int width = p.sites * site_width;
+  for (const auto& info : m.nets)
+    for (const auto& t : info.trunks) {
+      if (!truth(v, t.en)) continue;
+      trunk tr;
+      tr.net  = info.name;
+      tr.half = info.half;
+      for (size_t y = 0; y < t.track.size(); ++y)
+        if (truth(v, t.track[y])) tr.y = m.tracks[y];
+      tr.x0 = truth(v, t.el) ? edge_gap : x(t.lo.value(v)) - strap_half;
+      tr.x1 = truth(v, t.er) ? width - edge_gap : x(t.hi.value(v)) + strap_half;
+      out.r.trunks.push_back(tr);
+    }
+  return out;
+}
+
+// ---- column view ----
+columns_view view_of(const netlist& n, const placement& p) {
+  columns_view v;
+  for (int r = 0; r < 2; ++r) {
+    v.gate[r].assign(p.columns, gate_slot{});
+    v.diff[r].assign(p.columns + 1, diffusion{});
+  }
+  std::vector<std::vector<int>> widths[2];
+  for (int r = 0; r < 2; ++r) widths[r].assign(p.columns + 1, {});
+
+  for (size_t i = 0; i < n.devices.size(); ++i) {
+    const auto& d = n.devices[i];
+    int r = d.row == row_kind::pmos;
+    for (int k = 0; k < d.ng; ++k) {
+      int c = p.start[i] + k;
+      bool swapped = (p.flip[i] != 0) != (k % 2 == 1);
+      if (c >= p.columns || !v.gate[r][c].net.empty()) throw stage_error(n.cell + ": read: two fingers in one column");
+      v.gate[r][c] = {d.gate, d.finger, d.l};
+      const std::string& left  = swapped ? d.drain : d.source;
+      const std::string& right = swapped ? d.source : d.drain;
+      for (auto [j, net] : {std::pair<int, const std::string*>{c, &left}, {c + 1, &right}}) {
+        auto& slot = v.diff[r][j];
+        if (slot.used && slot.net != *net)
+          throw stage_error(n.cell + ": read: diffusion column " + std::to_string(j) + " holds two nets");
+        slot.used = true;
+        slot.net  = *net;
+        widths[r][j].push_back(d.finger);
+      }
+    }
+  }
+
+  // Activ span of a diffusion column: the narrower finger beside it
+  for (int r = 0; r < 2; ++r)
+    for (int j = 0; j <= p.columns; ++j) {
+      auto& slot = v.diff[r][j];
+      if (!slot.used) continue;
+      int w = *std::min_element(widths[r][j].begin(), widths[r][j].end());
+      slot.bottom = r == 0 ? nmos_active_bottom : pmos_active_top - w;
+      slot.top    = r == 0 ? nmos_active_bottom + w : pmos_active_top;
+    }
+  return v;
+}
+
+}  // namespace chw

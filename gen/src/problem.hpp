@@ -1,0 +1,52 @@
+// ============================================================================
+// problem.hpp: joint placement and routing model of one cell
+// ============================================================================
+#pragma once
+
+#include <map>
+#include <memory>
+#include <string>
+#include <vector>
+
+#include "model.hpp"
+
+namespace chw {
+
+struct problem_options {
+  int  least_sites    = 1;
+  int  greatest_sites = 1;
+  bool symmetry       = true;   // mirror break and identical-device order
+  bool every_column   = false;  // columns that only the rules exclude, for a telling unsat core
+};
+
+struct solved_cell {
+  placement    p;
+  columns_view v;
+  routing      r;
+};
+
+// least width in sites: the fuller row plus the diffusion breaks its netlist forces
+int width_lower_bound(const netlist& n);
+
+class cell_problem {
+ public:
+  cell_problem(const netlist& n, const problem_options& o);
+  ~cell_problem();
+
+  const std::string&              text() const;
+  const std::vector<std::string>& rules() const;       // tracking literals, assumed on every check
+  const std::vector<std::string>& constants() const;   // every declared Boolean
+  const std::vector<std::string>& topology() const;    // held while the contacts are raised
+  const std::vector<std::string>& contacts() const;    // one literal per diffusion contact site
+  std::string                     sites_literal(int sites) const;
+  std::vector<std::string>        pitches_from(int pitch_nm) const;   // candidates at or above
+
+  int         columns() const;
+  solved_cell read(const std::map<std::string, bool>& values) const;
+
+ private:
+  struct impl;
+  std::unique_ptr<impl> m_;
+};
+
+}  // namespace chw
