@@ -4,7 +4,7 @@
 
 CENTRAL  := chw_inv_4 chw_buf_8
 CELLS    := $(CENTRAL)
-CASES    := lone_gate_pad inv_chain3 inv2_pins nand2_flip nor2_series chw_one chw_two
+CASES    := lone_gate_pad inv_chain3 inv2_pins nand2_flip nor2_series inv_twins chw_one chw_two
 VENV     := build/venv
 PY       := $(VENV)/bin/python
 Z3_ROOT   = $(abspath $(wildcard $(VENV)/lib/python3*/site-packages/z3))
@@ -82,7 +82,7 @@ signoff: cells checks
 # ---- tests ----
 STAGE := tools/stage.sh
 
-test-python: $(PY) cells
+test-python: $(PY) cells chwgen-cases
 	$(PY) -m pytest -q tests
 
 test:

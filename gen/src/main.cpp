@@ -192,6 +192,20 @@ int run(const options& o) {
       if (v == verdict::unsat) break;
     }
 
+    // ---- fewer signal nets on diffusion ends, at the solved width and pitch ----
+    z3.forbid(problem.pitches_from(pitch + 1));
+    for (;;) {
+      unsigned count = 0;
+      for (const auto& e : problem.exposed_ends()) count += values.at(e);
+      if (count == 0) break;
+      z3.push();
+      z3.at_most(problem.exposed_ends(), count - 1);
+      verdict v = z3.check("ends", width_assumption);
+      if (v == verdict::sat) values = z3.model();
+      z3.pop();
+      if (v == verdict::unsat) break;
+    }
+
     // ---- more diffusion contacts on the solved topology ----
     z3.hold(problem.topology(), values);
     for (;;) {
@@ -205,7 +219,10 @@ int run(const options& o) {
       if (v == verdict::unsat) break;
     }
   } catch (const stage_error& e) {
-    result("unknown", std::string(e.what()).find(": pitch:") != std::string::npos ? "pitch" : "contacts", sites, pitch);
+    std::string what = e.what(), stage = "contacts";
+    for (const char* s : {"pitch", "ends"})
+      if (what.find(std::string(": ") + s + ":") != std::string::npos) stage = s;
+    result("unknown", stage, sites, pitch);
     throw;
   }
 

@@ -301,7 +301,7 @@ struct cell_problem::impl {
   std::vector<std::vector<std::vector<std::string>>> dn;   // [row][column][net]
   std::vector<std::vector<std::string>>              present_slot;
   std::vector<std::vector<std::vector<std::string>>> cu;   // [row][column][site]
-  std::vector<std::string>                           contact_lits;
+  std::vector<std::string>                           contact_lits, exposed_ends;
   std::vector<strap_vars>                            straps;
   std::map<std::pair<int, int>, size_t>              slot_strap;
 
@@ -520,6 +520,18 @@ void cell_problem::impl::diffusion() {
     for (int c = 1; c + 1 < C; ++c)
       gaps.push_back(b.both(name("gap", {r, c}), {row_used[r][c - 1], neg(row_used[r][c]), row_used[r][c + 1]}));
   std::string gap_one = b.either("gap_one", gaps);
+
+  // a signal net on a diffusion end, beside an empty column or the cell side, adds drain area
+  for (int r = 0; r < 2; ++r)
+    for (int j = 0; j <= C; ++j) {
+      std::vector<std::string> signal;
+      for (size_t a = 0; a < nets_count; ++a)
+        if (!n.is_supply(n.nets[a])) signal.push_back(dn[r][j][a]);
+      std::string end = b.either(name("de", {r, j}), {j == 0 ? "true" : neg(row_used[r][j - 1]),
+                                                      j == C ? "true" : neg(row_used[r][j])});
+      std::string lit = b.both(name("ex", {r, j}), {end, b.either(name("sg", {r, j}), signal)});
+      if (lit != "false") exposed_ends.push_back(lit);
+    }
   for (size_t i = 0; i < pitches.size(); ++i)
     if (pitches[i] < active_space_pitch) b.clause("active_space", {neg(gap_one), neg(pitch_lit[i])});
 }
@@ -1011,6 +1023,7 @@ const std::vector<std::string>& cell_problem::rules() const { return m_->b.rules
 const std::vector<std::string>& cell_problem::constants() const { return m_->b.constants; }
 const std::vector<std::string>& cell_problem::topology() const { return m_->b.topology; }
 const std::vector<std::string>& cell_problem::contacts() const { return m_->contact_lits; }
+const std::vector<std::string>& cell_problem::exposed_ends() const { return m_->exposed_ends; }
 int                             cell_problem::columns() const { return m_->C; }
 
 std::string cell_problem::sites_literal(int sites) const {

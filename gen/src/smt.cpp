@@ -84,6 +84,15 @@ void checker::at_least(const std::vector<std::string>& lits, unsigned count) {
   log_ << "))\n";
 }
 
+void checker::at_most(const std::vector<std::string>& lits, unsigned count) {
+  z3::expr_vector v(ctx_);
+  for (const auto& l : lits) v.push_back(lit(l));
+  solver_->add(z3::atmost(v, count));
+  log_ << "(assert ((_ at-most " << count << ")";
+  for (const auto& l : lits) log_ << " " << l;
+  log_ << "))\n";
+}
+
 unsigned long long checker::rlimit_count() {
   auto stats = solver_->statistics();
   for (unsigned i = 0; i < stats.size(); ++i)

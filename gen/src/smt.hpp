@@ -36,6 +36,7 @@ class checker {
   void forbid(const std::vector<std::string>& lits);
   void hold(const std::vector<std::string>& names, const std::map<std::string, bool>& values);
   void at_least(const std::vector<std::string>& lits, unsigned count);
+  void at_most(const std::vector<std::string>& lits, unsigned count);
 
   // assumes every rule literal and the extra literals; a small core costs a further search
   verdict check(const std::string& stage, const std::vector<std::string>& extra, bool small_core = false);

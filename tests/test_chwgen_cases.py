@@ -1,0 +1,75 @@
+# ============================================================================
+# test_chwgen_cases.py: chwgen's solver cases against a plain second solve
+# ============================================================================
+import pathlib
+import subprocess
+import sys
+import tomllib
+
+import pytest
+
+ROOT   = pathlib.Path(__file__).resolve().parent.parent
+CASES  = ROOT / "tests" / "cases" / "chwgen"
+BUILT  = ROOT / "build" / "cases"
+CHWGEN = ROOT / "build" / "gen" / "chwgen"
+HEADER = ROOT / "gen" / "include" / "sg13g2_template.hpp"
+
+with open(ROOT / "signoff" / "cases.toml", "rb") as f:
+    NAMES = tomllib.load(f)["library"]["cells"]
+
+# listed misses in signoff/pending
+MISSES = {"nand2_flip": "listed miss cases:*:nand2_flip: a NAND2 of two-finger devices has no Metal1-only route"}
+
+
+def built_result(cell):
+    path = BUILT / "solve" / cell / "result.txt"
+    if not path.exists():
+        pytest.fail(f"{path} is missing (make chwgen-cases)")
+    return path.read_text().split()
+
+
+def field(words, key):
+    return words[words.index(key) + 1]
+
+
+# ---- a plain solve: widths from one site, fresh solver, width asserted, no symmetry breaking ----
+@pytest.mark.parametrize("cell", NAMES)
+def test_width_matches_plain_solve(tmp_path, cell):
+    solved = built_result(cell)
+    r = subprocess.run([str(CHWGEN), "--plain", "--cell", cell, "--cdl", str(CASES / f"{cell}.cdl"),
+                        "--limits", str(CASES / "limits.txt"), "--solve", str(tmp_path)],
+                       capture_output=True, text=True, timeout=600)
+    plain = (tmp_path / cell / "result.txt").read_text().split()
+    assert field(plain, "mode") == "plain"
+    assert field(plain, "status") == field(solved, "status")
+    assert field(plain, "sites") == field(solved, "sites")
+    assert (r.returncode == 0) == (field(solved, "status") == "sat")
+
+
+@pytest.mark.parametrize("cell", NAMES)
+def test_case_solves(cell):
+    if cell in MISSES:
+        pytest.xfail(MISSES[cell])
+    words = built_result(cell)
+    assert field(words, "status") == "sat"
+    assert int(field(words, "lower_bound")) <= int(field(words, "sites"))
+    assert (BUILT / "gds" / f"{cell}.gds").exists() and (BUILT / "lef" / f"{cell}.lef").exists()
+
+
+def test_inverter_of_inv_2_widths_fits_4_sites():
+    assert field(built_result("inv2_pins"), "sites") == "4"
+
+
+def test_chain_records_a_lower_bound_below_its_width():
+    words = built_result("inv_chain3")
+    assert int(field(words, "lower_bound")) < int(field(words, "sites"))
+
+
+def test_solved_cases_meet_pin_access():
+    args = [sys.executable, str(ROOT / "checks" / "pin_access.py"), "--header", str(HEADER)]
+    for cell in NAMES:
+        if cell not in MISSES:
+            args += ["--gds", str(BUILT / "gds" / f"{cell}.gds"), "--lef", str(BUILT / "lef" / f"{cell}.lef")]
+    r = subprocess.run(args, capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert r.stdout.strip().endswith("pin_access: PASS")
