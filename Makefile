@@ -87,8 +87,9 @@ test-python: $(PY) cells chwgen-cases
 
 test:
 	$(STAGE) "installs and chwgen build" 6 $(MAKE) --no-print-directory venv chwgen header-check ladder-check
-	$(STAGE) "solving the central cells" 5 $(MAKE) --no-print-directory cells
+	$(STAGE) "solving the central cells" 5 $(MAKE) --no-print-directory cells chwgen-cases
 	$(STAGE) "unit tests and own checks" 2 $(MAKE) --no-print-directory test-python checks
+	$(STAGE) "solver cases, drawn checks" 2 signoff run signoff/cases.toml --only drc,lvs,lef
 	$(STAGE) "central sign-off" 12 signoff run signoff/central.toml
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending

@@ -35,11 +35,10 @@ column names the pending row that holds it.
        resource limit that CI can afford, and the STR is the largest case.
      - blocks
      - The width is the objective, and the pitch is tied after it. chwgen
-       solves placement first and then checks routing. An unroutable placement
-       is blocked and the same width is solved again, and only an unsat
-       placement moves to the next site. Each check has a resource limit from
-       ``cells/limits.txt`` and no time limit. The STR is to be solved as
-       stage groups.
+       solves one model of placement and routing per width, from the lower
+       bound up (round 3, finding 16). Each cell has one resource limit from
+       ``cells/limits.txt`` for all of its checks, and no time limit. The STR
+       is to be solved as stage groups.
      - ``tests/test_chwgen.py`` requires a non-zero exit naming the cell, the
        stage and the status on unknown, on a spent limit and on unsat at the
        greatest width. The solve records go to ``build/solve/CELL/``. The stage
@@ -210,10 +209,8 @@ column names the pending row that holds it.
        a garbled rule table. CI regenerates the header and compares it with
        ``--check``.
 
-Three parts of the plan's model are not encoded in chwgen yet. Vertical Metal2
-is held by ``plan:chwgen:metal2``, split poly by ``plan:chwgen:split_poly``,
-and the one- and two-finger inverters that do not route yet by
-``plan:chwgen:narrow_pins``.
+Two parts of the plan's model are not encoded in chwgen yet. Vertical Metal2
+is held by ``plan:chwgen:metal2`` and split poly by ``plan:chwgen:split_poly``.
 
 
 2. Round 2

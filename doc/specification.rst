@@ -249,6 +249,4 @@ shape of the cell. The landings required are listed below.
 
 chwgen holds this rule in its routing problem, and ``checks/pin_access.py``
 checks it on each written cell. The block's phase is the one that MAKE_TRACKS
-sets when the routed block is built (``plan:block:central``). The one- and
-two-finger inverters that do not route yet are a listed miss
-(``plan:chwgen:narrow_pins``).
+sets when the routed block is built (``plan:block:central``).

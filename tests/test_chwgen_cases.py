@@ -33,11 +33,22 @@ def field(words, key):
 
 
 # ---- a plain solve: widths from one site, fresh solver, width asserted, no symmetry breaking ----
+# the plain solve searches more widths with less narrowing, so it gets a larger limit of its own
+def plain_limits(tmp_path, cell):
+    for line in (CASES / "limits.txt").read_text().splitlines():
+        words = line.split()
+        if words and words[0] == cell:
+            path = tmp_path / "limits.txt"
+            path.write_text(f"{cell} 200000000 {words[2]}\n")
+            return path
+    pytest.fail(f"{cell} has no line in {CASES / 'limits.txt'}")
+
+
 @pytest.mark.parametrize("cell", NAMES)
 def test_width_matches_plain_solve(tmp_path, cell):
     solved = built_result(cell)
     r = subprocess.run([str(CHWGEN), "--plain", "--cell", cell, "--cdl", str(CASES / f"{cell}.cdl"),
-                        "--limits", str(CASES / "limits.txt"), "--solve", str(tmp_path)],
+                        "--limits", str(plain_limits(tmp_path, cell)), "--solve", str(tmp_path)],
                        capture_output=True, text=True, timeout=600)
     plain = (tmp_path / cell / "result.txt").read_text().split()
     assert field(plain, "mode") == "plain"

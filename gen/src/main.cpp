@@ -93,22 +93,29 @@ std::string joined(const std::vector<std::string>& words) {
 }
 
 // the core again on every column the cell could hold, so that the rules that exclude them show;
-// a spent limit leaves the core of the width search
+// it may spend a quarter of the cell's limit, or what the width search spent if that is more, and a spent
+// limit leaves the core of the width search
 bool telling_core(const netlist& n, const options& o, budget& b, int greatest, const std::string& out_dir,
-                  std::vector<std::string>& core) {
+                  std::vector<std::string>& core, double& seconds, int& checks) {
+  budget share;
+  share.limit = std::min(b.limit - b.used, std::max(b.used, b.limit / 4));
+  if (share.limit == 0) return false;
+  cell_problem wide(n, {greatest, greatest, true, true});
+  fs::create_directories(out_dir + "/core");
+  std::ofstream(out_dir + "/core/problem.smt2") << "(set-logic QF_FD)\n" << wide.text();
+  checker diagnosis(o.cell, share, out_dir + "/core", wide.rules(), wide.constants());
+  diagnosis.load(wide.text());
+  diagnosis.require_under("rule_width", wide.sites_literal(greatest));
+  bool told = false;
   try {
-    cell_problem wide(n, {greatest, greatest, true, true});
-    fs::create_directories(out_dir + "/core");
-    std::ofstream(out_dir + "/core/problem.smt2") << "(set-logic QF_FD)\n" << wide.text();
-    checker diagnosis(o.cell, b, out_dir + "/core", wide.rules(), wide.constants());
-    diagnosis.load(wide.text());
-    diagnosis.require_under("rule_width", wide.sites_literal(greatest));
-    if (diagnosis.check("width", {"rule_width"}, true) == verdict::sat) return false;
-    core = diagnosis.core();
-    return true;
+    told = diagnosis.check("width", {"rule_width"}) == verdict::unsat;
   } catch (const stage_error&) {
-    return false;
   }
+  if (told) core = diagnosis.core();
+  b.used += share.used;
+  seconds += diagnosis.seconds();
+  checks += diagnosis.checks();
+  return told;
 }
 
 int run(const options& o) {
@@ -127,12 +134,15 @@ int run(const options& o) {
   cell_problem problem(n, {least, greatest, !o.plain});
   std::ofstream(out_dir + "/problem.smt2") << "(set-logic QF_FD)\n" << problem.text();
   checker z3(o.cell, b, out_dir, problem.rules(), problem.constants());
+  double extra_seconds = 0;
+  int extra_checks = 0;
 
   auto result = [&](const std::string& status, const std::string& stage, int sites, int pitch) {
     char line[320];
     std::snprintf(line, sizeof line,
                   "%s status %s sites %d lower_bound %d pitch_nm %d rlimit %llu of %llu seconds %.2f checks %d mode %s%s%s",
-                  o.cell.c_str(), status.c_str(), sites, lower, pitch, b.used, b.limit, z3.seconds(), z3.checks(),
+                  o.cell.c_str(), status.c_str(), sites, lower, pitch, b.used, b.limit, z3.seconds() + extra_seconds,
+                  z3.checks() + extra_checks,
                   mode.c_str(), stage.empty() ? "" : " stage ", stage.c_str());
     std::ofstream(out_dir + "/result.txt") << line << "\n";
     return std::string(line);
@@ -157,7 +167,7 @@ int run(const options& o) {
           width_assumption = {"rule_width"};
         }
       }
-      if (z3.check("width", width_assumption, w == greatest && !o.plain) == verdict::sat) sites = w;
+      if (z3.check("width", width_assumption) == verdict::sat) sites = w;
     }
   } catch (const stage_error&) {
     result("unknown", "width", 0, 0);
@@ -166,7 +176,8 @@ int run(const options& o) {
   if (!sites) {
     std::vector<std::string> core = z3.core();
     std::string which = "unsat core";
-    if (!o.plain && telling_core(n, o, b, greatest, out_dir, core)) which = "unsat core on every column";
+    if (!o.plain && telling_core(n, o, b, greatest, out_dir, core, extra_seconds, extra_checks))
+      which = "unsat core on every column";
     result("unsat", "width", greatest, 0);
     throw stage_error(o.cell + ": width: unsat at the greatest width of " + std::to_string(greatest) +
                       " sites; " + which + ": " + joined(core));

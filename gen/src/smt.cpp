@@ -101,12 +101,11 @@ unsigned long long checker::rlimit_count() {
   return 0;
 }
 
-verdict checker::check(const std::string& stage, const std::vector<std::string>& extra, bool small_core) {
+verdict checker::check(const std::string& stage, const std::vector<std::string>& extra) {
   if (budget_.used >= budget_.limit)
     throw stage_error(cell_ + ": " + stage + ": unknown (resource limit " + std::to_string(budget_.limit) + " spent)");
   z3::params params(ctx_);
   params.set("random_seed", 7u);
-  params.set("core.minimize", small_core);
   params.set("rlimit", static_cast<unsigned>(budget_.limit - budget_.used));
   solver_->set(params);
 

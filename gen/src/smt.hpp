@@ -38,8 +38,8 @@ class checker {
   void at_least(const std::vector<std::string>& lits, unsigned count);
   void at_most(const std::vector<std::string>& lits, unsigned count);
 
-  // assumes every rule literal and the extra literals; a small core costs a further search
-  verdict check(const std::string& stage, const std::vector<std::string>& extra, bool small_core = false);
+  // assumes every rule literal and the extra literals
+  verdict check(const std::string& stage, const std::vector<std::string>& extra);
 
   std::map<std::string, bool> model() const;
   std::vector<std::string>    core() const;
