@@ -293,9 +293,9 @@ script, which are not built.
 3. Round 3
 ==========
 
-Round 3 of chase-wire design review covers the revised layout engine. Finding
-17 is below. The engine findings of that round join this table with the engine
-work that covers them.
+Round 3 of chase-wire design review covers the revised layout engine. Findings
+16, 17, 19, 20 and 21 are below. Finding 18, on joining the STR stage groups,
+joins this table with the stage-group work (``plan:chwgen:stage_groups``).
 
 .. list-table::
    :header-rows: 1
@@ -306,6 +306,57 @@ work that covers them.
      - Severity
      - Fix
      - Test or run
+   * - 16
+     - The first engine blocked one unroutable placement at a time. On a chain
+       of three one-finger inverters every placement failed routing, and 2,000
+       M of rlimit gave no answer. Nineteen of twenty random netlists of two to
+       six devices ran out of 20 M.
+     - blocks
+     - chwgen writes one model of placement and routing for all widths, on
+       z3's finite-domain core, and checks it from the lower bound up. No
+       placement is enumerated. A gate contact sits on a poly head at either
+       diffusion column beside its fingers, and a trunk may run to the cell
+       side, less half of M1.b.
+     - The cases in ``tests/cases/chwgen/`` are solved by ``make
+       chwgen-cases`` and run through drc, lvs and lef in ``signoff run
+       signoff/cases.toml``. The chain solves at 7 sites in 4.9 M. The NAND2
+       case ``nand2_flip`` has no Metal1-only layout and is a listed miss
+       (``cases:drc:nand2_flip``). ``tests/test_chwgen.py`` now routes the
+       one- and two-finger inverters that the first engine could not.
+   * - 19
+     - Fixing one device's flip does not break the mirror when its finger count
+       is even. A shared left margin forces the right margin to be at least the
+       left, so an unsat answer below the reported width proves nothing.
+     - breaks
+     - The device group with the most fingers starts in the left half of the
+       columns (rule ``mirror_break``). The left margin is a variable of its
+       own, and the right margin is what the width leaves, bound by the same
+       edge rules. Identical device groups keep netlist order.
+     - ``tests/test_chwgen_cases.py`` solves every case again with
+       ``chwgen --plain`` (widths from one site, a fresh solver per width, the
+       width asserted, no symmetry breaking) and requires the same status and
+       width. The case ``inv_twins`` holds identical groups. The NAND2 case
+       whose 6-site layout needs both NMOS flipped is the listed miss above.
+   * - 20
+     - The effort targets came from another solver mode, and raising the
+       contact count with the topology free cost 15 to 24 M on chw_buf_16 in a
+       probe.
+     - breaks
+     - Both modes were measured on the central cells and the cases (table
+       below), and one incremental solver with the width as an assumption
+       literal was chosen. The contacts are raised with the solved topology
+       held.
+     - The table below. ``tests/test_chwgen.py`` requires the two modes to give
+       one width.
+   * - 21
+     - A random netlist that solved at 7 sites failed M1.d on a lone gate pad
+       of 0.16 by 0.26 um, because no constraint used ``m1_d``.
+     - breaks
+     - Rule ``metal1_area``: a pad whose net has no other terminal is at least
+       M1.d long, and every routed net holds a trunk over two columns or a
+       strap of that length.
+     - The case ``lone_gate_pad`` solves at 7 sites and passes drc in
+       ``signoff run signoff/cases.toml --only drc,lvs,lef``.
    * - 17
      - The pending row for ``poly_cont_dropped`` blamed the faults check's item
        naming and carried a ``tool:`` reason. In fact the clean drc run holds
@@ -322,3 +373,94 @@ work that covers them.
        The narrowed configuration was never committed. The catch in the
        committed configuration waits for the STR layouts, and
        ``tests/test_fault_xor.py`` stands in until then.
+
+The solver effort of both modes is listed below. Each figure is the rlimit of
+all checks of one solve on one core, from chwgen built at commit 2ffed6a and
+run with ``--mode fresh`` and ``--mode incremental`` under ``taskset``, with a
+limit of 200 M and each cell's greatest width from its limits file. The
+first engine used 0.48 M on chw_inv_4 and 5.0 M on chw_buf_8. nand2_flip ends
+unsat at its greatest width of 7 sites, and its count includes a second check
+on every column for the unsat core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 10 12 10 19 19
+
+   * - Case
+     - Devices
+     - Fingers
+     - Lower bound (sites)
+     - Width (sites)
+     - Fresh solver per width
+     - One incremental solver
+   * - chw_inv_4
+     - 2
+     - 8
+     - 6
+     - 6
+     - 1.17 M
+     - 0.82 M
+   * - chw_buf_8
+     - 4
+     - 22
+     - 13
+     - 13
+     - 3.39 M
+     - 3.16 M
+   * - lone_gate_pad
+     - 4
+     - 5
+     - 6
+     - 7
+     - 4.51 M
+     - 3.07 M
+   * - inv_chain3
+     - 6
+     - 6
+     - 6
+     - 7
+     - 6.97 M
+     - 4.88 M
+   * - inv2_pins
+     - 2
+     - 4
+     - 4
+     - 4
+     - 0.41 M
+     - 0.39 M
+   * - nand2_flip
+     - 4
+     - 8
+     - 6
+     - none
+     - 5.92 M
+     - 4.86 M
+   * - nor2_series
+     - 4
+     - 4
+     - 4
+     - 5
+     - 1.95 M
+     - 1.06 M
+   * - inv_twins
+     - 4
+     - 4
+     - 4
+     - 4
+     - 0.42 M
+     - 0.42 M
+   * - chw_one
+     - 2
+     - 2
+     - 3
+     - 4
+     - 1.02 M
+     - 0.79 M
+   * - chw_two
+     - 2
+     - 4
+     - 4
+     - 4
+     - 0.41 M
+     - 0.39 M
+

@@ -20,6 +20,12 @@ def run(tmp_path, cell, cdl, limits=CASES / "limits.txt"):
         capture_output=True, text=True, timeout=300)
 
 
+def limits_file(tmp_path, line):
+    path = tmp_path / "limits.txt"
+    path.write_text(line + "\n")
+    return path
+
+
 # ---- clear errors ----
 def test_garbled_line(tmp_path):
     r = run(tmp_path, "chw_case", CASES / "garbled.cdl")
@@ -46,8 +52,7 @@ def test_missing_file(tmp_path):
 
 
 def test_missing_limits_line(tmp_path):
-    limits = tmp_path / "limits.txt"
-    limits.write_text("chw_elsewhere 5000000 8\n")
+    limits = limits_file(tmp_path, "chw_elsewhere 5000000 8")
     r = run(tmp_path, "chw_case", CASES / "inverter.cdl", limits=limits)
     assert r.returncode == 1
     assert "chw_case: limits: no line" in r.stderr
@@ -55,23 +60,20 @@ def test_missing_limits_line(tmp_path):
 
 @pytest.mark.parametrize("line", ["chw_case lots 8", "chw_case 4294967296 8", "chw_case 5000000 0"])
 def test_garbled_limits(tmp_path, line):
-    limits = tmp_path / "limits.txt"
-    limits.write_text(line + "\n")
+    limits = limits_file(tmp_path, line)
     r = run(tmp_path, "chw_case", CASES / "inverter.cdl", limits=limits)
     assert r.returncode == 1
     assert "limits: garbled line 1" in r.stderr
 
 
 def test_largest_rlimit_is_read(tmp_path):
-    limits = tmp_path / "limits.txt"
-    limits.write_text("chw_case 4294967295 8\n")
+    limits = limits_file(tmp_path, "chw_case 4294967295 8")
     r = run(tmp_path, "chw_case", CASES / "inverter.cdl", limits=limits)
     assert r.returncode == 0, r.stderr
 
 
 def test_missing_supply_port(tmp_path):
-    limits = tmp_path / "limits.txt"
-    limits.write_text("chw_other 5000000 8\n")
+    limits = limits_file(tmp_path, "chw_other 5000000 8")
     r = run(tmp_path, "chw_other", CASES / "inverter.cdl", limits=limits)
     assert r.returncode == 1
     assert "chw_other: read: port VSS is missing" in r.stderr
@@ -92,8 +94,7 @@ def test_unsat_at_greatest_width(tmp_path):
 
 def test_unsat_core_names_binding_rules(tmp_path):
     # inv2_pins needs 4 sites; capped at 3, the pitch, the edge and the width bind
-    limits = tmp_path / "limits.txt"
-    limits.write_text("inv2_pins 200000000 3\n")
+    limits = limits_file(tmp_path, "inv2_pins 200000000 3")
     r = run(tmp_path, "inv2_pins", CASES / "inv2_pins.cdl", limits=limits)
     assert r.returncode == 1
     assert "inv2_pins: width: unsat at the greatest width of 3 sites; unsat core on every column:" in r.stderr
@@ -114,8 +115,7 @@ def test_resource_limit_spent(tmp_path):
 
 def test_unknown_after_the_width(tmp_path):
     # enough for the width check of inv2_pins (0.38 M) but not for the contacts after it
-    limits = tmp_path / "limits.txt"
-    limits.write_text("inv2_pins 380000 6\n")
+    limits = limits_file(tmp_path, "inv2_pins 380000 6")
     r = run(tmp_path, "inv2_pins", CASES / "inv2_pins.cdl", limits=limits)
     assert r.returncode == 1
     assert "inv2_pins: contacts: unknown" in r.stderr or "inv2_pins: pitch: unknown" in r.stderr

@@ -84,3 +84,9 @@ def test_solved_cases_meet_pin_access():
     r = subprocess.run(args, capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
     assert r.stdout.strip().endswith("pin_access: PASS")
+
+
+# lone_gate_pad: three one-finger PMOS leave four nets of odd degree, so two trails and one break;
+# 4 columns of 0.51 um and two 0.26 um margins make 2.56 um, or 6 sites (5 without the break)
+def test_lower_bound_counts_a_forced_break():
+    assert field(built_result("lone_gate_pad"), "lower_bound") == "6"

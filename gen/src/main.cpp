@@ -210,7 +210,7 @@ int run(const options& o) {
       for (const auto& e : problem.exposed_ends()) count += values.at(e);
       if (count == 0) break;
       z3.push();
-      z3.at_most(problem.exposed_ends(), count - 1);
+      z3.count(problem.exposed_ends(), count - 1, false);
       verdict v = z3.check("ends", width_assumption);
       if (v == verdict::sat) values = z3.model();
       z3.pop();
@@ -223,7 +223,7 @@ int run(const options& o) {
       unsigned count = 0;
       for (const auto& c : problem.contacts()) count += values.at(c);
       z3.push();
-      z3.at_least(problem.contacts(), count + 1);
+      z3.count(problem.contacts(), count + 1, true);
       verdict v = z3.check("contacts", width_assumption);
       if (v == verdict::sat) values = z3.model();
       z3.pop();

@@ -75,20 +75,11 @@ void checker::hold(const std::vector<std::string>& names, const std::map<std::st
   }
 }
 
-void checker::at_least(const std::vector<std::string>& lits, unsigned count) {
+void checker::count(const std::vector<std::string>& lits, unsigned bound, bool least) {
   z3::expr_vector v(ctx_);
   for (const auto& l : lits) v.push_back(lit(l));
-  solver_->add(z3::atleast(v, count));
-  log_ << "(assert ((_ at-least " << count << ")";
-  for (const auto& l : lits) log_ << " " << l;
-  log_ << "))\n";
-}
-
-void checker::at_most(const std::vector<std::string>& lits, unsigned count) {
-  z3::expr_vector v(ctx_);
-  for (const auto& l : lits) v.push_back(lit(l));
-  solver_->add(z3::atmost(v, count));
-  log_ << "(assert ((_ at-most " << count << ")";
+  solver_->add(least ? z3::atleast(v, bound) : z3::atmost(v, bound));
+  log_ << "(assert ((_ " << (least ? "at-least " : "at-most ") << bound << ")";
   for (const auto& l : lits) log_ << " " << l;
   log_ << "))\n";
 }

@@ -35,8 +35,7 @@ class checker {
   void require_under(const std::string& rule, const std::string& lit);   // a constraint on a tracking literal
   void forbid(const std::vector<std::string>& lits);
   void hold(const std::vector<std::string>& names, const std::map<std::string, bool>& values);
-  void at_least(const std::vector<std::string>& lits, unsigned count);
-  void at_most(const std::vector<std::string>& lits, unsigned count);
+  void count(const std::vector<std::string>& lits, unsigned bound, bool least);   // at least or at most bound true
 
   // assumes every rule literal and the extra literals
   verdict check(const std::string& stage, const std::vector<std::string>& extra);

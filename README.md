@@ -13,6 +13,8 @@ The first two cells are built. Both are as wide as the kit cells they are compar
 
 The two self-timed regenerators, chw_str_1 and chw_str_2, exist as schematics (`cells/`) with a sizing study (`benches/str_sizing/report.rst`) and draft datasheets (`doc/datasheets/`). Every STR row of the specification runs on their schematics at both corners in `signoff run signoff/central.toml`. On SG13G2 Metal3 they do not speed up the lines studied, and the row `str_drive` is missed on the 0.5 and 2 mm lines. Their layouts are not drawn yet.
 
+chwgen solves one model of placement and routing per width, from a lower bound up, on z3's finite-domain core. Its solver cases (`tests/cases/chwgen/`) are laid out by `make chwgen-cases` and judged by `signoff run signoff/cases.toml --only drc,lvs,lef`. Every case but the two-finger NAND2 `nand2_flip` passes, and that one waits for vertical Metal2 in the model.
+
 Everything else in the plan is listed in `signoff/pending`, which CI prints.
 
 ## 2. Use
@@ -36,7 +38,7 @@ The project needs these tools on PATH or in place.
 | ngspice with the kit's PSP OSDI model | STR benches, the sizing sweep and their tests |
 | python3 with venv | the template extractor, own checks and tests |
 
-`signoff run signoff/central.toml` judges the central cells. Its last line is SIGNOFF PASS, SIGNOFF OPEN (all that fails is on the pending list, not signed off) or SIGNOFF FAIL.
+`signoff run signoff/central.toml` judges the central cells, and `signoff/cases.toml` the solver cases. The last line of a run is SIGNOFF PASS, SIGNOFF OPEN (all that fails is on the pending list, not signed off) or SIGNOFF FAIL. A run with `--only`, as CI makes on the cases, ends SIGNOFF PARTIAL when nothing outside the pending list fails.
 
 ## 4. Layout
 
