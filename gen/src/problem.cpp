@@ -5,7 +5,6 @@
 
 #include <algorithm>
 #include <functional>
-#include <numeric>
 #include <set>
 #include <sstream>
 
@@ -220,7 +219,6 @@ int row_columns(const netlist& n, row_kind row) {
     // an even finger count ends on one terminal, so it adds no odd end; joining both nets keeps the bound low
     parent[find(d.source)] = find(d.drain);
     if (d.ng % 2 == 1) ++degree[d.source], ++degree[d.drain];
-    else degree[d.source] += 0;
   }
   if (fingers == 0) return 0;
   std::map<std::string, int> odd;

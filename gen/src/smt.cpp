@@ -8,8 +8,6 @@
 namespace chw {
 
 // ---- text ----
-std::string num(long long v) { return v < 0 ? "(- " + std::to_string(-v) + ")" : std::to_string(v); }
-
 static std::string fold(const std::string& op, const std::vector<std::string>& terms, const std::string& empty) {
   if (terms.empty()) return empty;
   if (terms.size() == 1) return terms[0];
@@ -17,7 +15,6 @@ static std::string fold(const std::string& op, const std::vector<std::string>& t
   for (const auto& t : terms) out += " " + t;
   return out + ")";
 }
-std::string sum(const std::vector<std::string>& terms) { return fold("+", terms, "0"); }
 std::string any(const std::vector<std::string>& terms) { return fold("or", terms, "false"); }
 std::string all(const std::vector<std::string>& terms) { return fold("and", terms, "true"); }
 

@@ -15,10 +15,8 @@
 
 namespace chw {
 
-std::string sum(const std::vector<std::string>& terms);
 std::string any(const std::vector<std::string>& terms);
 std::string all(const std::vector<std::string>& terms);
-std::string num(long long v);
 
 enum class verdict { sat, unsat };
 
