@@ -49,9 +49,10 @@ column names the pending row that holds it.
        ``poly_cont_space`` then changes nothing and the planted fault goes
        uncaught.
      - breaks
-     - The contacted pitch (2*ph), the contact-to-gate space ``cs`` and the
-       left edge ``x0`` are solver variables under named assertions, and
-       ``poly_cont_space`` is one of them.
+     - The contact-to-gate space is a solver variable over a small set of
+       candidates (literals ``cs_N``), and it sets the contacted pitch. Named
+       rules bound it, and ``poly_cont_space`` is one of them. The left margin
+       ``xl`` is a solver variable too.
      - In the faults run of ``signoff run signoff/central.toml``, the fault
        ``poly_cont_dropped`` makes chwgen solve chw_inv_4 again at 4 sites and
        a 340 nm pitch, and the kit deck reports the new item
