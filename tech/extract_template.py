@@ -43,10 +43,11 @@ RULES = (
     ("m1_d",   "M1_d"),   ("m1_e",   "M1_e"),   ("m1_e_w", "M1_e_w"),
     ("v1_a",   "V1_a"),   ("v1_b",   "V1_b"),   ("v1_c",   "V1_c"),   ("v1_c1",  "V1_c1"),
     ("m2_a",   "Mn_a"),   ("m2_b",   "Mn_b"),   ("m2_c",   "Mn_c"),   ("m2_c1",  "Mn_c1"),
+    ("m2_d",   "Mn_d"),
     ("nw_c",   "NW_c"),   ("nw_e",   "NW_e"),
     ("psd_c",  "pSD_c"),  ("psd_d",  "pSD_d"),
 )
-AREA_RULES = {"M1_d"}
+AREA_RULES = {"M1_d", "Mn_d"}
 
 # The kit's rule table has no Mn_c1, so its maximal deck, which states
 # M2.c1 as a number, stands in for that key alone.

@@ -114,11 +114,15 @@ def test_resource_limit_spent(tmp_path):
 
 
 def test_unknown_after_the_width(tmp_path):
-    # enough for the width check of inv2_pins (0.38 M) but not for the contacts after it
-    limits = limits_file(tmp_path, "inv2_pins 380000 6")
+    # a limit just past what the width checks spend leaves nothing for the stages after them
+    full = run(tmp_path / "full", "inv2_pins", CASES / "inv2_pins.cdl")
+    assert full.returncode == 0, full.stderr
+    checks = (tmp_path / "full" / "solve" / "inv2_pins" / "checks.smt2").read_text()
+    width_cost = sum(int(line.split("rlimit ")[1]) for line in checks.splitlines() if "; width " in line)
+    limits = limits_file(tmp_path, f"inv2_pins {width_cost + 1000} 6")
     r = run(tmp_path, "inv2_pins", CASES / "inv2_pins.cdl", limits=limits)
     assert r.returncode == 1
-    assert "inv2_pins: contacts: unknown" in r.stderr or "inv2_pins: pitch: unknown" in r.stderr
+    assert any(f"inv2_pins: {stage}: unknown" in r.stderr for stage in ("pitch", "ends", "contacts")), r.stderr
     words = result_of(tmp_path, "inv2_pins")
     assert words[:5] == ["inv2_pins", "status", "unknown", "sites", "4"]
     assert not (tmp_path / "gds" / "inv2_pins.gds").exists()

@@ -18,7 +18,7 @@ with open(ROOT / "signoff" / "cases.toml", "rb") as f:
     NAMES = tomllib.load(f)["library"]["cells"]
 
 # listed misses in signoff/pending
-MISSES = {"nand2_flip": "listed miss cases:*:nand2_flip: a NAND2 of two-finger devices has no Metal1-only route"}
+MISSES = {}
 
 
 def built_result(cell):
@@ -90,3 +90,21 @@ def test_solved_cases_meet_pin_access():
 # 4 columns of 0.51 um and two 0.26 um margins make 2.56 um, or 6 sites (5 without the break)
 def test_lower_bound_counts_a_forced_break():
     assert field(built_result("lone_gate_pad"), "lower_bound") == "6"
+
+
+# round 3 finding 19 expects the 6 sites of sg13g2_nand2_2 here
+@pytest.mark.xfail(strict=True, reason="listed miss plan:case:nand2_flip_width in signoff/pending")
+def test_nand2_flip_fits_six_sites():
+    assert field(built_result("nand2_flip"), "sites") == "6"
+
+
+def lef_layers(path):
+    return {line.split()[1] for line in path.read_text().splitlines() if line.strip().startswith("LAYER")}
+
+
+def test_metal2_only_where_metal1_falls_short():
+    for cell in ("chw_inv_4", "chw_buf_8"):
+        assert "Metal2" not in lef_layers(ROOT / "build" / "lef" / f"{cell}.lef")
+    for cell in ("inv2_pins", "inv_chain3"):
+        assert "Metal2" not in lef_layers(BUILT / "lef" / f"{cell}.lef")
+    assert "Metal2" in lef_layers(BUILT / "lef" / "nor2_series.lef")

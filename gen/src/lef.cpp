@@ -64,9 +64,16 @@ void write_lef(const cell_layout& c, const std::string& path) {
     rects(out, pin.metal1, "        ");
     out << "    END\n  END " << pin.name << "\n";
   }
-  if (!c.obstruction.empty()) {
-    out << "  OBS\n    LAYER Metal1 ;\n";
-    rects(out, c.obstruction, "      ");
+  if (!c.obstruction.empty() || !c.obstruction2.empty()) {
+    out << "  OBS\n";
+    if (!c.obstruction.empty()) {
+      out << "    LAYER Metal1 ;\n";
+      rects(out, c.obstruction, "      ");
+    }
+    if (!c.obstruction2.empty()) {
+      out << "    LAYER Metal2 ;\n";
+      rects(out, c.obstruction2, "      ");
+    }
     out << "  END\n";
   }
   out << "END " << c.cell << "\n\nEND LIBRARY\n";

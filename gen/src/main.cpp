@@ -203,18 +203,24 @@ int run(const options& o) {
       if (v == verdict::unsat) break;
     }
 
-    // ---- fewer signal nets on diffusion ends, at the solved width and pitch ----
+    // ---- tie-breaks at the solved width and pitch: fewer Metal2 joiners, then fewer signal nets on
+    // diffusion ends; each least count is held for the next ----
     z3.forbid(problem.pitches_from(pitch + 1));
-    for (;;) {
+    for (const auto& [stage, lits] : {std::pair<std::string, std::vector<std::string>>{"metal2", problem.metal2_joiners()},
+                                      {"ends", problem.exposed_ends()}}) {
       unsigned count = 0;
-      for (const auto& e : problem.exposed_ends()) count += values.at(e);
-      if (count == 0) break;
-      z3.push();
-      z3.count(problem.exposed_ends(), count - 1, false);
-      verdict v = z3.check("ends", width_assumption);
-      if (v == verdict::sat) values = z3.model();
-      z3.pop();
-      if (v == verdict::unsat) break;
+      for (const auto& l : lits) count += values.at(l);
+      while (count > 0) {
+        z3.push();
+        z3.count(lits, count - 1, false);
+        verdict v = z3.check(stage, width_assumption);
+        if (v == verdict::sat) values = z3.model();
+        z3.pop();
+        if (v == verdict::unsat) break;
+        count = 0;
+        for (const auto& l : lits) count += values.at(l);
+      }
+      z3.count(lits, count, false);
     }
 
     // ---- more diffusion contacts on the solved topology ----
@@ -231,7 +237,7 @@ int run(const options& o) {
     }
   } catch (const stage_error& e) {
     std::string what = e.what(), stage = "contacts";
-    for (const char* s : {"pitch", "ends"})
+    for (const char* s : {"pitch", "metal2", "ends"})
       if (what.find(std::string(": ") + s + ":") != std::string::npos) stage = s;
     result("unknown", stage, sites, pitch);
     throw;

@@ -99,10 +99,17 @@ struct gate_contact {
   bool rows[2] = {false, false};      // nmos, pmos
 };
 
+// vertical Metal2 between two trunks of one net, with a Via1 on each
+struct metal2_strap {
+  std::string net;
+  int x = 0, y0 = 0, y1 = 0;          // Metal2 track and the two Via1 centres, nm
+};
+
 struct routing {
   std::vector<strap>        straps;
   std::vector<trunk>        trunks;
   std::vector<gate_contact> gates;
+  std::vector<metal2_strap> metal2;
   std::vector<std::pair<int, int>> contacts;   // diffusion contact centres, nm
 };
 

@@ -30,6 +30,9 @@ constexpr int signal_high = row_height - rail_width / 2 - m1_b;
 constexpr int edge_gap    = up((m1_b + 1) / 2);        // Metal1 to the cell side
 constexpr int via_inset   = v1_c1 + v1_a / 2;          // Via1 centre from a Metal1 end
 constexpr int area_length = up((m1_d + 2 * strap_half - 1) / (2 * strap_half));
+constexpr int m2_width    = std::max(m2_a, v1_a + 2 * m2_c);
+constexpr int m2_end      = v1_a / 2 + m2_c1;              // Metal2 past a Via1 centre
+constexpr int m2_length   = up((m2_d + m2_width - 1) / m2_width);
 
 // ---- rules on the contacted pitch (nm) ----
 struct pitch_rule {
@@ -256,6 +259,7 @@ struct cell_problem::impl {
   struct trunk_vars {
     std::string                           en, el, er;
     std::vector<std::string>              track, cover;
+    std::vector<std::string>              reach_left, reach_right;   // [Metal2 track]: metal end past a Via1 there
     std::vector<std::vector<std::string>> on;   // [track][column]
     ladder                                lo, hi;
   };
@@ -301,11 +305,20 @@ struct cell_problem::impl {
   std::vector<std::vector<std::vector<std::string>>> cu;   // [row][column][site]
   std::vector<std::string>                           contact_lits, exposed_ends;
   std::vector<strap_vars>                            straps;
+  std::vector<int>                                   metal2_tracks;   // Metal2 track centres inside the cell, nm
+  struct metal2_joiner {
+    int                      net = 0, trunk = 0;
+    std::vector<std::string> at;     // [Metal2 track]
+    std::vector<std::string> spans;  // [Metal1 track] between its two trunks' tracks
+  };
+  std::vector<metal2_joiner>                         metal2;
   std::map<std::pair<int, int>, size_t>              slot_strap;
 
   impl(const netlist& nl, const problem_options& opt) : n(nl), o(opt) {}
 
   int net_index(const std::string& s) const { return n.net_id(s); }
+  // geometry is written for the pitches that every pitch rule admits; the rules exclude the others
+  bool admitted(size_t i) const { return pitches[i] >= least_pitch(); }
   std::string samenet(const strap_vars& e, int a) const {
     if (e.kind == strap_vars::slot) return dn[e.row][e.column][a];
     return e.net == a ? "true" : "false";
@@ -323,6 +336,8 @@ struct cell_problem::impl {
   void strap_spacing();
   void trunk_spacing();
   void gate_vars();
+  void trunk_reach();
+  void metal2_joiners();
   void pin_access();
   void metal1_area();
   void symmetry();
@@ -403,7 +418,8 @@ void cell_problem::impl::widths() {
   for (const auto& r : edge_rules) {
     b.clause(r.name, {xl.at_least(r.least)});
     for (size_t i = 0; i < pitches.size(); ++i)
-      for (int cols = 1; cols <= C; ++cols)
+      if (admitted(i))
+        for (int cols = 1; cols <= C; ++cols)
         for (int w = o.least_sites; w <= o.greatest_sites; ++w)
           b.clause(r.name, {neg(pitch_lit[i]), neg(used_column[cols - 1]), neg(sites_lit[w - o.least_sites]),
                             xl.at_most(static_cast<long>(w) * site_width - cols * pitches[i] - r.least)});
@@ -545,7 +561,7 @@ void cell_problem::impl::net_vars() {
     info.name   = n.nets[a];
     info.supply = n.is_supply(info.name);
     info.pin    = n.is_pin(info.name);
-    info.half   = info.pin ? pin_half : wire_half;
+    info.half   = pin_half;
     int gates = gate_count[info.name], diffusion_ends = ends[info.name];
     if (info.supply) {
       nets.push_back(info);
@@ -622,13 +638,23 @@ void cell_problem::impl::gate_vars() {
     }
   }
 
-  // no other gate net on either side of a contact head
+  // no other gate beside a contact head, unless it is of the same net and its bar meets the head
   for (size_t gi = 0; gi < groups.size(); ++gi)
     for (size_t hi = 0; hi < groups.size(); ++hi) {
-      if (groups[gi].net == groups[hi].net) continue;
+      if (gi == hi) continue;
+      const auto& g = groups[gi];
+      const auto& h = groups[hi];
       for (int j = 0; j <= C; ++j)
-        for (int c : {j - 1, j})
-          if (c >= 0 && c < C) b.clause("contact_flank", {neg(groups[gi].at[j]), neg(groups[hi].occupies[c])});
+        for (int c : {j - 1, j}) {
+          if (c < 0 || c >= C) continue;
+          if (g.net != h.net) {
+            b.clause("contact_flank", {neg(g.at[j]), neg(h.occupies[c])});
+            continue;
+          }
+          b.clause("contact_flank", {neg(g.at[j]), neg(h.occupies[c]), h.at[j]});
+          for (size_t t = 0; t < gate_tracks.size(); ++t)
+            b.clause("contact_flank", {neg(g.at[j]), neg(h.occupies[c]), neg(g.track[t]), h.track[t]});
+        }
     }
 }
 
@@ -693,12 +719,8 @@ void cell_problem::impl::strap_vars_all() {
       e.id      = "j" + std::to_string(a) + "_" + std::to_string(k);
       e.net     = static_cast<int>(a);
       e.trunk   = static_cast<int>(k);
-      e.present = t.en;
       for (int j = 0; j <= C; ++j) e.at.push_back(b.var(name("jn", {static_cast<long>(a), static_cast<long>(k), j}), true));
-      b.at_most_one(e.at);
-      std::vector<std::string> somewhere = {neg(t.en)};
-      somewhere.insert(somewhere.end(), e.at.begin(), e.at.end());
-      b.clause("attach", somewhere);
+      e.present = b.either(name("jp", {static_cast<long>(a), static_cast<long>(k)}), e.at);
       for (int j = 0; j <= C; ++j) {
         b.clause("attach", {neg(e.at[j]), t.en});
         b.clause("attach", {neg(e.at[j]), first.cover[j]});
@@ -710,8 +732,8 @@ void cell_problem::impl::strap_vars_all() {
       int h = nets[a].half;
       for (const auto* end : {&first, &t})
         for (size_t y = 0; y < tracks.size(); ++y) {
-          b.clause("attach", {neg(t.en), neg(end->track[y]), s.y0.at_most(tracks[y] - h)});
-          b.clause("attach", {neg(t.en), neg(end->track[y]), s.y1.at_least(tracks[y] + h)});
+          b.clause("attach", {neg(s.present), neg(end->track[y]), s.y0.at_most(tracks[y] - h)});
+          b.clause("attach", {neg(s.present), neg(end->track[y]), s.y1.at_least(tracks[y] + h)});
         }
     }
 }
@@ -891,34 +913,120 @@ void cell_problem::impl::trunk_spacing() {
   }
 }
 
+// ---- trunk metal past a Via1 on each Metal2 track ----
+void cell_problem::impl::trunk_reach() {
+  for (int m = 1; m2_offset + m * m2_pitch < o.greatest_sites * site_width; ++m)
+    metal2_tracks.push_back(m2_offset + m * m2_pitch);
+  for (size_t a = 0; a < nets.size(); ++a)
+    for (size_t k = 0; k < nets[a].trunks.size(); ++k) {
+      auto& t = nets[a].trunks[k];
+      for (size_t m = 0; m < metal2_tracks.size(); ++m) {
+        long x = metal2_tracks[m];
+        std::string left  = b.var(name("rl", {static_cast<long>(a), static_cast<long>(k), static_cast<long>(m)}));
+        std::string right = b.var(name("rr", {static_cast<long>(a), static_cast<long>(k), static_cast<long>(m)}));
+        t.reach_left.push_back(left);
+        t.reach_right.push_back(right);
+        b.clause("", {neg(left), t.en});
+        b.clause("", {neg(right), t.en});
+        if (x - via_inset < edge_gap) b.clause("", {neg(left), neg(t.el)});
+        for (size_t i = 0; i < pitches.size(); ++i)
+          for (int j = 0; j <= C && admitted(i); ++j) {
+            std::vector<std::string> lo = {neg(left), t.el, neg(pitch_lit[i])}, hi = {neg(right), t.er, neg(pitch_lit[i])};
+            for (const auto& l : t.lo.not_equal(j)) lo.push_back(l);
+            for (const auto& l : t.hi.not_equal(j)) hi.push_back(l);
+            lo.push_back(xl.at_most(x - via_inset + strap_half - j * pitches[i]));
+            hi.push_back(xl.at_least(x + via_inset - strap_half - j * pitches[i]));
+            b.clause("", lo);
+            b.clause("", hi);
+          }
+        for (int w = o.least_sites; w <= o.greatest_sites; ++w)
+          if (w * site_width - edge_gap < x + via_inset)
+            b.clause("", {neg(right), neg(t.er), neg(sites_lit[w - o.least_sites])});
+      }
+    }
+}
+
+// ---- a further trunk joins the first on Metal1 in a diffusion column, or on Metal2 ----
+void cell_problem::impl::metal2_joiners() {
+  for (size_t a = 0; a < nets.size(); ++a)
+    for (size_t k = 1; k < nets[a].trunks.size(); ++k) {
+      long A = static_cast<long>(a), K = static_cast<long>(k);
+      const auto& first = nets[a].trunks[0];
+      const auto& t     = nets[a].trunks[k];
+      metal2_joiner joiner;
+      joiner.net   = static_cast<int>(a);
+      joiner.trunk = static_cast<int>(k);
+      for (size_t m = 0; m < metal2_tracks.size(); ++m) {
+        std::string at = b.var(name("mj", {A, K, static_cast<long>(m)}), true);
+        joiner.at.push_back(at);
+        for (const auto& reach : {first.reach_left[m], first.reach_right[m], t.reach_left[m], t.reach_right[m]})
+          b.clause("metal2", {neg(at), reach});
+      }
+
+      // Metal1 tracks that its Metal2 covers
+      for (size_t i = 0; i < tracks.size(); ++i) {
+        std::vector<std::string> first_low, first_high, low, high;
+        for (size_t y = 0; y < tracks.size(); ++y) {
+          (y <= i ? first_low : first_high).push_back(first.track[y]);
+          if (y == i) first_high.push_back(first.track[y]);
+          (y <= i ? low : high).push_back(t.track[y]);
+          if (y == i) high.push_back(t.track[y]);
+        }
+        long I = static_cast<long>(i);
+        std::string below = b.either(name("mb", {A, K, I}), {b.either(name("fb", {A, K, I}), first_low), b.either(name("tb", {A, K, I}), low)});
+        std::string above = b.either(name("ma", {A, K, I}), {b.either(name("fa", {A, K, I}), first_high), b.either(name("ta", {A, K, I}), high)});
+        joiner.spans.push_back(b.both(name("ms", {A, K, I}), {below, above}));
+      }
+
+      // M2.d: the two trunks far enough apart
+      std::string used = b.either(name("mu", {A, K}), joiner.at);
+      for (size_t y = 0; y < tracks.size(); ++y)
+        for (size_t z = 0; z < tracks.size(); ++z)
+          if (std::abs(tracks[y] - tracks[z]) + 2 * m2_end < m2_length)
+            b.clause("metal2_area", {neg(used), neg(first.track[y]), neg(t.track[z])});
+
+      // one way to join
+      const auto& m1 = *std::find_if(straps.begin(), straps.end(), [&](const strap_vars& e) {
+        return e.kind == strap_vars::joiner && e.net == static_cast<int>(a) && e.trunk == static_cast<int>(k);
+      });
+      std::vector<std::string> ways = m1.at;
+      ways.insert(ways.end(), joiner.at.begin(), joiner.at.end());
+      b.at_most_one(ways);
+      ways.insert(ways.begin(), neg(t.en));
+      b.clause("attach", ways);
+      for (const auto& at : joiner.at) b.clause("attach", {neg(at), t.en});
+      metal2.push_back(joiner);
+    }
+
+  // Metal2 of two nets on one track: M2.b leaves a free Metal1 track between them
+  for (size_t u = 0; u < metal2.size(); ++u)
+    for (size_t w = u + 1; w < metal2.size(); ++w) {
+      if (metal2[u].net == metal2[w].net) continue;
+      for (size_t m = 0; m < metal2_tracks.size(); ++m)
+        for (size_t i = 0; i < tracks.size(); ++i)
+          for (int d : {-1, 0, 1}) {
+            int j = static_cast<int>(i) + d;
+            if (j < 0 || j >= static_cast<int>(tracks.size())) continue;
+            b.clause("metal2_space", {neg(metal2[u].at[m]), neg(metal2[w].at[m]), neg(metal2[u].spans[i]), neg(metal2[w].spans[j])});
+          }
+    }
+}
+
 // ---- pins: two Via1 landings at the block's Metal2 phase, so one at every phase ----
 void cell_problem::impl::pin_access() {
-  int greatest = o.greatest_sites * site_width;
   for (size_t a = 0; a < nets.size(); ++a) {
     if (!nets[a].pin) continue;
     std::vector<std::string> options;
     for (size_t k = 0; k < nets[a].trunks.size(); ++k) {
       const auto& t = nets[a].trunks[k];
-      for (int m = 0; m2_offset + (m + 1) * m2_pitch + edge_gap + via_inset <= greatest; ++m) {
-        int left = m2_offset + m * m2_pitch, right = left + m2_pitch;
-        if (left < edge_gap + via_inset) continue;
-        std::string pa = b.var(name("pa", {static_cast<long>(a), static_cast<long>(k), m}));
+      for (size_t m = 0; m + 1 < metal2_tracks.size(); ++m) {
+        std::string pa = b.var(name("pa", {static_cast<long>(a), static_cast<long>(k), static_cast<long>(m)}));
         options.push_back(pa);
-        b.clause("pin_access", {neg(pa), t.en});
-        if (left < edge_gap + via_inset) b.clause("pin_access", {neg(pa), neg(t.el)});
-        for (size_t i = 0; i < pitches.size(); ++i)
-          for (int j = 0; j <= C; ++j) {
-            std::vector<std::string> lo = {neg(pa), t.el, neg(pitch_lit[i])}, hi = {neg(pa), t.er, neg(pitch_lit[i])};
-            for (const auto& l : t.lo.not_equal(j)) lo.push_back(l);
-            for (const auto& l : t.hi.not_equal(j)) hi.push_back(l);
-            lo.push_back(xl.at_most(static_cast<long>(left) - via_inset + strap_half - j * pitches[i]));
-            hi.push_back(xl.at_least(static_cast<long>(right) + via_inset - strap_half - j * pitches[i]));
-            b.clause("pin_access", lo);
-            b.clause("pin_access", hi);
-          }
-        for (int w = o.least_sites; w <= o.greatest_sites; ++w)
-          if (w * site_width - edge_gap - via_inset < right)
-            b.clause("pin_access", {neg(pa), neg(t.er), neg(sites_lit[w - o.least_sites])});
+        b.clause("pin_access", {neg(pa), t.reach_left[m]});
+        b.clause("pin_access", {neg(pa), t.reach_right[m + 1]});
+        // the block's Metal2 runs on both landing tracks
+        for (const auto& j : metal2)
+          for (size_t n2 : {m, m + 1}) b.clause("pin_access", {neg(pa), neg(j.at[n2])});
       }
     }
     b.clause("pin_access", options);
@@ -1008,6 +1116,8 @@ cell_problem::cell_problem(const netlist& n, const problem_options& o) : m_(new 
   m.attachments();
   m.strap_spacing();
   m.trunk_spacing();
+  m.trunk_reach();
+  m.metal2_joiners();
   m.pin_access();
   m.metal1_area();
   m.symmetry();
@@ -1022,6 +1132,12 @@ const std::vector<std::string>& cell_problem::constants() const { return m_->b.c
 const std::vector<std::string>& cell_problem::topology() const { return m_->b.topology; }
 const std::vector<std::string>& cell_problem::contacts() const { return m_->contact_lits; }
 const std::vector<std::string>& cell_problem::exposed_ends() const { return m_->exposed_ends; }
+
+std::vector<std::string> cell_problem::metal2_joiners() const {
+  std::vector<std::string> lits;
+  for (const auto& j : m_->metal2) lits.insert(lits.end(), j.at.begin(), j.at.end());
+  return lits;
+}
 int                             cell_problem::columns() const { return m_->C; }
 
 std::string cell_problem::sites_literal(int sites) const {
@@ -1083,6 +1199,16 @@ solved_cell cell_problem::read(const std::map<std::string, bool>& v) const {
     gc.rows[1] = g.rows[1];
     out.r.gates.push_back(gc);
   }
+
+  for (const auto& j : m.metal2)
+    for (size_t k = 0; k < j.at.size(); ++k) {
+      if (!truth(v, j.at[k])) continue;
+      int ends[2] = {0, 0};
+      for (int t : {0, j.trunk})
+        for (size_t y = 0; y < m.tracks.size(); ++y)
+          if (truth(v, m.nets[j.net].trunks[t].track[y])) ends[t != 0] = m.tracks[y];
+      out.r.metal2.push_back({m.n.nets[j.net], m.metal2_tracks[k], std::min(ends[0], ends[1]), std::max(ends[0], ends[1])});
+    }
 
   int width = p.sites * site_width;
   for (const auto& info : m.nets)

@@ -104,6 +104,15 @@ cell_layout draw(const netlist& n, const placement& p, const columns_view& v, co
   for (const auto& [net, boxes] : metal)
     for (const auto& b : boxes) add(metal1, b);
 
+  // ---- Metal2 and Via1 ----
+  int half_via = v1_a / 2, half_m2 = std::max(m2_a, v1_a + 2 * m2_c) / 2, m2_end = half_via + m2_c1;
+  for (const auto& m : r.metal2) {
+    rect box{m.x - half_m2, m.y0 - m2_end, m.x + half_m2, m.y1 + m2_end};
+    add(metal2, box);
+    c.obstruction2.push_back(box);
+    for (int y : {m.y0, m.y1}) add(via1, {m.x - half_via, y - half_via, m.x + half_via, y + half_via});
+  }
+
   // ---- pins and labels ----
   for (const auto& port : n.ports) {
     pin_view pin;

@@ -38,6 +38,7 @@ struct cell_layout {
   std::map<layer_key, std::vector<label>> labels;
   std::vector<pin_view>                 pins;        // ports in netlist order
   std::vector<rect>                     obstruction; // Metal1 of inner nets
+  std::vector<rect>                     obstruction2;  // every Metal2
 };
 
 cell_layout draw(const netlist& n, const placement& p, const columns_view& v, const routing& r);

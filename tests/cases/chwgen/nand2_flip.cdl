@@ -1,5 +1,4 @@
-* chwgen case: a NAND2 of two-finger devices written so that both NMOS need their flip
-* to share n1; a mirror break that fixes a flip cuts this 6-site optimum
+* chwgen case: a NAND2 of two-finger devices written so that both NMOS need their flip to share n1
 
 .SUBCKT nand2_flip A B Y VDD VSS
 *.PININFO A:I B:I Y:O VDD:B VSS:B
