@@ -4,14 +4,14 @@
 
 CENTRAL  := chw_inv_4 chw_buf_8
 CELLS    := $(CENTRAL)
-CASES    := lone_gate_pad inv_chain3 inv2_pins nand2_flip nor2_series inv_twins chw_one chw_two
+CASES    := lone_gate_pad inv_chain3 inv2_pins nand2_flip nor2_series inv_twins split_drivers split_tight chw_one chw_two
 VENV     := build/venv
 PY       := $(VENV)/bin/python
 Z3_ROOT   = $(abspath $(wildcard $(VENV)/lib/python3*/site-packages/z3))
 CHWGEN   := build/gen/chwgen
 JOBS     ?= $(shell nproc)
 
-.PHONY: all venv header header-check ladder ladder-check chwgen chwgen-cases cells lef checks pin-access area signoff test \
+.PHONY: all venv header header-check ladder ladder-check chwgen chwgen-cases fault-cases cells lef checks pin-access area signoff test \
         test-python fault-cell clean
 
 all: signoff
@@ -50,20 +50,21 @@ cells: $(foreach c,$(CELLS),build/gds/$(c).gds)
 
 # ---- solver cases ----
 # A case that does not solve leaves no GDS, and its drawn items in signoff/cases.toml fail.
-chwgen-cases: $(CHWGEN)
+define lay_cases
 	@for c in $(CASES); do \
-	  $(CHWGEN) --cell $$c --cdl tests/cases/chwgen/$$c.cdl --limits tests/cases/chwgen/limits.txt \
+	  $(1) --cell $$c --cdl tests/cases/chwgen/$$c.cdl --limits tests/cases/chwgen/limits.txt \
 	    --gds build/cases/gds --lef build/cases/lef --solve build/cases/solve || echo "$$c: no layout"; \
 	done
+endef
 
-lef: cells
-	cp $(foreach c,$(CELLS),build/lef/$(c).lef) lef/
+chwgen-cases: $(CHWGEN)
+	$(call lay_cases,$(CHWGEN))
 
-# a planted fault re-solves one cell with a chwgen built from the patched copy
-fault-cell: $(PY)
+# a planted fault lays the cases out with a chwgen built from the patched copy
+fault-cases: $(PY)
 	cmake -S gen -B build/fault-gen -DZ3_ROOT=$(Z3_ROOT) > /dev/null
 	cmake --build build/fault-gen -j $(JOBS)
-	build/fault-gen/chwgen --cell $(FAULT_CELL)
+	$(call lay_cases,build/fault-gen/chwgen)
 
 # ---- own checks ----
 pin-access: cells
@@ -89,7 +90,7 @@ test:
 	$(STAGE) "installs and chwgen build" 6 $(MAKE) --no-print-directory venv chwgen header-check ladder-check
 	$(STAGE) "solving the central cells" 5 $(MAKE) --no-print-directory cells chwgen-cases
 	$(STAGE) "unit tests and own checks" 2 $(MAKE) --no-print-directory test-python checks
-	$(STAGE) "solver cases, drawn checks" 2 signoff run signoff/cases.toml --only drc,lvs,lef
+	$(STAGE) "solver cases, drawn checks" 3 signoff run signoff/cases.toml --only drc,lvs,lef,faults
 	$(STAGE) "central sign-off" 12 signoff run signoff/central.toml
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending

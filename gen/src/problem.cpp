@@ -254,7 +254,7 @@ struct cell_problem::impl {
     int                      ng = 1;
     bool                     rows[2] = {false, false};
     ladder                   start;
-    std::vector<std::string> start_eq, occupies, offset, track, at;
+    std::vector<std::string> start_eq, occupies, offset, track, at, poly_near;
   };
   struct trunk_vars {
     std::string                           en, el, er;
@@ -317,6 +317,11 @@ struct cell_problem::impl {
   impl(const netlist& nl, const problem_options& opt) : n(nl), o(opt) {}
 
   int net_index(const std::string& s) const { return n.net_id(s); }
+  // a gate contact and its bar on track y keep Cnt.e and Gat.d from a finger's Activ
+  static bool clears(int y, bool pmos, int finger) {
+    int reach = std::max(cnt_a / 2 + cnt_e, bar_half + gat_d);
+    return pmos ? y + reach <= pmos_active_top - finger : y - reach >= nmos_active_bottom + finger;
+  }
   // geometry is written for the pitches that every pitch rule admits; the rules exclude the others
   bool admitted(size_t i) const { return pitches[i] >= least_pitch(); }
   std::string samenet(const strap_vars& e, int a) const {
@@ -367,21 +372,10 @@ void cell_problem::impl::geometry() {
   C = o.every_column ? std::min(most, greatest / pitches.front())
                      : std::min(most, std::max(0, (greatest - 2 * edge_margin()) / least_pitch()));
 
-  int n_top = nmos_active_bottom, p_bottom = pmos_active_top, widest[2] = {0, 0};
-  for (const auto& d : n.devices) {
-    int r = d.row == row_kind::pmos;
-    widest[r] = std::max(widest[r], d.finger);
-    if (r == 0) n_top = std::max(n_top, nmos_active_bottom + d.finger);
-    else p_bottom = std::min(p_bottom, pmos_active_top - d.finger);
-  }
-  for (int i = 0; i < usable_track_count; ++i) {
-    int y = usable_tracks[i];
-    tracks.push_back(y);
-    bool clear = y - cnt_a / 2 - cnt_e >= n_top && y + cnt_a / 2 + cnt_e <= p_bottom &&
-                 y - bar_half - gat_d >= n_top && y + bar_half + gat_d <= p_bottom;
-    if (clear) gate_tracks.push_back(y);
-  }
-  if (gate_tracks.empty()) throw stage_error(n.cell + ": model: no Metal1 track clears both Activ rows for a gate contact");
+  int widest[2] = {0, 0};
+  for (const auto& d : n.devices) widest[d.row == row_kind::pmos] = std::max(widest[d.row == row_kind::pmos], d.finger);
+  for (int i = 0; i < usable_track_count; ++i) tracks.push_back(usable_tracks[i]);
+  gate_tracks = tracks;
 
   // contact sites from the row's Activ edge; each needs a finger at least this wide
   int edge_to_centre = cnt_c + cnt_a / 2;
@@ -478,15 +472,15 @@ void cell_problem::impl::placement_vars() {
       g.occupies.push_back(b.both(name("oc", {G, c}), {g.start.at_most(c), g.start.at_least(c - g.ng + 1)}));
   }
 
-  // one finger per row and column, and one gate net per column
+  // one finger per row and column
   for (size_t gi = 0; gi < groups.size(); ++gi)
     for (size_t hi = gi + 1; hi < groups.size(); ++hi) {
       const auto& g = groups[gi];
       const auto& h = groups[hi];
+      // fingers of two rows may share a column; split poly is held with the gate contacts
       bool share_row = (g.rows[0] && h.rows[0]) || (g.rows[1] && h.rows[1]);
-      if (!share_row && g.net == h.net) continue;
-      for (int c = 0; c < C; ++c)
-        b.clause(share_row ? "row_overlap" : "split_poly", {neg(g.occupies[c]), neg(h.occupies[c])});
+      if (!share_row) continue;
+      for (int c = 0; c < C; ++c) b.clause("row_overlap", {neg(g.occupies[c]), neg(h.occupies[c])});
     }
 }
 
@@ -628,7 +622,13 @@ void cell_problem::impl::gate_vars() {
     long G = static_cast<long>(gi);
     for (int k = 0; k <= g.ng; ++k) g.offset.push_back(b.var(name("go", {G, k}), true));
     b.exactly_one(g.offset);
-    for (size_t t = 0; t < gate_tracks.size(); ++t) g.track.push_back(b.var(name("gt", {G, static_cast<long>(t)}), true));
+    for (size_t t = 0; t < gate_tracks.size(); ++t) {
+      bool own = true;
+      for (size_t i : g.devices) own = own && clears(gate_tracks[t], n.devices[i].row == row_kind::pmos, n.devices[i].finger);
+      g.track.push_back(own ? b.var(name("gt", {G, static_cast<long>(t)}), true) : "false");
+    }
+    if (std::all_of(g.track.begin(), g.track.end(), [](const std::string& l) { return l == "false"; }))
+      throw stage_error(n.cell + ": model: no Metal1 track leaves room for the gate contact of " + n.devices[g.devices[0]].name);
     b.exactly_one(g.track);
     for (int j = 0; j <= C; ++j) {
       std::vector<std::string> ways;
@@ -638,17 +638,58 @@ void cell_problem::impl::gate_vars() {
     }
   }
 
-  // no other gate beside a contact head, unless it is of the same net and its bar meets the head
+  // poly of a group near column c: its own finger there, or a head on either side of it
+  for (size_t gi = 0; gi < groups.size(); ++gi) {
+    auto& g = groups[gi];
+    for (int c = 0; c < C; ++c)
+      g.poly_near.push_back(b.either(name("px", {static_cast<long>(gi), c}), {g.occupies[c], g.at[c], g.at[c + 1]}));
+  }
+
+  // a gate contact and bar keep Cnt.e and Gat.d from the Activ of other groups around them
   for (size_t gi = 0; gi < groups.size(); ++gi)
     for (size_t hi = 0; hi < groups.size(); ++hi) {
       if (gi == hi) continue;
       const auto& g = groups[gi];
       const auto& h = groups[hi];
+      for (size_t t = 0; t < gate_tracks.size(); ++t)
+        for (size_t i : h.devices) {
+          const auto& d = n.devices[i];
+          if (g.track[t] == "false" || clears(gate_tracks[t], d.row == row_kind::pmos, d.finger)) continue;
+          for (int c = 0; c < C; ++c)
+            for (int e : {c - 1, c, c + 1})
+              if (e >= 0 && e < C)
+                b.clause("gate_clear", {neg(g.track[t]), neg(h.occupies[c]), neg(g.poly_near[e])});
+        }
+    }
+
+  // split poly: an N gate and a P gate of two nets near one column keep Gat.b between their poly
+  for (size_t gi = 0; gi < groups.size(); ++gi)
+    for (size_t hi = 0; hi < groups.size(); ++hi) {
+      const auto& g = groups[gi];
+      const auto& h = groups[hi];
+      if (!(g.rows[0] && !g.rows[1] && h.rows[1] && !h.rows[0]) || g.net == h.net) continue;
+      for (size_t t = 0; t < gate_tracks.size(); ++t)
+        for (size_t u = 0; u < gate_tracks.size(); ++u) {
+          if (gate_tracks[u] - bar_half - (gate_tracks[t] + bar_half) >= gat_b) continue;
+          if (g.track[t] == "false" || h.track[u] == "false") continue;
+          for (int c = 0; c < C; ++c)
+            b.clause("split_poly", {neg(g.poly_near[c]), neg(h.poly_near[c]), neg(g.track[t]), neg(h.track[u])});
+        }
+    }
+
+  // no other gate beside a contact head, unless it is of the same net and its bar meets the head;
+  // an N gate beside a P gate's head is held by the split-poly rule instead
+  for (size_t gi = 0; gi < groups.size(); ++gi)
+    for (size_t hi = 0; hi < groups.size(); ++hi) {
+      if (gi == hi) continue;
+      const auto& g = groups[gi];
+      const auto& h = groups[hi];
+      bool one_row_each = (g.rows[0] != g.rows[1]) && (h.rows[0] != h.rows[1]) && g.rows[0] != h.rows[0];
       for (int j = 0; j <= C; ++j)
         for (int c : {j - 1, j}) {
           if (c < 0 || c >= C) continue;
           if (g.net != h.net) {
-            b.clause("contact_flank", {neg(g.at[j]), neg(h.occupies[c])});
+            if (!one_row_each) b.clause("contact_flank", {neg(g.at[j]), neg(h.occupies[c])});
             continue;
           }
           b.clause("contact_flank", {neg(g.at[j]), neg(h.occupies[c]), h.at[j]});

@@ -70,20 +70,24 @@ cell_layout draw(const netlist& n, const placement& p, const columns_view& v, co
     }
 
   // ---- gates, bars and gate contacts ----
-  // a column with one finger carries its poly to the bar of that finger's contact
+  // one gate net in a column runs from row to row; otherwise each finger's poly ends at its own bar
   for (int col = 0; col < p.columns; ++col) {
-    const std::string& net = !v.gate[0][col].net.empty() ? v.gate[0][col].net : v.gate[1][col].net;
-    if (net.empty()) continue;
-    int bottom = nmos_active_bottom - gat_c, top = pmos_active_top + gat_c;
+    const std::string& n_net = v.gate[0][col].net;
+    const std::string& p_net = v.gate[1][col].net;
+    if (!n_net.empty() && n_net == p_net) {
+      add(gatpoly, {gx(col) - half_gate, nmos_active_bottom - gat_c, gx(col) + half_gate, pmos_active_top + gat_c});
+      continue;
+    }
     for (int row = 0; row < 2; ++row) {
-      if (!v.gate[1 - row][col].net.empty()) continue;
+      const std::string& net = row == 0 ? n_net : p_net;
+      if (net.empty()) continue;
       auto gc = std::find_if(r.gates.begin(), r.gates.end(), [&](const gate_contact& g) {
         return g.rows[row] && g.first <= col && col <= g.last && g.net == net;
       });
       if (gc == r.gates.end()) throw stage_error(n.cell + ": write: gate column " + std::to_string(col) + " has no contact");
-      (row == 0 ? top : bottom) = row == 0 ? gc->y + half_bar : gc->y - half_bar;
+      if (row == 0) add(gatpoly, {gx(col) - half_gate, nmos_active_bottom - gat_c, gx(col) + half_gate, gc->y + half_bar});
+      else add(gatpoly, {gx(col) - half_gate, gc->y - half_bar, gx(col) + half_gate, pmos_active_top + gat_c});
     }
-    add(gatpoly, {gx(col) - half_gate, bottom, gx(col) + half_gate, top});
   }
   for (const auto& gc : r.gates) {
     int x = dx(gc.column);
