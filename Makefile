@@ -48,6 +48,15 @@ build/gds/%.gds build/lef/%.lef: cells/%.cdl cells/limits.txt $(CHWGEN)
 
 cells: $(foreach c,$(CELLS),build/gds/$(c).gds)
 
+lef: cells
+	cp $(foreach c,$(CELLS),build/lef/$(c).lef) lef/
+
+# a planted fault re-solves one cell with a chwgen built from the patched copy
+fault-cell: $(PY)
+	cmake -S gen -B build/fault-gen -DZ3_ROOT=$(Z3_ROOT) > /dev/null
+	cmake --build build/fault-gen -j $(JOBS)
+	build/fault-gen/chwgen --cell $(FAULT_CELL)
+
 # ---- solver cases ----
 # A case that does not solve leaves no GDS, and its drawn items in signoff/cases.toml fail.
 define lay_cases

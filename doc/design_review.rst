@@ -210,8 +210,9 @@ column names the pending row that holds it.
        a garbled rule table. CI regenerates the header and compares it with
        ``--check``.
 
-Two parts of the plan's model are not encoded in chwgen yet. Vertical Metal2
-is held by ``plan:chwgen:metal2`` and split poly by ``plan:chwgen:split_poly``.
+chwgen now encodes vertical Metal2 between two trunks of one net and split
+poly. The STR stage groups and their pass-through tracks are held by
+``plan:chwgen:stage_groups``.
 
 
 2. Round 2
@@ -320,10 +321,11 @@ joins this table with the stage-group work (``plan:chwgen:stage_groups``).
        side, less half of M1.b.
      - The cases in ``tests/cases/chwgen/`` are solved by ``make
        chwgen-cases`` and run through drc, lvs and lef in ``signoff run
-       signoff/cases.toml``. The chain solves at 7 sites in 4.9 M. The NAND2
-       case ``nand2_flip`` has no Metal1-only layout and is a listed miss
-       (``cases:drc:nand2_flip``). ``tests/test_chwgen.py`` now routes the
-       one- and two-finger inverters that the first engine could not.
+       signoff/cases.toml``. The chain solves at 7 sites in 6.8 M.
+       ``tests/test_chwgen.py`` routes the one- and two-finger inverters that
+       the first engine could not. Vertical Metal2 between two trunks of a net
+       and split poly joined the model later, and the NAND2 case
+       ``nand2_flip`` solves with them.
    * - 19
      - Fixing one device's flip does not break the mirror when its finger count
        is even. A shared left margin forces the right margin to be at least the
@@ -337,7 +339,10 @@ joins this table with the stage-group work (``plan:chwgen:stage_groups``).
        ``chwgen --plain`` (widths from one site, a fresh solver per width, the
        width asserted, no symmetry breaking) and requires the same status and
        width. The case ``inv_twins`` holds identical groups. The NAND2 case
-       whose 6-site layout needs both NMOS flipped is the listed miss above.
+       ``nand2_flip``, whose sharing needs both NMOS flipped, solves at 7
+       sites, not at the 6 of sg13g2_nand2_2 that the finding expects, so it
+       does not show the flip. That is a listed miss
+       (``plan:case:nand2_flip_width``).
    * - 20
      - The effort targets came from another solver mode, and raising the
        contact count with the topology free cost 15 to 24 M on chw_buf_16 in a
@@ -356,8 +361,8 @@ joins this table with the stage-group work (``plan:chwgen:stage_groups``).
      - Rule ``metal1_area``: a pad whose net has no other terminal is at least
        M1.d long, and every routed net holds a trunk over two columns or a
        strap of that length.
-     - The case ``lone_gate_pad`` solves at 7 sites and passes drc in
-       ``signoff run signoff/cases.toml --only drc,lvs,lef``.
+     - The case ``lone_gate_pad`` solves and passes drc in ``signoff run
+       signoff/cases.toml``.
    * - 17
      - The pending row for ``poly_cont_dropped`` blamed the faults check's item
        naming and carried a ``tool:`` reason. In fact the clean drc run holds
@@ -376,16 +381,15 @@ joins this table with the stage-group work (``plan:chwgen:stage_groups``).
        ``tests/test_fault_xor.py`` stands in until then.
 
 The solver effort of both modes is listed below. Each figure is the rlimit of
-all checks of one solve on one core, from chwgen built at commit 2ffed6a and
+all checks of one solve on one core, from chwgen built at commit ed61a65 and
 run with ``--mode fresh`` and ``--mode incremental`` under ``taskset``, with a
 limit of 200 M and each cell's greatest width from its limits file. The
-first engine used 0.48 M on chw_inv_4 and 5.0 M on chw_buf_8. nand2_flip ends
-unsat at its greatest width of 7 sites, and its count includes a second check
-on every column for the unsat core.
+first engine used 0.48 M on chw_inv_4 and 5.0 M on chw_buf_8. The last
+column counts the Metal2 joiners of the incremental solve.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 10 10 12 10 19 19
+   :widths: 18 9 9 11 9 16 16 12
 
    * - Case
      - Devices
@@ -394,74 +398,100 @@ on every column for the unsat core.
      - Width (sites)
      - Fresh solver per width
      - One incremental solver
+     - Metal2 joiners
    * - chw_inv_4
      - 2
      - 8
      - 6
      - 6
-     - 1.17 M
-     - 0.82 M
+     - 1.15 M
+     - 0.92 M
+     - 0
    * - chw_buf_8
      - 4
      - 22
      - 13
      - 13
-     - 3.39 M
-     - 3.16 M
+     - 3.53 M
+     - 3.47 M
+     - 0
    * - lone_gate_pad
      - 4
      - 5
      - 6
-     - 7
-     - 4.51 M
-     - 3.07 M
+     - 6
+     - 3.59 M
+     - 3.45 M
+     - 1
    * - inv_chain3
      - 6
      - 6
      - 6
      - 7
-     - 6.97 M
-     - 4.88 M
+     - 6.60 M
+     - 6.76 M
+     - 0
    * - inv2_pins
      - 2
      - 4
      - 4
      - 4
-     - 0.41 M
-     - 0.39 M
+     - 0.44 M
+     - 0.58 M
+     - 0
    * - nand2_flip
      - 4
      - 8
      - 6
-     - none
-     - 5.92 M
-     - 4.86 M
+     - 7
+     - 7.05 M
+     - 4.47 M
+     - 2
    * - nor2_series
      - 4
      - 4
      - 4
-     - 5
-     - 1.95 M
-     - 1.06 M
+     - 4
+     - 1.09 M
+     - 1.07 M
+     - 1
    * - inv_twins
      - 4
      - 4
      - 4
      - 4
-     - 0.42 M
-     - 0.42 M
+     - 0.69 M
+     - 0.47 M
+     - 0
+   * - split_drivers
+     - 2
+     - 4
+     - 4
+     - 4
+     - 1.07 M
+     - 1.26 M
+     - 0
+   * - split_tight
+     - 2
+     - 4
+     - 4
+     - 6
+     - 2.57 M
+     - 1.08 M
+     - 0
    * - chw_one
      - 2
      - 2
      - 3
      - 4
-     - 1.02 M
-     - 0.79 M
+     - 1.18 M
+     - 0.78 M
+     - 0
    * - chw_two
      - 2
      - 4
      - 4
      - 4
-     - 0.41 M
-     - 0.39 M
-
+     - 0.44 M
+     - 0.58 M
+     - 0

@@ -17,9 +17,6 @@ HEADER = ROOT / "gen" / "include" / "sg13g2_template.hpp"
 with open(ROOT / "signoff" / "cases.toml", "rb") as f:
     NAMES = tomllib.load(f)["library"]["cells"]
 
-# listed misses in signoff/pending
-MISSES = {}
-
 
 def built_result(cell):
     path = BUILT / "solve" / cell / "result.txt"
@@ -59,8 +56,6 @@ def test_width_matches_plain_solve(tmp_path, cell):
 
 @pytest.mark.parametrize("cell", NAMES)
 def test_case_solves(cell):
-    if cell in MISSES:
-        pytest.xfail(MISSES[cell])
     words = built_result(cell)
     assert field(words, "status") == "sat"
     assert int(field(words, "lower_bound")) <= int(field(words, "sites"))
@@ -79,8 +74,7 @@ def test_chain_records_a_lower_bound_below_its_width():
 def test_solved_cases_meet_pin_access():
     args = [sys.executable, str(ROOT / "checks" / "pin_access.py"), "--header", str(HEADER)]
     for cell in NAMES:
-        if cell not in MISSES:
-            args += ["--gds", str(BUILT / "gds" / f"{cell}.gds"), "--lef", str(BUILT / "lef" / f"{cell}.lef")]
+        args += ["--gds", str(BUILT / "gds" / f"{cell}.gds"), "--lef", str(BUILT / "lef" / f"{cell}.lef")]
     r = subprocess.run(args, capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
     assert r.stdout.strip().endswith("pin_access: PASS")

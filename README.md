@@ -13,7 +13,7 @@ The first two cells are built. Both are as wide as the kit cells they are compar
 
 The two self-timed regenerators, chw_str_1 and chw_str_2, exist as schematics (`cells/`) with a sizing study (`benches/str_sizing/report.rst`) and draft datasheets (`doc/datasheets/`). Every STR row of the specification runs on their schematics at both corners in `signoff run signoff/central.toml`. On SG13G2 Metal3 they do not speed up the lines studied, and the row `str_drive` is missed on the 0.5 and 2 mm lines. Their layouts are not drawn yet.
 
-chwgen solves one model of placement and routing per width, from a lower bound up, on z3's finite-domain core. Its solver cases (`tests/cases/chwgen/`) are laid out by `make chwgen-cases` and judged by `signoff run signoff/cases.toml --only drc,lvs,lef`. Every case but the two-finger NAND2 `nand2_flip` passes, and that one waits for vertical Metal2 in the model.
+chwgen solves one model of placement and routing per width, from a lower bound up, on z3's finite-domain core. It routes on the six usable Metal1 tracks, adds vertical Metal2 between two trunks of a net only where Metal1 falls short, and can stack an NMOS and a PMOS of two gate nets in one column on split poly. Its solver cases (`tests/cases/chwgen/`) are laid out by `make chwgen-cases` and pass drc, lvs and lef in `signoff run signoff/cases.toml`, which also plants a split-poly fault. The STR stage groups are not solved yet.
 
 Everything else in the plan is listed in `signoff/pending`, which CI prints.
 
