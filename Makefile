@@ -4,14 +4,15 @@
 
 CENTRAL  := chw_inv_4 chw_buf_8
 CELLS    := $(CENTRAL)
-CASES    := lone_gate_pad inv_chain3 inv2_pins nand2_flip nor2_series inv_twins split_drivers split_tight chw_one chw_two
+CASES    := lone_gate_pad inv_chain3 inv2_pins nand2_flip nor2_series inv_twins split_drivers split_tight chw_one chw_two \
+            str1_chain_b str1_rise str1_mid str1_fall str1_chain_c str2_rise str2_fall
 VENV     := build/venv
 PY       := $(VENV)/bin/python
 Z3_ROOT   = $(abspath $(wildcard $(VENV)/lib/python3*/site-packages/z3))
 CHWGEN   := build/gen/chwgen
 JOBS     ?= $(shell nproc)
 
-.PHONY: all venv header header-check ladder ladder-check chwgen chwgen-cases fault-cases cells lef checks pin-access area signoff test \
+.PHONY: all venv header header-check ladder ladder-check chwgen chwgen-cases fault-cases cross-check cells lef checks pin-access area signoff test \
         test-python fault-cell clean
 
 all: signoff
@@ -93,13 +94,17 @@ signoff: cells checks
 STAGE := tools/stage.sh
 
 test-python: $(PY) cells chwgen-cases
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q -m "not crosscheck" tests
+
+cross-check: $(PY)
+	$(PY) -m pytest -q -m crosscheck tests
 
 test:
 	$(STAGE) "installs and chwgen build" 6 $(MAKE) --no-print-directory venv chwgen header-check ladder-check
 	$(STAGE) "solving the central cells" 5 $(MAKE) --no-print-directory cells chwgen-cases
 	$(STAGE) "unit tests and own checks" 2 $(MAKE) --no-print-directory test-python checks
-	$(STAGE) "solver cases, drawn checks" 3 signoff run signoff/cases.toml --only drc,lvs,lef,faults
+	$(STAGE) "solver cross-check" 4 $(MAKE) --no-print-directory cross-check
+	$(STAGE) "solver cases, drawn checks" 4 signoff run signoff/cases.toml --only drc,lvs,lef,faults
 	$(STAGE) "central sign-off" 12 signoff run signoff/central.toml
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending

@@ -295,9 +295,8 @@ script, which are not built.
 3. Round 3
 ==========
 
-Round 3 of chase-wire design review covers the revised layout engine. Findings
-16, 17, 19, 20 and 21 are below. Finding 18, on joining the STR stage groups,
-joins this table with the stage-group work (``plan:chwgen:stage_groups``).
+Round 3 of chase-wire design review covers the revised layout engine. Its
+findings 16 to 21 are below.
 
 .. list-table::
    :header-rows: 1
@@ -326,6 +325,26 @@ joins this table with the stage-group work (``plan:chwgen:stage_groups``).
        the first engine could not. Vertical Metal2 between two trunks of a net
        and split poly joined the model later, and the NAND2 case
        ``nand2_flip`` solves with them.
+   * - 18
+     - Stage groups solved alone cannot be joined. Every group has an N-to-P
+       drain joint that blocks the middle tracks and a VDD strap that blocks
+       the top one, while A, D, B and C must pass over whole groups, and
+       Metal2 runs vertically only.
+     - blocks
+     - A group's CDL names the nets that leave it with ``*.PASS NET:Y``, where
+       Y is a track fixed for the whole cell and an optional ``:L`` or ``:R``
+       names the one side the net leaves by. chwgen runs such a net on its
+       track to those sides, and a joint that would cross it is made on
+       vertical Metal2 between two trunks. Split poly, Activ widened at the
+       contacts of fingers under 0.30 um, and trunk ends stretched into the
+       gap before the next diffusion column came with this work.
+     - The chw_str_1 groups (``str1_chain_b``, ``str1_rise``, ``str1_mid``,
+       ``str1_fall``, ``str1_chain_c``) and ``str2_fall`` solve and pass drc,
+       lvs and lef in ``signoff run signoff/cases.toml``.
+       ``tests/test_pass_tracks.py`` reads back that each such net reaches its
+       sides on its track. ``str2_rise`` has no layout up to 16 sites and is a
+       listed miss (``cases:drc:str2_rise``). The group-order problem and the
+       assembled STR are held by ``plan:chwgen:stage_groups``.
    * - 19
      - Fixing one device's flip does not break the mirror when its finger count
        is even. A shared left margin forces the right margin to be at least the
@@ -334,15 +353,17 @@ joins this table with the stage-group work (``plan:chwgen:stage_groups``).
      - The device group with the most fingers starts in the left half of the
        columns (rule ``mirror_break``). The left margin is a variable of its
        own, and the right margin is what the width leaves, bound by the same
-       edge rules. Identical device groups keep netlist order.
+       edge rules. Identical device groups keep netlist order. A group with a
+       net that leaves by one side only has no mirror image in the same
+       problem, so the mirror break is left out there.
      - ``tests/test_chwgen_cases.py`` solves every case again with
        ``chwgen --plain`` (widths from one site, a fresh solver per width, the
        width asserted, no symmetry breaking) and requires the same status and
        width. The case ``inv_twins`` holds identical groups. The NAND2 case
-       ``nand2_flip``, whose sharing needs both NMOS flipped, solves at 7
-       sites, not at the 6 of sg13g2_nand2_2 that the finding expects, so it
-       does not show the flip. That is a listed miss
-       (``plan:case:nand2_flip_width``).
+       ``nand2_flip`` solves at the 6 sites of sg13g2_nand2_2 with both NMOS
+       flipped. This cross-check caught a mirror break on ``str2_fall``,
+       whose nets leave by one side (16 sites plain against 19), before the
+       break was left out for such groups.
    * - 20
      - The effort targets came from another solver mode, and raising the
        contact count with the topology free cost 15 to 24 M on chw_buf_16 in a

@@ -1,7 +1,10 @@
 # ============================================================================
 # test_split_poly.py: gaps between the two poly pieces of a split column
 # ============================================================================
+import os
 import pathlib
+import shutil
+import subprocess
 import sys
 
 import klayout.db as db
@@ -9,7 +12,9 @@ import pytest
 
 ROOT   = pathlib.Path(__file__).resolve().parent.parent
 BUILT  = ROOT / "build" / "cases"
+CASES  = ROOT / "tests" / "cases" / "chwgen"
 HEADER = ROOT / "gen" / "include" / "sg13g2_template.hpp"
+PATCH  = ROOT / "tests" / "faults" / "split_gap_dropped.patch"
 sys.path.insert(0, str(ROOT / "checks"))
 import lefread  # noqa: E402
 
@@ -56,8 +61,6 @@ def test_missing_layout_fails(tmp_path):
 
 
 # ---- the solved cases ----
-# With the gap rule dropped, split_tight shares its columns with bars 0.12 um apart: the fault
-# split_gap_dropped in signoff/cases.toml plants that and requires the kit deck to refuse it.
 def test_split_drivers_uses_split_poly_at_the_rule():
     gaps = split_gaps(BUILT / "gds" / "split_drivers.gds")
     assert gaps, "no split column in split_drivers"
@@ -66,3 +69,30 @@ def test_split_drivers_uses_split_poly_at_the_rule():
 
 def test_split_tight_has_no_split_column():
     assert split_gaps(BUILT / "gds" / "split_tight.gds") == []
+
+
+# ---- the planted fault, while the faults check of signoff/cases.toml cannot credit it ----
+def z3_root():
+    found = sorted((ROOT / "build" / "venv" / "lib").glob("python3*/site-packages/z3"))
+    if not found:
+        pytest.fail("the z3-solver package is not installed in build/venv (make venv)")
+    return found[0]
+
+
+@pytest.mark.crosscheck
+def test_dropped_gap_rule_gives_a_short_gap(tmp_path):
+    copy = tmp_path / "project"
+    shutil.copytree(ROOT / "gen", copy / "gen")
+    subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=copy, check=True, capture_output=True)
+    build = copy / "build"
+    subprocess.run(["cmake", "-S", "gen", "-B", str(build), f"-DZ3_ROOT={z3_root()}"], cwd=copy, check=True,
+                   capture_output=True)
+    subprocess.run(["cmake", "--build", str(build), "-j", str(os.cpu_count() or 2)], cwd=copy, check=True,
+                   capture_output=True)
+    solved = subprocess.run([str(build / "chwgen"), "--cell", "split_tight", "--cdl", str(CASES / "split_tight.cdl"),
+                             "--limits", str(CASES / "limits.txt"), "--gds", str(tmp_path / "gds"),
+                             "--lef", str(tmp_path / "lef"), "--solve", str(tmp_path / "solve")],
+                            capture_output=True, text=True)
+    assert solved.returncode == 0, solved.stderr
+    gaps = split_gaps(tmp_path / "gds" / "split_tight.gds")
+    assert gaps and min(gaps) < FIGURES["gat_b"]

@@ -61,8 +61,14 @@ int netlist::net_id(const std::string& name) const {
 
 bool netlist::is_pin(const std::string& name) const {
   for (const auto& p : ports)
-    if (p.name == name) return !is_supply(name);
+    if (p.name == name) return !is_supply(name) && !p.inner;
   return false;
+}
+
+const port* netlist::find_port(const std::string& name) const {
+  for (const auto& p : ports)
+    if (p.name == name) return &p;
+  return nullptr;
 }
 
 netlist read_cdl(const std::string& path, const std::string& cell) {
@@ -119,6 +125,32 @@ netlist read_cdl(const std::string& path, const std::string& cell) {
         for (auto& p : n.ports)
           if (p.name == name) p.direction = dir, known = true;
         if (!known) throw stage_error(cell + ": read: *.PININFO names no port " + name + " at " + where);
+      }
+      continue;
+    }
+    // stage-group ports: *.INNER NET ... and *.PASS NET:Y[:L|:R] ... (Y in um, a Metal1 track; the
+    // net reaches the left side, the right side, or both)
+    if (head == "*.INNER" || head == "*.PASS") {
+      for (size_t i = 1; i < words.size(); ++i) {
+        std::string name = words[i];
+        int track = 0;
+        char side = 'B';
+        if (head == "*.PASS") {
+          std::vector<std::string> fields;
+          std::istringstream entry(words[i]);
+          for (std::string f; std::getline(entry, f, ':');) fields.push_back(f);
+          if (fields.size() == 3 && (fields[2] == "L" || fields[2] == "R")) side = fields[2][0];
+          else if (fields.size() != 2) fields.clear();
+          if (fields.empty() || !parse_length_nm(fields[1] + "u", track) || track <= 0)
+            throw stage_error(cell + ": read: garbled *.PASS entry '" + words[i] + "' at " + where);
+          name = fields[0];
+        }
+        auto it = std::find_if(n.ports.begin(), n.ports.end(), [&](const port& p) { return p.name == name; });
+        if (it == n.ports.end() || n.is_supply(name))
+          throw stage_error(cell + ": read: " + head.substr(2) + " names no signal port " + name + " at " + where);
+        it->inner = true;
+        it->pass  = track;
+        it->side  = side;
       }
       continue;
     }

@@ -30,6 +30,9 @@ struct device {
 struct port {
   std::string name;
   char        direction = 'B';   // I, O or B from *.PININFO
+  bool        inner     = false; // a net of the cell a stage group belongs to, with no pin access of its own
+  int         pass      = 0;     // Metal1 track of a net that leaves the group at its sides, nm
+  char        side      = 'B';   // the sides it reaches: L, R or B (both)
 };
 
 struct netlist {
@@ -41,6 +44,7 @@ struct netlist {
   int  net_id(const std::string& name) const;
   bool is_supply(const std::string& name) const { return name == "VDD" || name == "VSS"; }
   bool is_pin(const std::string& name) const;
+  const port* find_port(const std::string& name) const;
 };
 
 // ---- placement ----

@@ -31,6 +31,8 @@ constexpr int edge_gap    = up((m1_b + 1) / 2);        // Metal1 to the cell sid
 constexpr int via_inset   = v1_c1 + v1_a / 2;          // Via1 centre from a Metal1 end
 constexpr int area_length = up((m1_d + 2 * strap_half - 1) / (2 * strap_half));
 constexpr int m2_width    = std::max(m2_a, v1_a + 2 * m2_c);
+// a trunk end may stretch into the gap before the next diffusion column, to M1.b from a strap there
+constexpr int stretch(int pitch) { return pitch - strap_half - m1_b; }
 constexpr int m2_end      = v1_a / 2 + m2_c1;              // Metal2 past a Via1 centre
 constexpr int m2_length   = up((m2_d + m2_width - 1) / m2_width);
 
@@ -46,6 +48,9 @@ const std::vector<pitch_rule> pitch_rules = {
     {"metal1_space",    cnt_a + 2 * m1_c + m1_b},
 };
 constexpr int active_space_pitch = cnt_a + 2 * cnt_c + act_b;   // one empty column as a diffusion break
+// a finger narrower than a contact needs widened Activ at the contact, kept Gat.d from the gates beside it
+constexpr int contact_finger = cnt_a + 2 * cnt_c;
+constexpr int dogbone_pitch  = cnt_a + 2 * (cnt_c + gat_d) + gat_a;
 
 // ---- rules on the outer diffusion columns (centre to cell side, nm) ----
 const std::vector<pitch_rule> edge_rules = {
@@ -257,9 +262,10 @@ struct cell_problem::impl {
     std::vector<std::string> start_eq, occupies, offset, track, at, poly_near;
   };
   struct trunk_vars {
-    std::string                           en, el, er;
+    std::string                           en, el, er, sl, sr;   // edge runs, and ends stretched into the next gap
     std::vector<std::string>              track, cover;
     std::vector<std::string>              reach_left, reach_right;   // [Metal2 track]: metal end past a Via1 there
+    std::vector<std::pair<std::string, size_t>> users;                 // attachment literal and its strap
     std::vector<std::vector<std::string>> on;   // [track][column]
     ladder                                lo, hi;
   };
@@ -308,6 +314,7 @@ struct cell_problem::impl {
   std::vector<int>                                   metal2_tracks;   // Metal2 track centres inside the cell, nm
   struct metal2_joiner {
     int                      net = 0, trunk = 0;
+    std::string              used;
     std::vector<std::string> at;     // [Metal2 track]
     std::vector<std::string> spans;  // [Metal1 track] between its two trunks' tracks
   };
@@ -366,6 +373,13 @@ void cell_problem::impl::check_netlist() {
 // ---- tracks, contact sites and the column count ----
 void cell_problem::impl::geometry() {
   pitches = candidate_pitches();
+  bool narrow = std::any_of(n.devices.begin(), n.devices.end(), [](const device& d) { return d.finger < contact_finger; });
+  if (narrow) {
+    int step = 2 * grid, base = gat_a + cnt_a;
+    pitches.push_back(base + (dogbone_pitch - base + step - 1) / step * step);
+    std::sort(pitches.begin(), pitches.end());
+    pitches.erase(std::unique(pitches.begin(), pitches.end()), pitches.end());
+  }
   int greatest = o.greatest_sites * site_width;
   int most = 0;
   for (const auto& d : n.devices) most += d.ng + 1;
@@ -383,7 +397,7 @@ void cell_problem::impl::geometry() {
     int need = 2 * edge_to_centre + k * (cnt_a + cnt_b);
     bool any_row = false;
     for (int r = 0; r < 2; ++r)
-      if (need <= widest[r]) {
+      if (need <= widest[r] || (k == 0 && widest[r] > 0)) {
         site_y[r].push_back(r == 0 ? nmos_active_bottom + edge_to_centre + k * (cnt_a + cnt_b)
                                    : pmos_active_top - edge_to_centre - k * (cnt_a + cnt_b));
         site_need[r].push_back(need);
@@ -562,7 +576,11 @@ void cell_problem::impl::net_vars() {
       continue;
     }
     // a net on one diffusion column alone needs no contact (a series node, or an open end)
-    if (info.pin || gates >= 2 || (gates == 1 && diffusion_ends >= 1)) info.multi = "true";
+    const port* boundary = n.find_port(info.name);
+    int pass = boundary ? boundary->pass : 0;
+    if (pass && std::find(tracks.begin(), tracks.end(), pass) == tracks.end())
+      throw stage_error(n.cell + ": model: *.PASS track of " + info.name + " is no usable Metal1 track");
+    if (info.pin || pass || gates >= 2 || (gates == 1 && diffusion_ends >= 1)) info.multi = "true";
     else if (gates == 0 && diffusion_ends >= 2) {
       std::vector<std::string> slots;
       for (int r = 0; r < 2; ++r)
@@ -576,7 +594,7 @@ void cell_problem::impl::net_vars() {
     }
 
     if (info.multi != "false") {
-      int count = info.pin || gates + diffusion_ends >= 4 ? 3 : 2;
+      int count = gates + diffusion_ends >= 4 ? 3 : 2;
       for (int k = 0; k < count; ++k) {
         long A = static_cast<long>(a);
         trunk_vars t;
@@ -584,6 +602,8 @@ void cell_problem::impl::net_vars() {
         if (k > 0) b.clause("", {neg(t.en), info.trunks[k - 1].en});
         t.el = b.var(name("tl", {A, k}), true);
         t.er = b.var(name("tr", {A, k}), true);
+        t.sl = b.var(name("ts", {A, k, 0}), true);
+        t.sr = b.var(name("ts", {A, k, 1}), true);
         for (size_t y = 0; y < tracks.size(); ++y) t.track.push_back(b.var(name("tt", {A, k, static_cast<long>(y)}), true));
         b.exactly_one(t.track);
         t.lo = make_ladder(b, name("lo", {A, k}), range(0, C), true);
@@ -596,6 +616,12 @@ void cell_problem::impl::net_vars() {
         b.clause("", {neg(t.el), neg(t.er), t.lo.at_most(0)});
         b.clause("", {t.en, neg(t.el)});
         b.clause("", {t.en, neg(t.er)});
+        b.clause("", {neg(t.sl), neg(t.el)});
+        b.clause("", {neg(t.sr), neg(t.er)});
+        b.clause("", {neg(t.sl), t.en});
+        b.clause("", {neg(t.sr), t.en});
+        b.clause("", {neg(t.sl), t.lo.at_least(1)});
+        for (int j = 1; j <= C; ++j) b.clause("", {neg(t.sr), neg(t.hi.at_least(j)), j < C ? used_column[j] : "false"});
         b.clause("", {t.en, t.track[0]});
         b.clause("", {t.en, t.lo.at_most(0)});
         b.clause("", {t.en, t.hi.at_most(0)});
@@ -609,6 +635,14 @@ void cell_problem::impl::net_vars() {
           for (int j = 0; j <= C; ++j)
             t.on[y].push_back(b.both(name("on", {A, k, static_cast<long>(y), j}), {t.track[y], t.cover[j]}));
         info.trunks.push_back(t);
+      }
+      // a net that leaves the group runs to the sides it names on its track, the same in every group
+      if (pass) {
+        const auto& t = info.trunks[0];
+        if (boundary->side != 'R') b.clause("pass_through", {t.el});
+        if (boundary->side != 'L') b.clause("pass_through", {t.er});
+        for (size_t y = 0; y < tracks.size(); ++y)
+          if (tracks[y] == pass) b.clause("pass_through", {t.track[y]});
       }
     }
     nets.push_back(info);
@@ -797,8 +831,15 @@ void cell_problem::impl::contacts() {
           for (size_t i : g.devices) {
             const auto& d = n.devices[i];
             if ((d.row == row_kind::pmos) != (r == 1) || d.finger >= site_need[r][k]) continue;
-            for (int c : {j - 1, j})
-              if (c >= 0 && c < C) b.clause("contact_sites", {neg(lit), neg(g.occupies[c])});
+            for (int c : {j - 1, j}) {
+              if (c < 0 || c >= C) continue;
+              if (k > 0) {
+                b.clause("contact_sites", {neg(lit), neg(g.occupies[c])});
+                continue;
+              }
+              for (size_t i = 0; i < pitches.size(); ++i)
+                if (pitches[i] < dogbone_pitch) b.clause("dogbone", {neg(lit), neg(g.occupies[c]), neg(pitch_lit[i])});
+            }
           }
         b.clause("contact_sites", {neg(lit), e.y0.at_most(site_y[r][k] - pad_half)});
         b.clause("contact_sites", {neg(lit), e.y1.at_least(site_y[r][k] + pad_half)});
@@ -845,6 +886,7 @@ void cell_problem::impl::attachments() {
           std::string at = b.var(name("as", {r, j, A, static_cast<long>(k)}), true);
           need.push_back(at);
           users[k].push_back(at);
+          nets[a].trunks[k].users.push_back({at, slot_strap[{r, j}]});
           b.clause("attach", {neg(at), dn[r][j][a]});
           b.clause("attach", {neg(at), info.trunks[k].cover[j]});
           reach(at, e, info.trunks[k]);
@@ -859,6 +901,7 @@ void cell_problem::impl::attachments() {
         std::string at = b.var(name("ag", {static_cast<long>(e.group), static_cast<long>(k)}), true);
         need.push_back(at);
         users[k].push_back(at);
+        nets[a].trunks[k].users.push_back({at, static_cast<size_t>(&e - straps.data())});
         b.clause("attach", {neg(at), info.trunks[k].en});
         for (int j = 0; j <= C; ++j) b.clause("attach", {neg(at), neg(e.at[j]), info.trunks[k].cover[j]});
         reach(at, e, info.trunks[k]);
@@ -933,6 +976,21 @@ void cell_problem::impl::trunk_spacing() {
           for (size_t y = 0; y < tracks.size(); ++y)
             for (int j = 0; j <= C; ++j) b.clause("trunk_space", {neg(t.on[y][j]), neg(s.on[y][j])});
 
+  // two nets' trunk ends on one track may not both stretch into one gap
+  for (size_t a = 0; a < nets.size(); ++a)
+    for (size_t c = 0; c < nets.size(); ++c) {
+      if (a == c) continue;
+      for (const auto& t : nets[a].trunks)
+        for (const auto& s : nets[c].trunks)
+          for (size_t y = 0; y < tracks.size(); ++y)
+            for (int j = 0; j < C; ++j) {
+              std::vector<std::string> lits = {neg(t.track[y]), neg(s.track[y]), neg(t.sr), neg(s.sl)};
+              for (const auto& l : t.hi.not_equal(j)) lits.push_back(l);
+              for (const auto& l : s.lo.not_equal(j + 1)) lits.push_back(l);
+              b.clause("trunk_space", lits);
+            }
+    }
+
   for (size_t a = 0; a < nets.size(); ++a) {
     if (nets[a].trunks.empty()) continue;
     int h = nets[a].half;
@@ -971,15 +1029,18 @@ void cell_problem::impl::trunk_reach() {
         b.clause("", {neg(right), t.en});
         if (x - via_inset < edge_gap) b.clause("", {neg(left), neg(t.el)});
         for (size_t i = 0; i < pitches.size(); ++i)
-          for (int j = 0; j <= C && admitted(i); ++j) {
-            std::vector<std::string> lo = {neg(left), t.el, neg(pitch_lit[i])}, hi = {neg(right), t.er, neg(pitch_lit[i])};
-            for (const auto& l : t.lo.not_equal(j)) lo.push_back(l);
-            for (const auto& l : t.hi.not_equal(j)) hi.push_back(l);
-            lo.push_back(xl.at_most(x - via_inset + strap_half - j * pitches[i]));
-            hi.push_back(xl.at_least(x + via_inset - strap_half - j * pitches[i]));
-            b.clause("", lo);
-            b.clause("", hi);
-          }
+          for (int j = 0; j <= C && admitted(i); ++j)
+            for (bool stretched : {false, true}) {
+              int end = stretched ? stretch(pitches[i]) : strap_half;
+              std::vector<std::string> lo = {neg(left), t.el, neg(pitch_lit[i]), stretched ? neg(t.sl) : t.sl};
+              std::vector<std::string> hi = {neg(right), t.er, neg(pitch_lit[i]), stretched ? neg(t.sr) : t.sr};
+              for (const auto& l : t.lo.not_equal(j)) lo.push_back(l);
+              for (const auto& l : t.hi.not_equal(j)) hi.push_back(l);
+              lo.push_back(xl.at_most(x - via_inset + end - j * pitches[i]));
+              hi.push_back(xl.at_least(x + via_inset - end - j * pitches[i]));
+              b.clause("", lo);
+              b.clause("", hi);
+            }
         for (int w = o.least_sites; w <= o.greatest_sites; ++w)
           if (w * site_width - edge_gap < x + via_inset)
             b.clause("", {neg(right), neg(t.er), neg(sites_lit[w - o.least_sites])});
@@ -1020,7 +1081,7 @@ void cell_problem::impl::metal2_joiners() {
       }
 
       // M2.d: the two trunks far enough apart
-      std::string used = b.either(name("mu", {A, K}), joiner.at);
+      std::string used = joiner.used = b.either(name("mu", {A, K}), joiner.at);
       for (size_t y = 0; y < tracks.size(); ++y)
         for (size_t z = 0; z < tracks.size(); ++z)
           if (std::abs(tracks[y] - tracks[z]) + 2 * m2_end < m2_length)
@@ -1102,7 +1163,8 @@ void cell_problem::impl::metal1_area() {
     for (size_t k = 0; k < info.trunks.size(); ++k) {
       std::vector<std::string> spans;
       for (int j = 0; j < C; ++j)
-        spans.push_back(b.both(name("s2", {A, static_cast<long>(k), j}), {info.trunks[k].cover[j], info.trunks[k].cover[j + 1]}));
+        spans.push_back(b.both(name("s2", {A, static_cast<long>(k), j}),
+                               {info.trunks[k].cover[j], info.trunks[k].cover[j + 1], used_column[j]}));
       options.push_back(b.either(name("sp", {A, static_cast<long>(k)}), spans));
     }
     for (size_t u = 0; u < straps.size(); ++u) {
@@ -1111,6 +1173,26 @@ void cell_problem::impl::metal1_area() {
       options.push_back(b.both(name("la", {static_cast<long>(u), A}), {same, straps[u].present, long_strap(u)}));
     }
     b.clause("metal1_area", options);
+
+    // a trunk joined on Metal2 is a Metal1 piece of its own: it spans two columns, stretches both
+    // ends, or holds a long strap
+    std::vector<std::string> on_metal2;
+    for (const auto& j : metal2)
+      if (j.net == static_cast<int>(a)) on_metal2.push_back(j.used);
+    for (size_t k = 0; k < info.trunks.size(); ++k) {
+      const auto& t = info.trunks[k];
+      std::vector<std::string> piece = {options[k + 1], b.both(name("bs", {A, static_cast<long>(k)}), {t.sl, t.sr})};
+      for (const auto& [at, u] : t.users)
+        piece.push_back(b.both(name("lu", {A, static_cast<long>(k), static_cast<long>(u)}), {at, long_strap(u)}));
+      std::vector<std::string> joined = k == 0 ? on_metal2 : std::vector<std::string>{};
+      for (const auto& j : metal2)
+        if (j.net == static_cast<int>(a) && j.trunk == static_cast<int>(k)) joined.push_back(j.used);
+      for (const auto& m : joined) {
+        std::vector<std::string> lits = {neg(m)};
+        lits.insert(lits.end(), piece.begin(), piece.end());
+        b.clause("metal1_area", lits);
+      }
+    }
   }
 }
 
@@ -1118,12 +1200,14 @@ void cell_problem::impl::metal1_area() {
 void cell_problem::impl::symmetry() {
   if (!o.symmetry || groups.empty()) return;
 
-  // mirror broken by position: the group with most fingers starts in the left half
+  // mirror broken by position: the group with most fingers starts in the left half; a net that must
+  // reach one side only has no mirror image in the same problem
+  bool one_sided = std::any_of(n.ports.begin(), n.ports.end(), [](const port& p) { return p.pass && p.side != 'B'; });
   size_t star = 0;
   for (size_t gi = 1; gi < groups.size(); ++gi)
     if (groups[gi].ng > groups[star].ng) star = gi;
   const auto& g = groups[star];
-  for (int s = 0; s < static_cast<int>(g.start_eq.size()); ++s) {
+  for (int s = 0; s < static_cast<int>(g.start_eq.size()) && !one_sided; ++s) {
     int c = 2 * s + g.ng - 1;
     b.clause("mirror_break", {neg(g.start.at_least(s)), c < C ? used_column[c] : "false"});
   }
@@ -1260,8 +1344,10 @@ solved_cell cell_problem::read(const std::map<std::string, bool>& v) const {
       tr.half = info.half;
       for (size_t y = 0; y < t.track.size(); ++y)
         if (truth(v, t.track[y])) tr.y = m.tracks[y];
-      tr.x0 = truth(v, t.el) ? edge_gap : x(t.lo.value(v)) - strap_half;
-      tr.x1 = truth(v, t.er) ? width - edge_gap : x(t.hi.value(v)) + strap_half;
+      int left_end = truth(v, t.sl) ? stretch(p.pitch) : strap_half;
+      int right_end = truth(v, t.sr) ? stretch(p.pitch) : strap_half;
+      tr.x0 = truth(v, t.el) ? edge_gap : x(t.lo.value(v)) - left_end;
+      tr.x1 = truth(v, t.er) ? width - edge_gap : x(t.hi.value(v)) + right_end;
       out.r.trunks.push_back(tr);
     }
   return out;

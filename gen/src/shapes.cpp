@@ -96,8 +96,11 @@ cell_layout draw(const netlist& n, const placement& p, const columns_view& v, co
     add(cont, {x - half_cont, gc.y - half_cont, x + half_cont, gc.y + half_cont});
   }
 
-  // ---- diffusion contacts ----
-  for (auto [x, y] : r.contacts) add(cont, {x - half_cont, y - half_cont, x + half_cont, y + half_cont});
+  // ---- diffusion contacts, with Activ widened around them where a finger is narrower ----
+  for (auto [x, y] : r.contacts) {
+    add(cont, {x - half_cont, y - half_cont, x + half_cont, y + half_cont});
+    add(activ, {x - half_cont - cnt_c, y - half_cont - cnt_c, x + half_cont + cnt_c, y + half_cont + cnt_c});
+  }
 
   // ---- Metal1 by net ----
   std::map<std::string, std::vector<rect>> metal;
