@@ -320,7 +320,7 @@ findings 16 to 21 are below.
        side, less half of M1.b.
      - The cases in ``tests/cases/chwgen/`` are solved by ``make
        chwgen-cases`` and run through drc, lvs and lef in ``signoff run
-       signoff/cases.toml``. The chain solves at 7 sites in 6.8 M.
+       signoff/cases.toml``. The chain solves at 6 sites in 2.1 M (table below).
        ``tests/test_chwgen.py`` routes the one- and two-finger inverters that
        the first engine could not. Vertical Metal2 between two trunks of a net
        and split poly joined the model later, and the NAND2 case
@@ -402,11 +402,13 @@ findings 16 to 21 are below.
        ``tests/test_fault_xor.py`` stands in until then.
 
 The solver effort of both modes is listed below. Each figure is the rlimit of
-all checks of one solve on one core, from chwgen built at commit ed61a65 and
+all checks of one solve on one core, from chwgen built at commit 8db8084 and
 run with ``--mode fresh`` and ``--mode incremental`` under ``taskset``, with a
-limit of 200 M and each cell's greatest width from its limits file. The
-first engine used 0.48 M on chw_inv_4 and 5.0 M on chw_buf_8. The last
-column counts the Metal2 joiners of the incremental solve.
+limit of 400 M and each cell's greatest width from its limits file. The
+first engine used 0.48 M on chw_inv_4 and 5.0 M on chw_buf_8. ``str2_rise``
+ends unsat at its greatest width, and its counts include the second check on
+every column for the unsat core. The last column counts the Metal2 joiners of
+the incremental solve.
 
 .. list-table::
    :header-rows: 1
@@ -425,94 +427,150 @@ column counts the Metal2 joiners of the incremental solve.
      - 8
      - 6
      - 6
-     - 1.15 M
-     - 0.92 M
+     - 0.71 M
+     - 0.59 M
      - 0
    * - chw_buf_8
      - 4
      - 22
      - 13
      - 13
-     - 3.53 M
-     - 3.47 M
+     - 2.83 M
+     - 2.79 M
      - 0
    * - lone_gate_pad
      - 4
      - 5
      - 6
      - 6
-     - 3.59 M
-     - 3.45 M
+     - 1.49 M
+     - 1.28 M
      - 1
    * - inv_chain3
      - 6
      - 6
      - 6
-     - 7
-     - 6.60 M
-     - 6.76 M
-     - 0
+     - 6
+     - 1.84 M
+     - 2.11 M
+     - 1
    * - inv2_pins
      - 2
      - 4
      - 4
      - 4
-     - 0.44 M
-     - 0.58 M
+     - 0.43 M
+     - 0.30 M
      - 0
    * - nand2_flip
      - 4
      - 8
      - 6
-     - 7
-     - 7.05 M
-     - 4.47 M
-     - 2
+     - 6
+     - 0.95 M
+     - 0.93 M
+     - 1
    * - nor2_series
      - 4
      - 4
      - 4
      - 4
-     - 1.09 M
-     - 1.07 M
+     - 0.68 M
+     - 0.57 M
      - 1
    * - inv_twins
      - 4
      - 4
      - 4
      - 4
-     - 0.69 M
-     - 0.47 M
+     - 0.52 M
+     - 0.52 M
      - 0
    * - split_drivers
      - 2
      - 4
      - 4
      - 4
-     - 1.07 M
-     - 1.26 M
+     - 0.71 M
+     - 0.72 M
      - 0
    * - split_tight
      - 2
      - 4
      - 4
      - 6
-     - 2.57 M
-     - 1.08 M
+     - 1.48 M
+     - 0.72 M
      - 0
    * - chw_one
      - 2
      - 2
      - 3
      - 4
-     - 1.18 M
-     - 0.78 M
+     - 0.66 M
+     - 0.46 M
      - 0
    * - chw_two
      - 2
      - 4
      - 4
      - 4
-     - 0.44 M
-     - 0.58 M
+     - 0.43 M
+     - 0.30 M
      - 0
+   * - str1_chain_b
+     - 7
+     - 7
+     - 7
+     - 8
+     - 9.16 M
+     - 4.78 M
+     - 3
+   * - str1_rise
+     - 5
+     - 8
+     - 7
+     - 9
+     - 10.43 M
+     - 5.97 M
+     - 4
+   * - str1_mid
+     - 8
+     - 8
+     - 7
+     - 9
+     - 10.76 M
+     - 4.97 M
+     - 5
+   * - str1_fall
+     - 5
+     - 8
+     - 7
+     - 10
+     - 12.87 M
+     - 4.77 M
+     - 2
+   * - str1_chain_c
+     - 7
+     - 7
+     - 7
+     - 8
+     - 7.54 M
+     - 5.03 M
+     - 3
+   * - str2_rise
+     - 5
+     - 14
+     - 10
+     - none
+     - 42.81 M
+     - 21.59 M
+     - -
+   * - str2_fall
+     - 5
+     - 15
+     - 11
+     - 16
+     - 41.98 M
+     - 15.29 M
+     - 2
