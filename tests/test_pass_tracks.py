@@ -62,7 +62,7 @@ def sides_reached(cell, net, y):
 
 
 def test_the_groups_are_there():
-    assert {"str1_chain_b", "str1_rise", "str1_mid", "str1_fall", "str1_chain_c"} <= set(GROUPS)
+    assert {"str1_chain_b", "str1_rise", "str1_keeper", "str1_late", "str1_fall", "str1_chain_c"} <= set(GROUPS)
 
 
 @pytest.mark.parametrize("cell", GROUPS)

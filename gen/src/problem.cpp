@@ -594,7 +594,8 @@ void cell_problem::impl::net_vars() {
     }
 
     if (info.multi != "false") {
-      int count = gates + diffusion_ends >= 4 ? 3 : 2;
+      // a net that leaves the group and also reaches diffusion may need a trunk on each row besides its side track
+      int count = gates + diffusion_ends >= 4 || (pass && diffusion_ends > 0) ? 3 : 2;
       for (int k = 0; k < count; ++k) {
         long A = static_cast<long>(a);
         trunk_vars t;
