@@ -338,9 +338,11 @@ findings 16 to 21 are below.
        vertical Metal2 between two trunks. Split poly, Activ widened at the
        contacts of fingers under 0.30 um, and trunk ends stretched into the
        gap before the next diffusion column came with this work.
-     - The chw_str_1 groups (``str1_chain_b``, ``str1_rise``, ``str1_mid``,
-       ``str1_fall``, ``str1_chain_c``) and ``str2_fall`` solve and pass drc,
-       lvs and lef in ``signoff run signoff/cases.toml``.
+     - The chw_str_1 groups (``str1_chain_b``, ``str1_rise``,
+       ``str1_keeper``, ``str1_late``, ``str1_fall``, ``str1_chain_c``) and
+       ``str2_fall`` solve and pass drc, lvs and lef in ``signoff run
+       signoff/cases.toml``. The chains, keeper and late copy of chw_str_2
+       have the sizes of chw_str_1, so those cases stand for both cells.
        ``tests/test_pass_tracks.py`` reads back that each such net reaches its
        sides on its track. ``str2_rise`` has no layout up to 16 sites and is a
        listed miss (``cases:drc:str2_rise``). The group-order problem and the
@@ -402,13 +404,14 @@ findings 16 to 21 are below.
        ``tests/test_fault_xor.py`` stands in until then.
 
 The solver effort of both modes is listed below. Each figure is the rlimit of
-all checks of one solve on one core, from chwgen built at commit 8db8084 and
+all checks of one solve on one core, from chwgen built at commit bcab5ac and
 run with ``--mode fresh`` and ``--mode incremental`` under ``taskset``, with a
 limit of 400 M and each cell's greatest width from its limits file. The
 first engine used 0.48 M on chw_inv_4 and 5.0 M on chw_buf_8. ``str2_rise``
 ends unsat at its greatest width, and its counts include the second check on
-every column for the unsat core. The last column counts the Metal2 joiners of
-the incremental solve.
+every column for the unsat core. ``str2_fall`` needs more than the 20 M that
+Section 4.3 of chase-wire architecture allows a group (``plan:effort:str2_fall``). The last
+column counts the Metal2 joiners of the incremental solve.
 
 .. list-table::
    :header-rows: 1
@@ -523,54 +526,62 @@ the incremental solve.
      - 7
      - 7
      - 8
-     - 9.16 M
-     - 4.78 M
+     - 9.56 M
+     - 7.30 M
      - 3
    * - str1_rise
      - 5
      - 8
      - 7
      - 9
-     - 10.43 M
-     - 5.97 M
+     - 13.44 M
+     - 6.54 M
      - 4
-   * - str1_mid
-     - 8
-     - 8
-     - 7
-     - 9
-     - 10.76 M
-     - 4.97 M
+   * - str1_keeper
+     - 4
+     - 4
+     - 4
      - 5
+     - 2.66 M
+     - 1.68 M
+     - 3
+   * - str1_late
+     - 4
+     - 4
+     - 4
+     - 5
+     - 2.72 M
+     - 1.58 M
+     - 2
    * - str1_fall
      - 5
      - 8
      - 7
      - 10
-     - 12.87 M
-     - 4.77 M
+     - 15.58 M
+     - 5.30 M
      - 2
    * - str1_chain_c
      - 7
      - 7
      - 7
      - 8
-     - 7.54 M
-     - 5.03 M
+     - 8.40 M
+     - 5.61 M
      - 3
    * - str2_rise
      - 5
      - 14
      - 10
      - none
-     - 42.81 M
-     - 21.59 M
+     - 55.70 M
+     - 38.39 M
      - -
    * - str2_fall
      - 5
      - 15
      - 11
      - 16
-     - 41.98 M
-     - 15.29 M
+     - 41.35 M
+     - 21.60 M
      - 2
