@@ -93,7 +93,7 @@ signoff: cells checks
 # ---- tests ----
 STAGE := tools/stage.sh
 
-test-python: $(PY) cells chwgen-cases
+test-python: $(PY) cells
 	$(PY) -m pytest -q -m "not crosscheck" tests
 
 cross-check: $(PY)
