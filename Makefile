@@ -5,7 +5,8 @@
 CENTRAL  := chw_inv_4 chw_buf_8
 CELLS    := $(CENTRAL)
 CASES    := lone_gate_pad inv_chain3 inv2_pins nand2_flip nor2_series inv_twins split_drivers split_tight chw_one chw_two \
-            str1_chain_b str1_rise str1_keeper str1_late str1_fall str1_chain_c str2_rise str2_fall
+            str1_chain_b str1_rise str1_keeper str1_late str1_fall str1_chain_c \
+            str2_rise str2_keeper str2_late str2_fall
 VENV     := build/venv
 PY       := $(VENV)/bin/python
 Z3_ROOT   = $(abspath $(wildcard $(VENV)/lib/python3*/site-packages/z3))

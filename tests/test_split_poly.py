@@ -71,7 +71,7 @@ def test_split_tight_has_no_split_column():
     assert split_gaps(BUILT / "gds" / "split_tight.gds") == []
 
 
-# ---- the planted fault, while the faults check of signoff/cases.toml cannot credit it ----
+# ---- the planted fault on a copy, as the faults check of signoff/cases.toml plants it ----
 def z3_root():
     found = sorted((ROOT / "build" / "venv" / "lib").glob("python3*/site-packages/z3"))
     if not found:

@@ -1,0 +1,10 @@
+* chwgen case: chw_str_2 stage group, the two inverters that make the late copy DL of D, with A passing over
+
+.SUBCKT str2_late A D DL VDD VSS
+*.PININFO A:B D:B DL:O VDD:B VSS:B
+*.PASS A:2.52 D:2.10 DL:1.68
+MPL1 DL1 D   VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
+MNL1 DL1 D   VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+MPL2 DL  DL1 VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
+MNL2 DL  DL1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+.ENDS

@@ -13,7 +13,7 @@ The first two cells are built. Both are as wide as the kit cells they are compar
 
 The two self-timed regenerators, chw_str_1 and chw_str_2, exist as schematics (`cells/`) with a sizing study (`benches/str_sizing/report.rst`) and draft datasheets (`doc/datasheets/`). Every STR row of the specification runs on their schematics at both corners in `signoff run signoff/central.toml`. On SG13G2 Metal3 they do not speed up the lines studied, and the row `str_drive` is missed on the 0.5 and 2 mm lines. Their layouts are not drawn yet.
 
-chwgen solves one model of placement and routing per width, from a lower bound up, on z3's finite-domain core. It routes on the six usable Metal1 tracks, adds vertical Metal2 between two trunks of a net only where Metal1 falls short, can stack an NMOS and a PMOS of two gate nets in one column on split poly, and widens the Activ at the contacts of fingers under 0.30 um. Its solver cases (`tests/cases/chwgen/`) are laid out by `make chwgen-cases` and judged by `signoff run signoff/cases.toml`. They include the STR stage groups, each solved as a cell of its own with the nets between groups on fixed tracks (`*.PASS` lines). The chw_str_1 groups pass drc, lvs and lef. The rising detector of chw_str_2 has no layout yet, and the groups are not assembled into the STR cells yet.
+chwgen solves one model of placement and routing per width, from a lower bound up, on z3's finite-domain core. It routes on the six usable Metal1 tracks, adds vertical Metal2 between two trunks of a net only where Metal1 falls short, can stack an NMOS and a PMOS of two gate nets in one column on split poly, and widens the Activ at the contacts of fingers under 0.30 um. Its solver cases (`tests/cases/chwgen/`) are laid out by `make chwgen-cases` and judged by `signoff run signoff/cases.toml`. They include the STR stage groups, each solved as a cell of its own with the nets between groups on fixed tracks (`*.PASS` lines). The groups of both STR cells pass drc, lvs and lef, but they are not assembled into the STR cells yet.
 
 Everything else in the plan is listed in `signoff/pending`, which CI prints.
 
