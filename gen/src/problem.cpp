@@ -60,13 +60,15 @@ const std::vector<pitch_rule> edge_rules = {
     {"edge_poly",   up((gat_b + 1) / 2) + cnt_a / 2 + cnt_d},
 };
 
-// contacted pitch is gate length, contact and two contact offsets; the offset steps by the grid
-std::vector<int> candidate_pitches() {
+// contacted pitch is gate length, contact and two contact offsets; the offset steps by the grid;
+// a cell with fingers narrower than a contact also gets the pitch that widened Activ needs
+std::vector<int> candidate_pitches(bool narrow = false) {
   int base = gat_a + cnt_a, step = 2 * grid;
   auto on_step = [&](int v) { return base + std::max(0, (v - base + step - 1) / step * step); };
   std::set<int> p = {base, on_step(active_space_pitch)};
   for (const auto& r : pitch_rules) p.insert(on_step(r.least));
   p.insert(*p.rbegin() + step);
+  if (narrow) p.insert(on_step(dogbone_pitch));
   return {p.begin(), p.end()};
 }
 
@@ -295,7 +297,8 @@ struct cell_problem::impl {
 
   std::vector<int>         pitches;
   std::vector<std::string> pitch_lit;
-  int                      C = 0;   // gate columns in the model
+  int                      C = 0;       // gate columns in the model
+  int                      least = 0;   // least pitch that every pitch rule admits
   std::vector<int>         tracks, gate_tracks;
   std::vector<int>         site_y[2], site_need[2];
   std::vector<std::string> sites_lit;
@@ -330,7 +333,7 @@ struct cell_problem::impl {
     return pmos ? y + reach <= pmos_active_top - finger : y - reach >= nmos_active_bottom + finger;
   }
   // geometry is written for the pitches that every pitch rule admits; the rules exclude the others
-  bool admitted(size_t i) const { return pitches[i] >= least_pitch(); }
+  bool admitted(size_t i) const { return pitches[i] >= least; }
   std::string samenet(const strap_vars& e, int a) const {
     if (e.kind == strap_vars::slot) return dn[e.row][e.column][a];
     return e.net == a ? "true" : "false";
@@ -372,19 +375,14 @@ void cell_problem::impl::check_netlist() {
 
 // ---- tracks, contact sites and the column count ----
 void cell_problem::impl::geometry() {
-  pitches = candidate_pitches();
   bool narrow = std::any_of(n.devices.begin(), n.devices.end(), [](const device& d) { return d.finger < contact_finger; });
-  if (narrow) {
-    int step = 2 * grid, base = gat_a + cnt_a;
-    pitches.push_back(base + (dogbone_pitch - base + step - 1) / step * step);
-    std::sort(pitches.begin(), pitches.end());
-    pitches.erase(std::unique(pitches.begin(), pitches.end()), pitches.end());
-  }
+  pitches = candidate_pitches(narrow);
+  least = least_pitch();
   int greatest = o.greatest_sites * site_width;
   int most = 0;
   for (const auto& d : n.devices) most += d.ng + 1;
   C = o.every_column ? std::min(most, greatest / pitches.front())
-                     : std::min(most, std::max(0, (greatest - 2 * edge_margin()) / least_pitch()));
+                     : std::min(most, std::max(0, (greatest - 2 * edge_margin()) / least));
 
   int widest[2] = {0, 0};
   for (const auto& d : n.devices) widest[d.row == row_kind::pmos] = std::max(widest[d.row == row_kind::pmos], d.finger);
@@ -1264,7 +1262,6 @@ std::vector<std::string> cell_problem::metal2_joiners() const {
   for (const auto& j : m_->metal2) lits.insert(lits.end(), j.at.begin(), j.at.end());
   return lits;
 }
-int                             cell_problem::columns() const { return m_->C; }
 
 std::string cell_problem::sites_literal(int sites) const {
   return m_->sites_lit.at(static_cast<size_t>(sites - m_->o.least_sites));

@@ -43,7 +43,6 @@ class cell_problem {
   std::string                     sites_literal(int sites) const;
   std::vector<std::string>        pitches_from(int pitch_nm) const;   // candidates at or above
 
-  int         columns() const;
   solved_cell read(const std::map<std::string, bool>& values) const;
 
  private:
