@@ -365,8 +365,9 @@ findings 16 to 21 are below.
        width. The case ``inv_twins`` holds identical groups. The NAND2 case
        ``nand2_flip`` solves at the 6 sites of sg13g2_nand2_2 with both NMOS
        flipped. This cross-check caught a mirror break on ``str2_fall``,
-       whose nets leave by one side (16 sites plain against 19), before the
-       break was left out for such groups.
+       whose nets leave by one side (16 sites plain against 19, in a run of
+       the working tree before commit 8db8084, which leaves the break out
+       for such groups).
    * - 20
      - The effort targets came from another solver mode, and raising the
        contact count with the topology free cost 15 to 24 M on chw_buf_16 in a
