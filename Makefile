@@ -2,11 +2,11 @@
 # Makefile: build, check and sign off the chase-wire cells
 # ============================================================================
 
-CENTRAL  := chw_inv_4 chw_buf_8
+CENTRAL  := chw_inv_4 chw_buf_8 chw_str_1 chw_str_2
 CELLS    := $(CENTRAL)
 CASES    := lone_gate_pad inv_chain3 inv2_pins nand2_flip nor2_series inv_twins split_drivers split_tight chw_one chw_two \
             str1_chain_b str1_rise str1_keeper str1_late str1_fall str1_chain_c \
-            str2_rise str2_keeper str2_late str2_fall
+            str2_rise str2_keeper str2_late str2_fall order3 order3_rev
 VENV     := build/venv
 PY       := $(VENV)/bin/python
 Z3_ROOT   = $(abspath $(wildcard $(VENV)/lib/python3*/site-packages/z3))
@@ -48,6 +48,9 @@ chwgen: $(CHWGEN)
 build/gds/%.gds build/lef/%.lef: cells/%.cdl cells/limits.txt $(CHWGEN)
 	$(CHWGEN) --cell $*
 
+# an STR is solved as stage groups; a group whose problem is unchanged keeps its saved model
+build/gds/chw_str_1.gds build/gds/chw_str_2.gds: $(wildcard cells/groups/*.cdl)
+
 cells: $(foreach c,$(CELLS),build/gds/$(c).gds)
 
 lef: cells
@@ -59,11 +62,24 @@ fault-cell: $(PY)
 	cmake --build build/fault-gen -j $(JOBS)
 	build/fault-gen/chwgen --cell $(FAULT_CELL)
 
+# a planted layout fault writes an STR again from its saved models with a chwgen built from the
+# patched copy, and solves nothing
+fault-writer: $(PY)
+	cmake -S gen -B build/fault-gen -DZ3_ROOT=$(Z3_ROOT) > /dev/null
+	cmake --build build/fault-gen -j $(JOBS)
+	build/fault-gen/chwgen --from-model build/solve/$(FAULT_CELL)
+
+# a planted fault in an STR's CDL solves again only the stage group whose problem changed
+fault-groups:
+	$(CHWGEN) --cell $(FAULT_CELL)
+
 # ---- solver cases ----
 # A case that does not solve leaves no GDS, and its drawn items in signoff/cases.toml fail.
+# The STR stage groups are cases too; their CDL is part of the STR cells.
 define lay_cases
 	@for c in $(CASES); do \
-	  $(1) --cell $$c --cdl tests/cases/chwgen/$$c.cdl --limits tests/cases/chwgen/limits.txt \
+	  cdl=tests/cases/chwgen/$$c.cdl; [ -f $$cdl ] || cdl=cells/groups/$$c.cdl; \
+	  $(1) --cell $$c --cdl $$cdl --limits tests/cases/chwgen/limits.txt \
 	    --gds build/cases/gds --lef build/cases/lef --solve build/cases/solve || echo "$$c: no layout"; \
 	done
 endef

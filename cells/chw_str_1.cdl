@@ -2,6 +2,7 @@
 
 .SUBCKT chw_str_1 A VDD VSS
 *.PININFO A:B VDD:B VSS:B
+*.GROUPS str1_chain_b str1_rise str1_keeper str1_late str1_fall str1_chain_c
 * rising half: B = NAND(A, D), pull-up driver P3
 MP1  B   A   VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=2
 MN1  B   A   n1  VSS sg13_lv_nmos w=0.75u l=0.13u ng=1

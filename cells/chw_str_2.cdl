@@ -2,6 +2,7 @@
 
 .SUBCKT chw_str_2 A VDD VSS
 *.PININFO A:B VDD:B VSS:B
+*.GROUPS str1_chain_b str2_rise str2_keeper str2_late str2_fall str1_chain_c
 * rising half: B = NAND(A, D), pull-up driver P3
 MP1  B   A   VDD VDD sg13_lv_pmos w=2.40u l=0.13u ng=3
 MN1  B   A   n1  VSS sg13_lv_nmos w=1.50u l=0.13u ng=2

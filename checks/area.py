@@ -107,8 +107,8 @@ def main(argv=None):
         print("\nmisses: none")
     else:
         print("\nmisses (wider than the kit cell):")
-        for cell, _, kit_cell, _, difference in misses:
-            print(f"  {cell}  {difference:+d} sites against {kit_cell}")
+        for cell, sites, kit_cell, kit_sites, difference in misses:
+            print(f"  {cell}  {sites} sites against {kit_cell} at {kit_sites} sites ({difference:+d})")
     return 0
 
 

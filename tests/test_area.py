@@ -18,6 +18,7 @@ import lefread   # noqa: E402
 SITE    = 480
 ROW     = 3780
 KIT_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+CASES   = ROOT / "tests" / "cases" / "area"
 
 
 def microns(nm):
@@ -35,6 +36,13 @@ def lef_text(widths, site=True):
                   f"  SIZE {microns(width)} BY {microns(ROW)} ;", "  SYMMETRY X Y ;",
                   "  SITE CoreSite ;", f"END {name}", ""]
     return "\n".join(lines + ["END LIBRARY", ""])
+
+
+@pytest.fixture
+def installed_kit():
+    if not KIT_LEF.exists():
+        pytest.fail("kit LEF not installed")
+    return KIT_LEF
 
 
 @pytest.fixture
@@ -69,7 +77,7 @@ def test_one_site_over_is_a_miss_in_both_orders(tmp_path, kit, capsys, order):
     out   = capsys.readouterr().out
     assert code == 0, out
     assert misses(out) == ["chw_wide"]
-    assert "chw_wide  +1 sites against kit_inv" in out
+    assert "chw_wide  7 sites against kit_inv at 6 sites (+1)" in out
     rows = {line.split()[0]: line.split() for line in out.splitlines() if line.startswith("chw_")}
     assert rows["chw_wide"] == ["chw_wide", "7", "kit_inv", "6", "+1"]
     assert rows["chw_equal"] == ["chw_equal", "13", "kit_buf", "13", "0"]
@@ -127,31 +135,66 @@ def test_bad_input_fails(tmp_path, kit, capsys, damage, message):
     assert message in capsys.readouterr().out
 
 
+def test_garbled_pair_table_fails(tmp_path, kit, capsys):
+    cells = write_cells(tmp_path / "lef", {"chw_cell": 6 * SITE})
+    table = tmp_path / "pairs.txt"
+    table.write_text("chw_cell  kit_inv  kit_buf\n")
+    code  = area.main(["--lef-dir", str(cells), "--kit-lef", str(kit), "--pairs-file", str(table)])
+    assert code == 2
+    assert "pairs.txt:1: expected 'chw_cell kit_cell'" in capsys.readouterr().out
+
+
 # ========================================================================
 # kit LEF and pair table
 # ========================================================================
 
-def test_pair_table_against_kit(tmp_path, capsys):
-    if not KIT_LEF.exists():
-        pytest.fail("kit LEF not installed")
+def test_pair_table_against_kit(tmp_path, installed_kit, capsys):
     cells = write_cells(tmp_path / "lef", {"chw_inv_4": 6 * SITE, "chw_buf_8": 14 * SITE})
-    code  = area.main(["--lef-dir", str(cells), "--kit-lef", str(KIT_LEF)])
+    code  = area.main(["--lef-dir", str(cells), "--kit-lef", str(installed_kit)])
     out   = capsys.readouterr().out
     assert code == 0, out
     assert misses(out) == ["chw_buf_8"]
     assert "not built: chw_inv_2, chw_inv_8" in out
+    assert "chw_clkbuf_8, chw_str_1, chw_str_2\n" in out
 
 
-def test_kit_lef_reads():
-    if not KIT_LEF.exists():
-        pytest.fail("kit LEF not installed")
-    library = lefread.read_lef(KIT_LEF)
+def test_kit_lef_reads(installed_kit):
+    library = lefread.read_lef(installed_kit)
     inverter = library.macros["sg13g2_inv_4"]
     assert library.sites["CoreSite"].size == (480, 3780)
     assert inverter.size == (2880, 3780)
     assert inverter.pins["A"].rects["Metal1"] == [(480, 1520, 2000, 1900)]
     assert inverter.pins["VDD"].use == "POWER"
     assert inverter.pins["VDD"].shape == "ABUTMENT"
+
+
+# ========================================================================
+# STR cases in tests/cases/area
+# ========================================================================
+
+def test_str_cases_against_pair_table(installed_kit, capsys):
+    code = area.main(["--lef-dir", str(CASES), "--kit-lef", str(installed_kit)])
+    out  = capsys.readouterr().out
+    assert code == 0, out
+    rows = {line.split()[0]: line.split() for line in out.splitlines() if line.startswith("chw_")}
+    assert rows["chw_str_1"] == ["chw_str_1", "6", "sg13g2_buf_2", "5", "+1"]
+    assert rows["chw_str_2"] == ["chw_str_2", "8", "sg13g2_buf_4", "8", "0"]
+    assert misses(out) == ["chw_str_1"]
+    assert "  chw_str_1  6 sites against sg13g2_buf_2 at 5 sites (+1)\n" in out
+
+
+# a garbled LEF in the pair table fails; only an absent one is listed as not built
+@pytest.mark.parametrize("pairs, message", [
+    ([],                         "chw_str_1.lef:8: file ends inside MACRO chw_str_1 of line 4"),
+    (["chw_str_1=sg13g2_buf_2"], "chw_str_1.lef:8: file ends inside MACRO chw_str_1 of line 4"),
+    (["chw_str_2=sg13g2_buf_4"], "chw_str_2.lef: no such LEF file"),
+])
+def test_bad_str_case_fails(installed_kit, capsys, pairs, message):
+    arguments = ["--lef-dir", str(CASES / "garbled"), "--kit-lef", str(installed_kit)]
+    code = area.main(arguments + (["--pairs", *pairs] if pairs else []))
+    out  = capsys.readouterr().out
+    assert code == 2
+    assert message in out
 
 
 # ========================================================================

@@ -10,14 +10,17 @@ import tomllib
 
 import pytest
 
-ROOT   = pathlib.Path(__file__).resolve().parent.parent
-CASES  = ROOT / "tests" / "cases" / "chwgen"
-BUILT  = ROOT / "build" / "cases"
+from chwgen_cases import BUILT, CASES, ROOT, case_cdl, groups_of, result_path
+
 CHWGEN = ROOT / "build" / "gen" / "chwgen"
 HEADER = ROOT / "gen" / "include" / "sg13g2_template.hpp"
 
 with open(ROOT / "signoff" / "cases.toml", "rb") as f:
     NAMES = tomllib.load(f)["library"]["cells"]
+
+# a cell of stage groups is cross-checked group by group
+PARENT = {group: cell for cell in NAMES for group in groups_of(cell)}
+PLAIN  = [name for cell in NAMES for name in (groups_of(cell) or [cell])]
 
 # cases with no layout, listed in signoff/pending as misses of their drawn checks
 MISSES = {line.split()[0].split(":")[2] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
@@ -25,7 +28,7 @@ MISSES = {line.split()[0].split(":")[2] for line in (ROOT / "signoff" / "pending
 
 
 def built_result(cell):
-    path = BUILT / "solve" / cell / "result.txt"
+    path = result_path(cell, PARENT.get(cell))
     if not path.exists():
         pytest.fail(f"{path} is missing (make chwgen-cases)")
     return path.read_text().split()
@@ -45,7 +48,7 @@ def plain_run(folder, cell):
         return cell, None, f"{cell} has no line in {CASES / 'limits.txt'}"
     limits = folder / f"{cell}.limits"
     limits.write_text(f"{cell} 400000000 {greatest}\n")
-    r = subprocess.run([str(CHWGEN), "--plain", "--cell", cell, "--cdl", str(CASES / f"{cell}.cdl"),
+    r = subprocess.run([str(CHWGEN), "--plain", "--cell", cell, "--cdl", str(case_cdl(cell)),
                         "--limits", str(limits), "--solve", str(folder)], capture_output=True, text=True, timeout=900)
     return cell, r.returncode, r.stderr
 
@@ -54,12 +57,12 @@ def plain_run(folder, cell):
 def plain_solves(tmp_path_factory):
     folder = tmp_path_factory.mktemp("plain")
     with concurrent.futures.ThreadPoolExecutor(max_workers=os.cpu_count() or 2) as pool:
-        runs = list(pool.map(lambda cell: plain_run(folder, cell), NAMES))
+        runs = list(pool.map(lambda cell: plain_run(folder, cell), PLAIN))
     return folder, {cell: (code, err) for cell, code, err in runs}
 
 
 @pytest.mark.crosscheck
-@pytest.mark.parametrize("cell", NAMES)
+@pytest.mark.parametrize("cell", PLAIN)
 def test_width_matches_plain_solve(plain_solves, cell):
     solved = built_result(cell)
     folder, runs = plain_solves
@@ -78,7 +81,10 @@ def test_case_solves(cell):
         pytest.xfail(f"listed miss cases:drc:{cell} in signoff/pending")
     words = built_result(cell)
     assert field(words, "status") == "sat"
-    assert int(field(words, "lower_bound")) <= int(field(words, "sites"))
+    if groups_of(cell):
+        assert " ".join(words).endswith("optimal within the partition")
+    else:
+        assert int(field(words, "lower_bound")) <= int(field(words, "sites"))
     assert (BUILT / "gds" / f"{cell}.gds").exists() and (BUILT / "lef" / f"{cell}.lef").exists()
 
 
@@ -94,7 +100,7 @@ def test_one_finger_inverter_records_a_lower_bound_below_its_width():
 def test_solved_cases_meet_pin_access():
     args = [sys.executable, str(ROOT / "checks" / "pin_access.py"), "--header", str(HEADER)]
     # a stage group's ports are nets of its cell, which need no landings of their own
-    groups = {cell for cell in NAMES if "*.PASS" in (CASES / f"{cell}.cdl").read_text()}
+    groups = {cell for cell in NAMES if "*.PASS" in case_cdl(cell).read_text()}
     for cell in sorted(set(NAMES) - MISSES - groups):
         args += ["--gds", str(BUILT / "gds" / f"{cell}.gds"), "--lef", str(BUILT / "lef" / f"{cell}.lef")]
     r = subprocess.run(args, capture_output=True, text=True)

@@ -8,9 +8,8 @@ import tomllib
 import klayout.db as db
 import pytest
 
-ROOT   = pathlib.Path(__file__).resolve().parent.parent
-BUILT  = ROOT / "build" / "cases"
-CASES  = ROOT / "tests" / "cases" / "chwgen"
+from chwgen_cases import BUILT, ROOT, case_cdl  # noqa: E402
+
 HEADER = ROOT / "gen" / "include" / "sg13g2_template.hpp"
 sys.path.insert(0, str(ROOT / "checks"))
 import lefread  # noqa: E402
@@ -25,7 +24,7 @@ with open(ROOT / "signoff" / "cases.toml", "rb") as f:
 def pass_entries(cell):
     """(net, track nm, sides) of each *.PASS entry of a case."""
     entries = []
-    for line in (CASES / f"{cell}.cdl").read_text().splitlines():
+    for line in case_cdl(cell).read_text().splitlines():
         if line.startswith("*.PASS"):
             for word in line.split()[1:]:
                 fields = word.split(":")

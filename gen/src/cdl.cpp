@@ -154,6 +154,12 @@ netlist read_cdl(const std::string& path, const std::string& cell) {
       }
       continue;
     }
+    // stage groups: *.GROUPS NAME ..., each in groups/NAME.cdl beside this file
+    if (head == "*.GROUPS") {
+      if (words.size() < 2) throw stage_error(cell + ": read: *.GROUPS names no group at " + where);
+      n.groups.insert(n.groups.end(), words.begin() + 1, words.end());
+      continue;
+    }
     if (head[0] == '*') continue;
 
     // transistors

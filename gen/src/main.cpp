@@ -8,6 +8,7 @@
 #include <iostream>
 #include <sstream>
 
+#include "assemble.hpp"
 #include "cdl.hpp"
 #include "gds.hpp"
 #include "lef.hpp"
@@ -26,6 +27,7 @@ const char* default_mode = "incremental";
 struct options {
   std::string cell, cdl, limits = "cells/limits.txt", mode = default_mode;
   std::string gds_dir = "build/gds", lef_dir = "build/lef", solve_dir = "build/solve";
+  std::string from_model;
   bool        plain = false;
 };
 
@@ -33,8 +35,10 @@ const char* usage =
     "usage: chwgen --cell NAME [--cdl cells/NAME.cdl] [--limits cells/limits.txt]\n"
     "              [--gds build/gds] [--lef build/lef] [--solve build/solve]\n"
     "              [--mode fresh|incremental] [--plain]\n"
-    "  --plain  widths from one site, each on a fresh solver with the width asserted and no\n"
-    "           symmetry breaking; prints the result line and writes no layout\n";
+    "       chwgen --from-model build/solve/NAME [--gds build/gds] [--lef build/lef]\n"
+    "  --plain       widths from one site, each on a fresh solver with the width asserted and no\n"
+    "                symmetry breaking; prints the result line and writes no layout\n"
+    "  --from-model  writes GDS and LEF from a saved model, without solving\n";
 
 options parse(int argc, char** argv) {
   options o;
@@ -53,7 +57,12 @@ options parse(int argc, char** argv) {
     else if (a == "--lef") o.lef_dir = value;
     else if (a == "--solve") o.solve_dir = value;
     else if (a == "--mode") o.mode = value;
+    else if (a == "--from-model") o.from_model = value;
     else throw std::invalid_argument("unknown option " + a);
+  }
+  if (!o.from_model.empty()) {
+    if (!o.cell.empty() || o.plain) throw std::invalid_argument("--from-model takes no --cell or --plain");
+    return o;
   }
   if (o.cell.empty()) throw std::invalid_argument("--cell is required");
   if (o.mode != "fresh" && o.mode != "incremental") throw std::invalid_argument("unknown mode " + o.mode);
@@ -62,9 +71,9 @@ options parse(int argc, char** argv) {
 }
 
 // cells/limits.txt: cell, rlimit, greatest width in sites
-void read_limits(const options& o, budget& b, int& greatest) {
+void read_limits(const options& o, const std::string& name, budget& b, int& greatest) {
   std::ifstream in(o.limits);
-  if (!in) throw stage_error(o.cell + ": limits: cannot open " + o.limits);
+  if (!in) throw stage_error(name + ": limits: cannot open " + o.limits);
   std::string line;
   int number = 0;
   while (std::getline(in, line)) {
@@ -76,17 +85,17 @@ void read_limits(const options& o, budget& b, int& greatest) {
     int sites = 0;
     // z3 takes the rlimit as an unsigned int
     if (!(words >> cell >> rlimit >> sites) || (words >> extra) || rlimit == 0 || rlimit > UINT_MAX || sites <= 0)
-      throw stage_error(o.cell + ": limits: garbled line " + std::to_string(number) + " of " + o.limits);
-    if (cell == o.cell) {
+      throw stage_error(name + ": limits: garbled line " + std::to_string(number) + " of " + o.limits);
+    if (cell == name) {
       b.limit  = rlimit;
       greatest = sites;
       return;
     }
   }
-  throw stage_error(o.cell + ": limits: no line for the cell in " + o.limits);
+  throw stage_error(name + ": limits: no line for the cell in " + o.limits);
 }
 
-std::string joined(const std::vector<std::string>& words) {
+std::string joined_words(const std::vector<std::string>& words) {
   std::string s;
   for (const auto& w : words) s += (s.empty() ? "" : " ") + w;
   return s;
@@ -95,7 +104,7 @@ std::string joined(const std::vector<std::string>& words) {
 // the core again on every column the cell could hold, so that the rules that exclude them show;
 // it may spend a quarter of the cell's limit, or what the width search spent if that is more, and a spent
 // limit leaves the core of the width search
-bool telling_core(const netlist& n, const options& o, budget& b, int greatest, const std::string& out_dir,
+bool telling_core(const netlist& n, budget& b, int greatest, const std::string& out_dir,
                   std::vector<std::string>& core, double& seconds, int& checks) {
   budget share;
   share.limit = std::min(b.limit - b.used, std::max(b.used, b.limit / 4));
@@ -103,7 +112,7 @@ bool telling_core(const netlist& n, const options& o, budget& b, int greatest, c
   cell_problem wide(n, {greatest, greatest, true, true});
   fs::create_directories(out_dir + "/core");
   std::ofstream(out_dir + "/core/problem.smt2") << "(set-logic QF_FD)\n" << wide.text();
-  checker diagnosis(o.cell, share, out_dir + "/core", wide.rules(), wide.constants());
+  checker diagnosis(n.cell, share, out_dir + "/core", wide.rules(), wide.constants());
   diagnosis.load(wide.text());
   diagnosis.require_under("rule_width", wide.sites_literal(greatest));
   bool told = false;
@@ -118,22 +127,112 @@ bool telling_core(const netlist& n, const options& o, budget& b, int greatest, c
   return told;
 }
 
-int run(const options& o) {
-  netlist n = read_cdl(o.cdl, o.cell);
+// ---- saved solves ----
+// source.txt names what a saved model was solved from, so that the writer can start from it
+struct source {
+  std::string cell, cdl;
+  int         least = 0, greatest = 0;
+};
+
+void write_source(const std::string& dir, const source& s) {
+  std::ofstream(dir + "/source.txt") << "cell " << s.cell << "\ncdl " << s.cdl << "\nleast " << s.least
+                                     << "\ngreatest " << s.greatest << "\n";
+}
+
+source read_source(const std::string& dir) {
+  std::ifstream in(dir + "/source.txt");
+  if (!in) throw stage_error(dir + ": read: cannot open source.txt");
+  source s;
+  std::string key;
+  std::map<std::string, int> seen;
+  while (in >> key) {
+    ++seen[key];
+    if (key == "cell") in >> s.cell;
+    else if (key == "cdl") in >> s.cdl;
+    else if (key == "least") in >> s.least;
+    else if (key == "greatest") in >> s.greatest;
+    else throw stage_error(dir + ": read: unknown key " + key + " in source.txt");
+    if (!in) throw stage_error(dir + ": read: garbled source.txt");
+  }
+  for (const char* k : {"cell", "cdl", "least", "greatest"})
+    if (seen[k] != 1) throw stage_error(dir + ": read: source.txt needs one " + std::string(k) + " line");
+  return s;
+}
+
+std::map<std::string, bool> read_model(const std::string& dir, const std::vector<std::string>& constants) {
+  std::ifstream in(dir + "/model.txt");
+  if (!in) throw stage_error(dir + ": read: cannot open model.txt");
+  std::string head;
+  if (!std::getline(in, head) || head != "sat") throw stage_error(dir + ": read: model.txt does not start with sat");
+  std::map<std::string, bool> values;
+  std::string name, value;
+  while (in >> name >> value) {
+    if (value != "0" && value != "1") throw stage_error(dir + ": read: garbled value of " + name + " in model.txt");
+    values[name] = value == "1";
+  }
+  for (const auto& c : constants)
+    if (!values.count(c)) throw stage_error(dir + ": read: model.txt lacks " + c);
+  return values;
+}
+
+void write_model(const std::string& dir, const std::map<std::string, bool>& values) {
+  std::ofstream model(dir + "/model.txt");
+  model << "sat\n";
+  for (const auto& [name, value] : values) model << name << " " << value << "\n";
+}
+
+std::string slurp(const std::string& path) {
+  std::ifstream in(path);
+  std::ostringstream s;
+  s << in.rdbuf();
+  return s.str();
+}
+
+void write_views(const cell_layout& layout, const options& o) {
+  fs::create_directories(o.gds_dir);
+  fs::create_directories(o.lef_dir);
+  write_gds(layout, o.gds_dir + "/" + layout.cell + ".gds");
+  write_lef(layout, o.lef_dir + "/" + layout.cell + ".lef");
+}
+
+// ---- one cell or stage group ----
+// the saved model of an unchanged problem is taken again when reuse is set
+struct solve_record {
+  std::map<std::string, bool> values;
+  std::string                 line;
+  unsigned long long          used = 0;
+};
+
+solve_record solve_cell(const netlist& n, const options& o, const std::string& cdl, const std::string& out_dir,
+                        bool reuse) {
   budget b;
   int greatest = 0;
-  read_limits(o, b, greatest);
+  read_limits(o, n.cell, b, greatest);
   int lower = width_lower_bound(n);
   int least = o.plain ? 1 : std::min(lower, greatest);
   std::string mode = o.plain ? "plain" : o.mode;
 
-  std::string out_dir = o.solve_dir + "/" + o.cell;
+  cell_problem problem(n, {least, greatest, !o.plain});
+  std::string text = "(set-logic QF_FD)\n" + problem.text();
+  if (reuse && fs::exists(out_dir + "/model.txt") && slurp(out_dir + "/problem.smt2") == text) {
+    solve_record saved;
+    saved.values = read_model(out_dir, problem.constants());
+    std::istringstream words(slurp(out_dir + "/result.txt"));
+    std::vector<std::string> fields;
+    for (std::string w; words >> w;) fields.push_back(w);
+    for (size_t i = 0; i + 1 < fields.size(); ++i)
+      if (fields[i] == "rlimit") saved.used = std::stoull(fields[i + 1]);
+    saved.line = slurp(out_dir + "/result.txt");
+    if (!saved.line.empty() && saved.line.back() == '\n') saved.line.pop_back();
+    saved.line += " (saved model)";
+    std::cout << saved.line << "\n";
+    return saved;
+  }
+
   fs::remove_all(out_dir);
   fs::create_directories(out_dir);
-
-  cell_problem problem(n, {least, greatest, !o.plain});
-  std::ofstream(out_dir + "/problem.smt2") << "(set-logic QF_FD)\n" << problem.text();
-  checker z3(o.cell, b, out_dir, problem.rules(), problem.constants());
+  std::ofstream(out_dir + "/problem.smt2") << text;
+  checker z3(n.cell, b, out_dir, problem.rules(), problem.constants());
   double extra_seconds = 0;
   int extra_checks = 0;
 
@@ -141,13 +240,12 @@ int run(const options& o) {
     char line[320];
     std::snprintf(line, sizeof line,
                   "%s status %s sites %d lower_bound %d pitch_nm %d rlimit %llu of %llu seconds %.2f checks %d mode %s%s%s",
-                  o.cell.c_str(), status.c_str(), sites, lower, pitch, b.used, b.limit, z3.seconds() + extra_seconds,
+                  n.cell.c_str(), status.c_str(), sites, lower, pitch, b.used, b.limit, z3.seconds() + extra_seconds,
                   z3.checks() + extra_checks,
                   mode.c_str(), stage.empty() ? "" : " stage ", stage.c_str());
     std::ofstream(out_dir + "/result.txt") << line << "\n";
     return std::string(line);
   };
-
   // ---- width: from the lower bound up, one model per width ----
   int sites = 0;
   std::vector<std::string> width_assumption;
@@ -176,17 +274,20 @@ int run(const options& o) {
   if (!sites) {
     std::vector<std::string> core = z3.core();
     std::string which = "unsat core";
-    if (!o.plain && telling_core(n, o, b, greatest, out_dir, core, extra_seconds, extra_checks))
+    if (!o.plain && telling_core(n, b, greatest, out_dir, core, extra_seconds, extra_checks))
       which = "unsat core on every column";
     result("unsat", "width", greatest, 0);
-    throw stage_error(o.cell + ": width: unsat at the greatest width of " + std::to_string(greatest) +
-                      " sites; " + which + ": " + joined(core));
+    throw stage_error(n.cell + ": width: unsat at the greatest width of " + std::to_string(greatest) +
+                      " sites; " + which + ": " + joined_words(core));
   }
   auto values = z3.model();
   int pitch = problem.read(values).p.pitch;
   if (o.plain) {
-    std::cout << result("sat", "", sites, pitch) << "\n";
-    return 0;
+    solve_record plain;
+    plain.line = result("sat", "", sites, pitch);
+    plain.used = b.used;
+    std::cout << plain.line << "\n";
+    return plain;
   }
 
   try {
@@ -243,18 +344,155 @@ int run(const options& o) {
     throw;
   }
 
-  {
-    std::ofstream model(out_dir + "/model.txt");
-    model << "sat\n";
-    for (const auto& [name, value] : values) model << name << " " << value << "\n";
+  write_model(out_dir, values);
+  write_source(out_dir, {n.cell, cdl, least, greatest});
+  solve_record done;
+  done.values = values;
+  done.line   = result("sat", "", sites, problem.read(values).p.pitch);
+  done.used   = b.used;
+  std::cout << done.line << "\n";
+  return done;
+}
+
+// ---- stage groups: each solved alone, then their order and flips ----
+std::string group_cdl(const std::string& cell_cdl, const std::string& group) {
+  return (fs::path(cell_cdl).parent_path() / "groups" / (group + ".cdl")).string();
+}
+
+struct joined_cell {
+  std::vector<group_part> parts;
+  group_order             order;
+};
+
+std::vector<netlist> read_groups(const netlist& cell, const std::string& cdl) {
+  std::vector<netlist> groups;
+  for (const auto& g : cell.groups) groups.push_back(read_cdl(group_cdl(cdl, g), g));
+  check_partition(cell, groups);
+  return groups;
+}
+
+int run_groups(const options& o, const netlist& cell) {
+  std::string out_dir = o.solve_dir + "/" + cell.cell;
+  fs::create_directories(out_dir);
+  for (const char* stale : {"result.txt", "source.txt"}) fs::remove(out_dir + "/" + stale);
+  fs::remove_all(out_dir + "/order");
+  std::vector<netlist> groups = read_groups(cell, o.cdl);
+
+  joined_cell joined;
+  unsigned long long group_used = 0;
+  for (const auto& g : groups) {
+    solve_record r = solve_cell(g, o, group_cdl(o.cdl, g.cell), out_dir + "/" + g.cell, true);
+    source s = read_source(out_dir + "/" + g.cell);
+    cell_problem problem(g, {s.least, s.greatest, true});
+    joined.parts.push_back({g, problem.read(r.values)});
+    group_used += r.used;
   }
-  solved_cell cell = problem.read(values);
-  cell_layout layout = draw(n, cell.p, cell.v, cell.r);
-  fs::create_directories(o.gds_dir);
-  fs::create_directories(o.lef_dir);
-  write_gds(layout, o.gds_dir + "/" + o.cell + ".gds");
-  write_lef(layout, o.lef_dir + "/" + o.cell + ".lef");
-  std::cout << result("sat", "", sites, cell.p.pitch) << "\n";
+
+  // ---- order and flips, then the fewest flips ----
+  budget b;
+  int greatest = 0;
+  read_limits(o, cell.cell, b, greatest);
+  std::string order_dir = out_dir + "/order";
+  fs::create_directories(order_dir);
+  order_problem problem(cell.cell, groups);
+  std::ofstream(order_dir + "/problem.smt2") << "(set-logic QF_FD)\n" << problem.text();
+  checker z3(cell.cell, b, order_dir, problem.rules(), problem.constants());
+  z3.load(problem.text());
+  int sites = 0;
+  for (const auto& part : joined.parts) sites += part.s.p.sites;
+  // the order is printed left to right, a mirrored group marked :mirrored
+  auto result = [&](const std::string& status, const std::string& stage, const group_order* order = nullptr) {
+    char line[320];
+    std::snprintf(line, sizeof line,
+                  "%s status %s sites %d groups %zu group_rlimit %llu order_rlimit %llu of %llu seconds %.2f checks %d",
+                  cell.cell.c_str(), status.c_str(), sites, groups.size(), group_used, b.used, b.limit, z3.seconds(),
+                  z3.checks());
+    std::string text = line;
+    if (order) {
+      text += " order";
+      for (int g : order->order) text += " " + groups[g].cell + (order->flip[g] ? ":mirrored" : "");
+      text += " optimal within the partition";
+    }
+    if (!stage.empty()) text += " stage " + stage;
+    std::ofstream(out_dir + "/result.txt") << text << "\n";
+    return text;
+  };
+  if (sites > greatest) {
+    result("unsat", "order");
+    throw stage_error(cell.cell + ": order: the groups need " + std::to_string(sites) + " sites, over the greatest width of " +
+                      std::to_string(greatest));
+  }
+  std::map<std::string, bool> values;
+  try {
+    if (z3.check("order", {}) == verdict::unsat) {
+      result("unsat", "order");
+      throw stage_error(cell.cell + ": order: unsat; unsat core: " + joined_words(z3.core()));
+    }
+    values = z3.model();
+    for (;;) {
+      unsigned count = 0;
+      for (const auto& f : problem.flips()) count += values.at(f);
+      if (count == 0) break;
+      z3.push();
+      z3.count(problem.flips(), count - 1, false);
+      verdict v = z3.check("flips", {});
+      if (v == verdict::sat) values = z3.model();
+      z3.pop();
+      if (v == verdict::unsat) break;
+    }
+  } catch (const stage_error& e) {
+    if (std::string(e.what()).find(": order: unsat") == std::string::npos) result("unknown", "order");
+    throw;
+  }
+  write_model(order_dir, values);
+  joined.order = problem.read(values);
+  write_source(out_dir, {cell.cell, o.cdl, sites, greatest});
+  write_views(assemble(cell, joined.parts, joined.order), o);
+  std::cout << result("sat", "", &joined.order) << "\n";
+  return 0;
+}
+
+// ---- the writer alone, from a saved model ----
+int from_model(const options& o) {
+  std::string dir = o.from_model;
+  while (dir.size() > 1 && dir.back() == '/') dir.pop_back();
+  source s = read_source(dir);
+  netlist n = read_cdl(s.cdl, s.cell);
+  if (n.groups.empty()) {
+    cell_problem problem(n, {s.least, s.greatest, true});
+    solved_cell cell = problem.read(read_model(dir, problem.constants()));
+    write_views(draw(n, cell.p, cell.v, cell.r), o);
+    return 0;
+  }
+  std::vector<netlist> groups = read_groups(n, s.cdl);
+  joined_cell joined;
+  for (const auto& g : groups) {
+    std::string group_dir = dir + "/" + g.cell;
+    source gs = read_source(group_dir);
+    if (gs.cell != g.cell) throw stage_error(group_dir + ": read: source.txt names " + gs.cell + ", not " + g.cell);
+    cell_problem problem(g, {gs.least, gs.greatest, true});
+    joined.parts.push_back({g, problem.read(read_model(group_dir, problem.constants()))});
+  }
+  order_problem order(n.cell, groups);
+  joined.order = order.read(read_model(dir + "/order", order.constants()));
+  write_views(assemble(n, joined.parts, joined.order), o);
+  return 0;
+}
+
+int run(const options& o) {
+  if (!o.from_model.empty()) return from_model(o);
+  netlist n = read_cdl(o.cdl, o.cell);
+  if (!n.groups.empty()) {
+    if (o.plain) throw stage_error(o.cell + ": --plain solves one cell or stage group, not a cell of groups");
+    return run_groups(o, n);
+  }
+  solve_record r = solve_cell(n, o, o.cdl, o.solve_dir + "/" + o.cell, false);
+  if (o.plain) return 0;
+  std::string out_dir = o.solve_dir + "/" + o.cell;
+  source s = read_source(out_dir);
+  cell_problem problem(n, {s.least, s.greatest, true});
+  solved_cell cell = problem.read(r.values);
+  write_views(draw(n, cell.p, cell.v, cell.r), o);
   return 0;
 }
 

@@ -40,6 +40,7 @@ struct netlist {
   std::vector<port>        ports;
   std::vector<device>      devices;
   std::vector<std::string> nets;   // every net, ports first
+  std::vector<std::string> groups; // stage groups from *.GROUPS, each solved as a cell of its own
 
   int  net_id(const std::string& name) const;
   bool is_supply(const std::string& name) const { return name == "VDD" || name == "VSS"; }

@@ -244,6 +244,8 @@ int row_columns(const netlist& n, row_kind row) {
 
 }  // namespace
 
+int metal1_side_gap() { return edge_gap; }
+
 int width_lower_bound(const netlist& n) {
   int cols = std::max(row_columns(n, row_kind::nmos), row_columns(n, row_kind::pmos));
   int width = 2 * edge_margin() + cols * least_pitch();

@@ -28,6 +28,9 @@ struct solved_cell {
 // least width in sites: the fuller row plus the diffusion breaks its netlist forces
 int width_lower_bound(const netlist& n);
 
+// Metal1 end to the cell side, where a trunk that reaches the side stops
+int metal1_side_gap();
+
 class cell_problem {
  public:
   cell_problem(const netlist& n, const problem_options& o);

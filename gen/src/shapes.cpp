@@ -17,18 +17,9 @@ layer_key key(const gds_layer& l) { return {l.layer, l.datatype}; }
 
 }  // namespace
 
-cell_layout draw(const netlist& n, const placement& p, const columns_view& v, const routing& r) {
-  cell_layout c;
-  c.cell  = n.cell;
-  c.width = p.sites * site_width;
-  int w = c.width, h = row_height;
+void draw_row_template(cell_layout& c, int w) {
+  int h = row_height, half_rail = rail_width / 2, half_cont = cnt_a / 2;
   auto add = [&](const gds_layer& l, rect box) { c.layers[key(l)].push_back(box); };
-  auto dx = [&](int j) { return p.x0 + j * p.pitch; };
-  auto gx = [&](int col) { return p.x0 + col * p.pitch + p.pitch / 2; };
-  int half_rail = rail_width / 2, half_cont = cnt_a / 2, half_strap = cnt_a / 2 + m1_c;
-  int half_gate = gat_a / 2, half_bar = cnt_a / 2 + cnt_d;
-
-  // ---- template ----
   add(boundary, {0, 0, w, h});
   add(nwell, {-nwell_side, nwell_bottom, w + nwell_side, nwell_top});
   add(psd, {-psd_side, psd_pmos_bottom, w + psd_side, psd_pmos_top});
@@ -39,6 +30,20 @@ cell_layout draw(const netlist& n, const placement& p, const columns_view& v, co
     for (int x = tap_cont_offset; x + half_cont <= w; x += tap_cont_pitch)
       add(cont, {x - half_cont, y - half_cont, x + half_cont, y + half_cont});
   }
+}
+
+cell_layout draw(const netlist& n, const placement& p, const columns_view& v, const routing& r, bool row_template) {
+  cell_layout c;
+  c.cell  = n.cell;
+  c.width = p.sites * site_width;
+  int w = c.width, h = row_height;
+  auto add = [&](const gds_layer& l, rect box) { c.layers[key(l)].push_back(box); };
+  auto dx = [&](int j) { return p.x0 + j * p.pitch; };
+  auto gx = [&](int col) { return p.x0 + col * p.pitch + p.pitch / 2; };
+  int half_rail = rail_width / 2, half_cont = cnt_a / 2, half_strap = cnt_a / 2 + m1_c;
+  int half_gate = gat_a / 2, half_bar = cnt_a / 2 + cnt_d;
+
+  if (row_template) draw_row_template(c, w);
 
   // ---- Activ under each finger ----
   for (int row = 0; row < 2; ++row)
@@ -104,12 +109,15 @@ cell_layout draw(const netlist& n, const placement& p, const columns_view& v, co
 
   // ---- Metal1 by net ----
   std::map<std::string, std::vector<rect>> metal;
-  metal["VSS"].push_back({0, -half_rail, w, half_rail});
-  metal["VDD"].push_back({0, h - half_rail, w, h + half_rail});
+  if (row_template) {
+    metal["VSS"].push_back({0, -half_rail, w, half_rail});
+    metal["VDD"].push_back({0, h - half_rail, w, h + half_rail});
+  }
   for (const auto& s : r.straps) metal[s.net].push_back({dx(s.column) - half_strap, s.y0, dx(s.column) + half_strap, s.y1});
   for (const auto& t : r.trunks) metal[t.net].push_back({t.x0, t.y - t.half, t.x1, t.y + t.half});
   for (const auto& [net, boxes] : metal)
     for (const auto& b : boxes) add(metal1, b);
+  c.nets = metal;
 
   // ---- Metal2 and Via1 ----
   int half_via = v1_a / 2, half_m2 = std::max(m2_a, v1_a + 2 * m2_c) / 2, m2_end = half_via + m2_c1;

@@ -39,8 +39,14 @@ struct cell_layout {
   std::vector<pin_view>                 pins;        // ports in netlist order
   std::vector<rect>                     obstruction; // Metal1 of inner nets
   std::vector<rect>                     obstruction2;  // every Metal2
+  std::map<std::string, std::vector<rect>> nets;     // Metal1 by net
 };
 
-cell_layout draw(const netlist& n, const placement& p, const columns_view& v, const routing& r);
+// rails, wells, implants, taps and the boundary of a row cell w nm wide
+void draw_row_template(cell_layout& c, int w);
+
+// a stage group leaves the row template to the cell that holds it
+cell_layout draw(const netlist& n, const placement& p, const columns_view& v, const routing& r,
+                 bool row_template = true);
 
 }  // namespace chw

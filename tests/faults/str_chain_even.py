@@ -11,6 +11,7 @@ from pathlib import Path
 
 ROOT      = Path(__file__).resolve().parents[2]
 SCHEMATIC = "cells/chw_str_1.cdl"
+GROUP     = "cells/groups/str1_chain_c.cdl"
 PATCH     = Path(__file__).with_name("str_chain_even.patch")
 
 HEADER = """\
@@ -18,7 +19,10 @@ deliberate test bug: cuts the falling-half chain of chw_str_1 to two stages
 (C -> C1 -> CQ), so the gate of P6 follows C instead of its inverse. P6 is
 then on while C is low and off while C is high. With A held high it pulls D
 up against the keeper, and with A held low it is off and cannot restore a D forced
-low. str_noise_d and str_upset must fail on the schematic.
+low. The cut is made in the schematic and in the stage group str1_chain_c, and the
+fault's build (make fault-groups) solves that group again and lays chw_str_1 out,
+so str_noise_d and str_upset must fail on its extracted netlist. chw_str_2 shares
+the group file but is not laid out again by the fault's build.
 Written by tests/faults/str_chain_even.py, which is run again whenever the
 schematic changes.
 
@@ -39,8 +43,8 @@ def device(line):
     return fields[1], fields[2]
 
 
-def even_chain(lines):
-    """The schematic lines with the C chain cut to C -> C1 -> CQ."""
+def even_chain(lines, name=SCHEMATIC):
+    """The netlist lines with the C chain cut to C -> C1 -> CQ."""
     devices = {i: found for i, line in enumerate(lines) if (found := device(line))}
 
     # walk the chain from C1
@@ -49,11 +53,11 @@ def even_chain(lines):
         stage = [i for i, (_, gate) in devices.items() if gate == net]
         drains = {devices[i][0] for i in stage}
         if not stage or len(drains) != 1 or len(stages) > 20:
-            raise FaultError(f"{SCHEMATIC}: no single chain stage after net {net}")
+            raise FaultError(f"{name}: no single chain stage after net {net}")
         stages.append(stage)
         net = drains.pop()
     if len(stages) < 2:
-        raise FaultError(f"{SCHEMATIC}: the C chain already has two stages")
+        raise FaultError(f"{name}: the C chain already has two stages")
 
     # second stage drives CQ, later stages go
     second = set(stages[0])
@@ -71,13 +75,15 @@ def even_chain(lines):
 
 
 def patch_text(root=ROOT):
-    path = Path(root) / SCHEMATIC
-    try:
-        lines = path.read_text(encoding="utf-8").splitlines(keepends=True)
-    except (OSError, UnicodeDecodeError) as error:
-        raise FaultError(f"{path}: cannot read ({error})") from None
-    diff = difflib.unified_diff(lines, even_chain(lines), f"a/{SCHEMATIC}", f"b/{SCHEMATIC}")
-    return HEADER + "".join(diff)
+    text = HEADER
+    for name in (SCHEMATIC, GROUP):
+        path = Path(root) / name
+        try:
+            lines = path.read_text(encoding="utf-8").splitlines(keepends=True)
+        except (OSError, UnicodeDecodeError) as error:
+            raise FaultError(f"{path}: cannot read ({error})") from None
+        text += "".join(difflib.unified_diff(lines, even_chain(lines, name), f"a/{name}", f"b/{name}"))
+    return text
 
 
 def main(argv=None):
@@ -91,7 +97,8 @@ def main(argv=None):
         return 1
     if args.check:
         if not PATCH.exists() or PATCH.read_text(encoding="utf-8") != text:
-            print(f"str_chain_even.py: {PATCH.name} does not match {SCHEMATIC}; run it without --check", file=sys.stderr)
+            print(f"str_chain_even.py: {PATCH.name} does not match {SCHEMATIC} and {GROUP}; run it without --check",
+                  file=sys.stderr)
             return 1
         return 0
     PATCH.write_text(text, encoding="utf-8")

@@ -1,4 +1,4 @@
-* chwgen case: chw_str_2 stage group, the weak keeper on D, with A and DL passing over
+* chw_str_2 stage group, the weak keeper on D, with A and DL passing over
 
 .SUBCKT str2_keeper A D DL VDD VSS
 *.PININFO A:B D:B DL:B VDD:B VSS:B

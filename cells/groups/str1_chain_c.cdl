@@ -1,4 +1,4 @@
-* chwgen case: chw_str_1 stage group, the pulse chain from C with P6 setting D
+* STR stage group of both cells, the pulse chain from C with P6 setting D
 
 .SUBCKT str1_chain_c C D VDD VSS
 *.PININFO C:I D:O VDD:B VSS:B

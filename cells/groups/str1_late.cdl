@@ -1,4 +1,4 @@
-* chwgen case: chw_str_1 stage group, the two inverters that make the late copy DL of D, with A passing over
+* chw_str_1 stage group, the two inverters that make the late copy DL of D, with A passing over
 
 .SUBCKT str1_late A D DL VDD VSS
 *.PININFO A:B D:B DL:O VDD:B VSS:B

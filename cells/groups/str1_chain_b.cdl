@@ -1,4 +1,4 @@
-* chwgen case: chw_str_1 stage group, the pulse chain from B with N3 setting D
+* STR stage group of both cells, the pulse chain from B with N3 setting D
 
 .SUBCKT str1_chain_b B D VDD VSS
 *.PININFO B:I D:O VDD:B VSS:B

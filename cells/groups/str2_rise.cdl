@@ -1,4 +1,4 @@
-* chwgen case: chw_str_2 stage group, the rising-edge detector with the pull-up driver P3
+* chw_str_2 stage group, the rising-edge detector with the pull-up driver P3
 
 .SUBCKT str2_rise A B D DL VDD VSS
 *.PININFO A:B B:O D:I DL:I VDD:B VSS:B

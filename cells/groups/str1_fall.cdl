@@ -1,4 +1,4 @@
-* chwgen case: chw_str_1 stage group, the falling-edge detector with the pull-down driver N6
+* chw_str_1 stage group, the falling-edge detector with the pull-down driver N6
 
 .SUBCKT str1_fall A C D DL VDD VSS
 *.PININFO A:B C:O D:I DL:I VDD:B VSS:B
