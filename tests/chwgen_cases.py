@@ -1,7 +1,9 @@
 # ============================================================================
 # chwgen_cases.py: where the solver cases and their results live
 # ============================================================================
+import os
 import pathlib
+import subprocess
 
 ROOT  = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "chwgen"
@@ -30,3 +32,19 @@ def groups_of(cell):
 def result_path(cell, parent=None):
     """A case's result line; a stage group's sits in its cell's solve folder."""
     return BUILT / "solve" / (f"{parent}/{cell}" if parent else cell) / "result.txt"
+
+
+def z3_root():
+    found = sorted((ROOT / "build" / "venv" / "lib").glob("python3*/site-packages/z3"))
+    if not found:
+        raise FileNotFoundError("the z3-solver package is not installed in build/venv (make venv)")
+    return found[0]
+
+
+def build_chwgen(project, build):
+    """chwgen built from a project copy's gen/ into build; returns the binary."""
+    subprocess.run(["cmake", "-S", "gen", "-B", str(build), f"-DZ3_ROOT={z3_root()}"], cwd=project, check=True,
+                   capture_output=True)
+    subprocess.run(["cmake", "--build", str(build), "-j", str(os.cpu_count() or 2)], cwd=project, check=True,
+                   capture_output=True)
+    return build / "chwgen"

@@ -1,7 +1,6 @@
 # ============================================================================
 # test_fault_xor.py: the poly-contact fault changes and breaks chw_inv_4
 # ============================================================================
-import os
 import pathlib
 import shutil
 import subprocess
@@ -9,6 +8,8 @@ import sys
 
 import klayout.db as db
 import pytest
+
+from chwgen_cases import build_chwgen
 
 ROOT  = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "checks"))
@@ -18,12 +19,6 @@ HEADER = ROOT / "gen" / "include" / "sg13g2_template.hpp"
 PATCH = ROOT / "tests" / "faults" / "poly_cont_dropped.patch"
 CLEAN = ROOT / "build" / "gds" / "chw_inv_4.gds"
 
-
-def z3_root():
-    found = sorted((ROOT / "build" / "venv" / "lib").glob("python3*/site-packages/z3"))
-    if not found:
-        pytest.fail("the z3-solver package is not installed in build/venv (make venv)")
-    return found[0]
 
 
 def xor_area(a_path, b_path):
@@ -77,10 +72,7 @@ def test_poly_cont_fault_changes_layout(tmp_path):
     subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=copy, check=True, capture_output=True)
 
     build = copy / "build" / "gen"
-    subprocess.run(["cmake", "-S", "gen", "-B", str(build), f"-DZ3_ROOT={z3_root()}"], cwd=copy, check=True,
-                   capture_output=True)
-    subprocess.run(["cmake", "--build", str(build), "-j", str(os.cpu_count() or 2)], cwd=copy, check=True,
-                   capture_output=True)
+    build_chwgen(copy, build)
     solved = subprocess.run([str(build / "chwgen"), "--cell", "chw_inv_4"], cwd=copy, capture_output=True, text=True)
     assert solved.returncode == 0, solved.stderr
 

@@ -1,7 +1,6 @@
 # ============================================================================
 # test_split_poly.py: gaps between the two poly pieces of a split column
 # ============================================================================
-import os
 import pathlib
 import shutil
 import subprocess
@@ -9,6 +8,8 @@ import sys
 
 import klayout.db as db
 import pytest
+
+from chwgen_cases import build_chwgen
 
 ROOT   = pathlib.Path(__file__).resolve().parent.parent
 BUILT  = ROOT / "build" / "cases"
@@ -72,12 +73,6 @@ def test_split_tight_has_no_split_column():
 
 
 # ---- the planted fault on a copy, as the faults check of signoff/cases.toml plants it ----
-def z3_root():
-    found = sorted((ROOT / "build" / "venv" / "lib").glob("python3*/site-packages/z3"))
-    if not found:
-        pytest.fail("the z3-solver package is not installed in build/venv (make venv)")
-    return found[0]
-
 
 @pytest.mark.crosscheck
 def test_dropped_gap_rule_gives_a_short_gap(tmp_path):
@@ -85,10 +80,7 @@ def test_dropped_gap_rule_gives_a_short_gap(tmp_path):
     shutil.copytree(ROOT / "gen", copy / "gen")
     subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=copy, check=True, capture_output=True)
     build = copy / "build"
-    subprocess.run(["cmake", "-S", "gen", "-B", str(build), f"-DZ3_ROOT={z3_root()}"], cwd=copy, check=True,
-                   capture_output=True)
-    subprocess.run(["cmake", "--build", str(build), "-j", str(os.cpu_count() or 2)], cwd=copy, check=True,
-                   capture_output=True)
+    build_chwgen(copy, build)
     solved = subprocess.run([str(build / "chwgen"), "--cell", "split_tight", "--cdl", str(CASES / "split_tight.cdl"),
                              "--limits", str(CASES / "limits.txt"), "--gds", str(tmp_path / "gds"),
                              "--lef", str(tmp_path / "lef"), "--solve", str(tmp_path / "solve")],

@@ -1,7 +1,6 @@
 # ============================================================================
 # test_str_layout.py: STR labels, pins, extracted devices and the node-B cut
 # ============================================================================
-import os
 import re
 import shutil
 import subprocess
@@ -10,7 +9,7 @@ import sys
 import klayout.db as db
 import pytest
 
-from chwgen_cases import ROOT
+from chwgen_cases import ROOT, build_chwgen
 
 sys.path.insert(0, str(ROOT / "benches" / "str"))
 sys.path.insert(0, str(ROOT / "checks"))
@@ -93,13 +92,6 @@ def test_finder_fails_when_the_gate_net_of_p2_is_renamed(str_1_netlist):
 # ---- node-B cut on a copy ----
 # The cut leaves P3's gates on a net of their own. A schematic that names that net BP3 matches the cut
 # layout and not the clean one, and its extracted netlist shows both pieces of B.
-def z3_root():
-    found = sorted((ROOT / "build" / "venv" / "lib").glob("python3*/site-packages/z3"))
-    if not found:
-        pytest.fail("the z3-solver package is not installed in build/venv (make venv)")
-    return found[0]
-
-
 def project_copy(target):
     tracked = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, text=True, check=True)
     for name in filter(None, tracked.stdout.split("\0")):
@@ -130,10 +122,7 @@ def test_node_b_cut_splits_b_in_the_extracted_netlist(tmp_path):
     cut = project_copy(tmp_path / "cut")
     subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=cut, check=True, capture_output=True)
     build = cut / "build" / "fault-gen"
-    subprocess.run(["cmake", "-S", "gen", "-B", str(build), f"-DZ3_ROOT={z3_root()}"], cwd=cut, check=True,
-                   capture_output=True)
-    subprocess.run(["cmake", "--build", str(build), "-j", str(os.cpu_count() or 2)], cwd=cut, check=True,
-                   capture_output=True)
+    build_chwgen(cut, build)
     written = subprocess.run([str(build / "chwgen"), "--from-model", "build/solve/chw_str_1"], cwd=cut,
                              capture_output=True, text=True)
     assert written.returncode == 0, written.stderr
