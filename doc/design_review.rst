@@ -109,10 +109,14 @@ column names the pending row that holds it.
      - The row ``str_drive`` judges the edge that P3 and N6 make on A. Nets B,
        C, D, n1 and p4 are labelled in the layout's top cell. The node-B fault
        patches the writer stage alone.
-     - The row ``str_drive`` runs on the schematic and misses on the 0.5 and
-       2 mm lines (``central:spec:str_drive/schematic``). The fault, which
-       must fail lvs and ``spec:str_drive``, is held by
-       ``plan:fault:str_node_b_cut`` and ``plan:chwgen:saved_model``.
+     - The row ``str_drive`` runs on the extracted netlists and misses on the
+       0.5 and 2 mm lines (``central:spec:str_drive``). The probe nets carry
+       Metal1 labels in both STR layouts (``tests/test_str_layout.py``). The
+       fault ``str_node_b_cut`` is caught by lvs in ``signoff run
+       signoff/central.toml``, and ``tests/test_str_layout.py`` finds both
+       pieces of B in the cut layout's extracted netlist. Its twin
+       ``str_node_b_cut_tran`` cannot be credited while ``str_drive`` fails on
+       the clean cells (``central:faults:str_node_b_cut_tran``).
    * - 7
      - A steady injection into a held line can park A in the band where both
        halves fire, and the STR oscillates. The short-pulse bench still
@@ -122,10 +126,9 @@ column names the pending row that holds it.
        both held levels, with the steps set by round 2 case 2. The sizing
        sweep keeps the band clear of the bench's range. The datasheet states
        the band and the weakest holding driver allowed.
-     - ``str_dc_hold`` passes on the schematic at both corners with the steps
-       of round 2 case 2. On the extracted netlist it is held by
-       ``central:spec:str_dc_hold``. The draft datasheets state the band and
-       the weakest holding driver.
+     - ``str_dc_hold`` passes at both corners with the steps of round 2 case
+       2, on the schematic and on the extracted netlists of both STR layouts.
+       The draft datasheets state the band and the weakest holding driver.
    * - 8
      - signoff compares no Liberty figure of the STR or TR with ngspice, so
        their leakage states and passive power would ship unchecked.
@@ -155,11 +158,12 @@ column names the pending row that holds it.
        chain length is set at ss. Overlap is read from each device's PSP
        channel current. The row ``str_rate`` checks that the cell re-arms
        between close edges.
-     - ``str_width``, ``str_rate`` and the two overlap rows at ss, on the
-       schematic first and then extracted. They pass on the schematic, and the
-       extracted items are held by their ``central:spec`` rows. The fault
-       ``str_late_copy_dropped`` gates P2 and N5 by D again and must fail
-       ``str_overlap_up``.
+     - ``str_rate`` and the two overlap rows pass at ss on the schematic and on
+       the extracted netlists. ``str_width`` passes on the schematic and at tt
+       but misses at ss after extraction, at 774 to 881 ps
+       (``central:spec:str_width``). The fault ``str_late_copy_dropped`` gates
+       P2 by D in the schematic and in the stage group ``str1_rise``, and is
+       caught by ``str_overlap_up`` on the extracted netlist.
    * - 11
      - Every compared kit cell overrides the load index, so a short table would
        leave STA extrapolating on long nets.
@@ -175,14 +179,16 @@ column names the pending row that holds it.
        catch. Each block flow is slow.
      - breaks
      - Solve records are written to ``build/solve/CELL/``. The poly-contact
-       fault solves chw_inv_4 alone, and the node-B fault is to patch the
-       writer stage alone. Each fault sits in one configuration. The blocks
-       stay small and have no clock tree.
-     - ``poly_cont_dropped`` runs in ``signoff/central.toml``. The writer
-       start from a saved model, the STR faults and the blocks are held by
-       ``plan:chwgen:saved_model``, ``plan:fault:str_node_b_cut``,
-       ``plan:fault:str_chain_even``, ``plan:block:central`` and
-       ``plan:block:full``. The timed fault run waits for these rows.
+       fault solves chw_inv_4 alone, and the node-B fault writes chw_str_1
+       again from its saved models with a patched writer. A fault in an STR's
+       CDL solves again only the stage group whose problem changed. Each fault
+       sits in one configuration. The blocks stay small and have no clock
+       tree.
+     - The six faults of ``signoff/central.toml`` run in CI, and five are
+       caught. ``tests/test_group_order.py`` shows that the writer gives the
+       same bytes from a saved model and that an unchanged group keeps its
+       model. The blocks are held by ``plan:block:central`` and
+       ``plan:block:full``, and the timed fault run waits for them.
    * - 13
      - Thirty random netlists of up to eight devices under the full objective
        take far longer than the property test's budget.
@@ -346,8 +352,13 @@ findings 16 to 21 are below.
        chw_str_2's chains have the sizes and tracks of chw_str_1's, so those
        two cases stand for both cells. ``tests/test_pass_tracks.py`` reads
        back that each such net reaches its sides on its track. The
-       group-order problem and the assembled STR are held by
-       ``plan:chwgen:stage_groups``.
+       group-order problem joins the groups into chw_str_1 and chw_str_2,
+       which pass drc, abutment and lvs in ``signoff run
+       signoff/central.toml``. ``tests/test_group_order.py`` holds a
+       three-group case whose only order needs one mirrored group, the same
+       case with its groups given in reverse, and a case whose nets leave the
+       cell, which is unsat. Placement in columns with shared diffusion across
+       boundaries is held by ``plan:chwgen:group_columns``.
    * - 19
      - Fixing one device's flip does not break the mirror when its finger count
        is even. A shared left margin forces the right margin to be at least the
@@ -401,9 +412,9 @@ findings 16 to 21 are below.
      - A scratch clone of commit b3153b7 with ``cells`` narrowed to chw_inv_4
        and chw_buf_8, run as ``signoff run signoff/central.toml --only
        drc,faults`` (signoff 1.6c), gave ``PASS faults 1 of 1 items passed``.
-       The narrowed configuration was never committed. The catch in the
-       committed configuration waits for the STR layouts, and
-       ``tests/test_fault_xor.py`` stands in until then.
+       The narrowed configuration was never committed. With the STR layouts
+       drawn, the committed configuration catches it (``drc:chw_inv_4/Cnt.f``),
+       and ``tests/test_fault_xor.py`` stays as a unit test.
 
 The solver effort of both modes is listed below. Each figure is the rlimit of
 all checks of one solve on one core, from chwgen built at commit bcab5ac (the

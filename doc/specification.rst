@@ -30,16 +30,14 @@ row says otherwise.
      - 1.08 V
      - 125 C
 
-The rows run on the netlist that ``signoff extract`` writes. Before the STR
-layouts exist, the STR rows run on the schematic.
+The rows run on the netlist that ``signoff extract`` writes.
 
 
 2. Self-timed regenerator
 =========================
 
 The rows below are benches of ``signoff/central.toml`` and run on both STR
-cells at both corners. Until the STR layouts exist they are judged on the
-schematic.
+cells at both corners.
 
 2.1 Bench conditions
 --------------------

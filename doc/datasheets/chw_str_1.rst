@@ -2,8 +2,8 @@
 chw_str_1
 =========
 
-Self-timed regenerator, unit driver. Draft datasheet of the schematic. The
-layout, the extracted figures and the Liberty view are not made yet.
+Self-timed regenerator, unit driver. Draft datasheet. The layout is drawn and
+its extracted figures are given, and the Liberty view is not made yet.
 
 
 1. Description
@@ -192,6 +192,57 @@ The port differs from the document in the four points below.
    score.
 
 
+3.3 Layout
+----------
+
+The layout is 45 sites (21.60 um) wide on the kit's CoreSite, against
+5 sites for sg13g2_buf_2, the kit buffer of the nearest driver width. chwgen
+solves it as the six stage groups below, each placed and routed by a z3 model
+of its own, and a second small z3 problem sets the order and flips of the
+groups. The groups abut at whole sites and share no diffusion, so the width is
+the sum of the group widths and is optimal only within this partition. The
+groups are listed from left to right, and none is mirrored. The solver effort
+is the rlimit of all checks of one solve on one core, from ``make cells``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 12 18
+
+   * - Group
+     - Devices
+     - Sites
+     - rlimit (M)
+   * - ``str1_chain_b``
+     - the pulse chain from B and N3
+     - 8
+     - 7.30
+   * - ``str1_rise``
+     - P1, N1, N2, P2 and the driver P3
+     - 9
+     - 6.54
+   * - ``str1_keeper``
+     - the weak keeper on D
+     - 5
+     - 1.68
+   * - ``str1_late``
+     - the late copy DL
+     - 5
+     - 1.58
+   * - ``str1_fall``
+     - N4, P4, P5, N5 and the driver N6
+     - 10
+     - 5.30
+   * - ``str1_chain_c``
+     - the pulse chain from C and P6
+     - 8
+     - 5.61
+
+The nets between groups run on Metal1 tracks fixed for the whole cell (D at 2.10 um, A at 1.68 um, DL at 2.52 um, and B and C at 1.26 um), and the order
+problem checks that they meet at every boundary. B, C, D, DL, n1, p4 and every
+other inner net carry a Metal1 text label in the top cell, so that benches can
+probe them. Only A, VDD and VSS are pins in the LEF, and A is ``INOUT``.
+
+
 4. Operation
 ============
 
@@ -264,22 +315,28 @@ The energy per edge, from the cell's own supply on the 2 mm line at tt, is
 5. Specification rows
 =====================
 
-The rows of chase-wire specification, Section 2, are run at both corners on
-this schematic by ``signoff sim signoff/central.toml BENCH --schematic`` for
-each STR bench. The table gives the worst value of each row over its lines,
-levels and polarities. The rows on the extracted netlist wait for the layout.
+The rows of chase-wire specification, Section 2, are run at both corners. The
+schematic columns come from ``signoff sim signoff/central.toml BENCH
+--schematic`` for each STR bench, and the extracted columns from ``signoff run
+signoff/central.toml`` (signoff 1.6c) on the layout of commit b5e3466, where
+every row runs on the netlist that signoff extracts. The table gives the worst
+value of each row over its lines, levels and polarities.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 22 19 19 20
+   :widths: 16 16 12 12 12 12 20
 
    * - Row
      - Limit
-     - tt
-     - ss
+     - Schematic, tt
+     - Schematic, ss
+     - Extracted, tt
+     - Extracted, ss
      - Result
    * - str_pulse
      - exactly 1
+     - 1
+     - 1
      - 1
      - 1
      - met
@@ -287,9 +344,13 @@ levels and polarities. The rows on the extracted netlist wait for the layout.
      - 40 to 600 ps
      - 260 to 297
      - 425 to 477
-     - met
+     - 467 to 532
+     - 780 to 881
+     - met on the schematic, missed at ss after extraction
    * - str_rate
      - exactly 1
+     - 1
+     - 1
      - 1
      - 1
      - met
@@ -297,29 +358,41 @@ levels and polarities. The rows on the extracted netlist wait for the layout.
      - below 1
      - 1.172
      - 1.160
+     - 1.258
+     - 1.249
      - missed on 0.5 and 2 mm
    * - str_overlap_up
      - at most 1 uA
      - 0.0052
      - 0.0043
+     - 0.0004
+     - 0.0012
      - met
    * - str_overlap_dn
      - at most 1 uA
      - 0.016
      - 0.013
+     - 0.0022
+     - 0.0049
      - met
    * - str_noise_hold
      - at most 10 % of VDD
      - 0.0004
      - 0.0006
+     - 0.0005
+     - 0.0012
      - met
    * - str_noise_d
      - at most 10 % of VDD
      - 0.0016
      - 0.013
+     - 0.0021
+     - 0.034
      - met
    * - str_dc_hold
      - at most 1 D edge
+     - 1
+     - 1
      - 1
      - 1
      - met
@@ -327,12 +400,23 @@ levels and polarities. The rows on the extracted netlist wait for the layout.
      - at most 10 % of VDD
      - 0.0043
      - 0.010
+     - 0.0083
+     - 0.021
      - met
    * - speedup_pct
      - printed
      - -8.8 to -1.7
      - -9.1 to -1.5
+     - -14.4 to -2.6
+     - -15.3 to -2.5
      - slower than the bare line
+
+``str_width`` is met on the schematic and at tt, but not at ss after
+extraction. The layout's wiring puts 1.3 to 1.6 fF on each net of the pulse
+loop and about 9 fF on D, and the near-minimum chain, late-copy, N3 and P2
+devices of the loop were sized for gate load alone. A scratch study found that
+only widening every stage of the loop two to three times brings the width under
+600 ps at ss. It is listed as a miss.
 
 ``str_drive`` is missed because the cell fires late on the shorter lines and
 its own capacitance slows the edge more than its pulse speeds it. It is listed

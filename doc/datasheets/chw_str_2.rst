@@ -2,8 +2,8 @@
 chw_str_2
 =========
 
-Self-timed regenerator, double driver. Draft datasheet of the schematic. The
-layout, the extracted figures and the Liberty view are not made yet.
+Self-timed regenerator, double driver. Draft datasheet. The layout is drawn and
+its extracted figures are given, and the Liberty view is not made yet.
 
 
 1. Description
@@ -103,6 +103,57 @@ the pulse on the doubled driver gate in about the same time.
 N3, P6, the chains, the keeper and the late copy are those of chw_str_1.
 
 
+2.1 Layout
+----------
+
+The layout is 57 sites (27.36 um) wide on the kit's CoreSite, against
+8 sites for sg13g2_buf_4, the kit buffer of the nearest driver width. chwgen
+solves it as the six stage groups below, each placed and routed by a z3 model
+of its own, and a second small z3 problem sets the order and flips of the
+groups. The groups abut at whole sites and share no diffusion, so the width is
+the sum of the group widths and is optimal only within this partition. The
+groups are listed from left to right, and none is mirrored. The solver effort
+is the rlimit of all checks of one solve on one core, from ``make cells``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 12 18
+
+   * - Group
+     - Devices
+     - Sites
+     - rlimit (M)
+   * - ``str1_chain_b``
+     - the pulse chain from B and N3 (shared with chw_str_1)
+     - 8
+     - 7.30
+   * - ``str2_rise``
+     - P1, N1, N2, P2 and the driver P3
+     - 15
+     - 14.38
+   * - ``str2_keeper``
+     - the weak keeper on D
+     - 5
+     - 1.68
+   * - ``str2_late``
+     - the late copy DL
+     - 5
+     - 1.26
+   * - ``str2_fall``
+     - N4, P4, P5, N5 and the driver N6
+     - 16
+     - 16.11
+   * - ``str1_chain_c``
+     - the pulse chain from C and P6 (shared with chw_str_1)
+     - 8
+     - 5.61
+
+The nets between groups run on Metal1 tracks fixed for the whole cell (A at 2.52 um, D at 2.10 um, DL at 1.68 um, and B and C at 1.26 um), and the order
+problem checks that they meet at every boundary. B, C, D, DL, n1, p4 and every
+other inner net carry a Metal1 text label in the top cell, so that benches can
+probe them. Only A, VDD and VSS are pins in the LEF, and A is ``INOUT``.
+
+
 3. Operation
 ============
 
@@ -172,22 +223,28 @@ The energy per edge on the 2 mm line at tt is 71.0 fJ in the sweep and
 4. Specification rows
 =====================
 
-The rows of chase-wire specification, Section 2, are run at both corners on
-this schematic by ``signoff sim signoff/central.toml BENCH --schematic`` for
-each STR bench. The table gives the worst value of each row over its lines,
-levels and polarities.
+The rows of chase-wire specification, Section 2, are run at both corners. The
+schematic columns come from ``signoff sim signoff/central.toml BENCH
+--schematic`` for each STR bench, and the extracted columns from ``signoff run
+signoff/central.toml`` (signoff 1.6c) on the layout of commit b5e3466, where
+every row runs on the netlist that signoff extracts. The table gives the worst
+value of each row over its lines, levels and polarities.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 22 19 19 20
+   :widths: 16 16 12 12 12 12 20
 
    * - Row
      - Limit
-     - tt
-     - ss
+     - Schematic, tt
+     - Schematic, ss
+     - Extracted, tt
+     - Extracted, ss
      - Result
    * - str_pulse
      - exactly 1
+     - 1
+     - 1
      - 1
      - 1
      - met
@@ -195,9 +252,13 @@ levels and polarities.
      - 40 to 600 ps
      - 288 to 312
      - 461 to 497
-     - met
+     - 470 to 510
+     - 774 to 845
+     - met on the schematic, missed at ss after extraction
    * - str_rate
      - exactly 1
+     - 1
+     - 1
      - 1
      - 1
      - met
@@ -205,29 +266,41 @@ levels and polarities.
      - below 1
      - 1.338
      - 1.313
+     - 1.494
+     - 1.468
      - missed on 0.5 and 2 mm
    * - str_overlap_up
      - at most 1 uA
      - 0.0009
      - 0.0020
+     - 0.0013
+     - 0.0031
      - met
    * - str_overlap_dn
      - at most 1 uA
      - 0.0033
      - 0.0075
+     - 0.010
+     - 0.015
      - met
    * - str_noise_hold
      - at most 10 % of VDD
      - 0.0006
      - 0.0012
+     - 0.0007
+     - 0.0015
      - met
    * - str_noise_d
      - at most 10 % of VDD
      - 0.0031
      - 0.027
+     - 0.0063
+     - 0.048
      - met
    * - str_dc_hold
      - at most 1 D edge
+     - 1
+     - 1
      - 1
      - 1
      - met
@@ -235,14 +308,26 @@ levels and polarities.
      - at most 10 % of VDD
      - 0.0081
      - 0.019
+     - 0.013
+     - 0.034
      - met
    * - speedup_pct
      - printed
      - -16.4 to -3.1
      - -17.1 to -2.8
+     - -25.5 to -4.8
+     - -27.1 to -4.5
      - slower than the bare line
 
-At 2 mm the edge time ratio misses only on the falling edge at ss (1.041).
+``str_width`` is met on the schematic and at tt, but not at ss after
+extraction. chw_str_2 has chw_str_1's chains, late copy, N3 and P6, and a scratch
+study of chw_str_1 found that the layout's wiring puts 1.3 to 1.6 fF on each net
+of the pulse loop and about 9 fF on D, while the near-minimum devices of the loop
+were sized for gate load alone. Only widening every stage of the loop two to
+three times brought chw_str_1's width under 600 ps at ss. It is listed as a miss.
+
+On the schematic, at 2 mm the edge time ratio misses only on the falling edge at
+ss (1.041).
 
 
 5. Line study
