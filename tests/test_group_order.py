@@ -154,6 +154,24 @@ def test_unchanged_groups_keep_their_models_and_a_changed_one_is_solved_again(tm
     assert not result_line(changed, "order3_tail").endswith("(saved model)")
 
 
+def test_a_saved_model_over_todays_limit_is_solved_again(tmp_path):
+    cdl = variant(tmp_path, "order3", lambda t: t)
+    first = lay_out(tmp_path, "order3", cdl=cdl)
+    assert first.returncode == 0, first.stderr
+    used = int(field(result_line(first, "order3_head"), "rlimit"))
+    lines = (CASES / "limits.txt").read_text().splitlines()
+    limits = tmp_path / "limits.txt"
+    for rlimit, code in ((used, 0), (used - 1, 1)):
+        limits.write_text("\n".join(f"order3_head {rlimit} 12" if line.split()[:1] == ["order3_head"] else line
+                                    for line in lines) + "\n")
+        r = lay_out(tmp_path, "order3", cdl=cdl, limits=limits)
+        assert r.returncode == code, r.stdout + r.stderr
+        if code == 0:
+            assert result_line(r, "order3_head").endswith("(saved model)")
+        else:
+            assert "order3_head: " in r.stderr and "unknown" in r.stderr
+
+
 def same_views(a, b, cell):
     return all(filecmp.cmp(a / kind / f"{cell}.{kind}", b / kind / f"{cell}.{kind}", shallow=False)
                for kind in ("gds", "lef"))

@@ -1,6 +1,7 @@
 // ============================================================================
 // main.cpp: chwgen, CDL to GDS and LEF through z3
 // ============================================================================
+#include <algorithm>
 #include <climits>
 #include <cstdio>
 #include <filesystem>
@@ -203,6 +204,27 @@ struct solve_record {
   unsigned long long          used = 0;
 };
 
+// a saved solve is taken again only for the same problem text, with status sat and a count within
+// today's limit
+bool saved_solve(const std::string& dir, const std::string& text, unsigned long long limit, solve_record& saved) {
+  if (!fs::exists(dir + "/model.txt") || slurp(dir + "/problem.smt2") != text) return false;
+  std::string line = slurp(dir + "/result.txt");
+  std::istringstream words(line);
+  std::vector<std::string> fields;
+  for (std::string w; words >> w;) fields.push_back(w);
+  auto at = [&](const std::string& key) {
+    auto it = std::find(fields.begin(), fields.end(), key);
+    return it == fields.end() || it + 1 == fields.end() ? std::string() : *(it + 1);
+  };
+  std::string used = at("rlimit");
+  if (at("status") != "sat" || used.empty() || used.find_first_not_of("0123456789") != std::string::npos) return false;
+  saved.used = std::stoull(used);
+  if (saved.used > limit) return false;
+  while (!line.empty() && line.back() == '\n') line.pop_back();
+  saved.line = line + " (saved model)";
+  return true;
+}
+
 solve_record solve_cell(const netlist& n, const options& o, const std::string& cdl, const std::string& out_dir,
                         bool reuse) {
   budget b;
@@ -214,17 +236,9 @@ solve_record solve_cell(const netlist& n, const options& o, const std::string& c
 
   cell_problem problem(n, {least, greatest, !o.plain});
   std::string text = "(set-logic QF_FD)\n" + problem.text();
-  if (reuse && fs::exists(out_dir + "/model.txt") && slurp(out_dir + "/problem.smt2") == text) {
-    solve_record saved;
+  solve_record saved;
+  if (reuse && saved_solve(out_dir, text, b.limit, saved)) {
     saved.values = read_model(out_dir, problem.constants());
-    std::istringstream words(slurp(out_dir + "/result.txt"));
-    std::vector<std::string> fields;
-    for (std::string w; words >> w;) fields.push_back(w);
-    for (size_t i = 0; i + 1 < fields.size(); ++i)
-      if (fields[i] == "rlimit") saved.used = std::stoull(fields[i + 1]);
-    saved.line = slurp(out_dir + "/result.txt");
-    if (!saved.line.empty() && saved.line.back() == '\n') saved.line.pop_back();
-    saved.line += " (saved model)";
     std::cout << saved.line << "\n";
     return saved;
   }
