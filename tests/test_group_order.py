@@ -181,12 +181,16 @@ def from_model(solve, out):
     return chwgen("--from-model", solve, "--gds", out / "gds", "--lef", out / "lef")
 
 
-@pytest.mark.parametrize("cell", ["inv2_pins", "order3"])
-def test_writer_from_a_saved_model_gives_the_same_bytes(tmp_path, cell):
-    assert lay_out(tmp_path / "solved", cell).returncode == 0
-    r = from_model(tmp_path / "solved" / "solve" / cell, tmp_path / "written")
+def test_writer_from_a_saved_model_gives_the_same_bytes(tmp_path, order3):
+    solved, _ = order3
+    r = from_model(solved / "solve" / "order3", tmp_path)
     assert r.returncode == 0, r.stderr
-    assert same_views(tmp_path / "solved", tmp_path / "written", cell)
+    assert same_views(solved, tmp_path, "order3")
+
+    assert lay_out(tmp_path / "solved", "inv2_pins").returncode == 0
+    r = from_model(tmp_path / "solved" / "solve" / "inv2_pins", tmp_path / "written")
+    assert r.returncode == 0, r.stderr
+    assert same_views(tmp_path / "solved", tmp_path / "written", "inv2_pins")
 
 
 def test_writer_from_the_saved_str_model_gives_the_built_views(tmp_path):
@@ -199,9 +203,10 @@ def test_writer_from_the_saved_str_model_gives_the_built_views(tmp_path):
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled", "short"])
-def test_writer_fails_on_a_damaged_model(tmp_path, damage):
-    assert lay_out(tmp_path, "order3").returncode == 0
-    model = tmp_path / "solve" / "order3" / "order3_mid" / "model.txt"
+def test_writer_fails_on_a_damaged_model(tmp_path, order3, damage):
+    solved, _ = order3
+    shutil.copytree(solved / "solve" / "order3", tmp_path / "order3")
+    model = tmp_path / "order3" / "order3_mid" / "model.txt"
     lines = model.read_text().splitlines()
     if damage == "missing":
         model.unlink()
@@ -209,7 +214,7 @@ def test_writer_fails_on_a_damaged_model(tmp_path, damage):
         model.write_text("\n".join(lines[:1] + [lines[1].split()[0] + " maybe"] + lines[2:]) + "\n")
     else:
         model.write_text("\n".join(lines[:-1]) + "\n")
-    r = from_model(tmp_path / "solve" / "order3", tmp_path / "written")
+    r = from_model(tmp_path / "order3", tmp_path / "written")
     assert r.returncode == 1
     assert "order3_mid" in r.stderr and "model.txt" in r.stderr
     assert not (tmp_path / "written" / "gds" / "order3.gds").exists()
