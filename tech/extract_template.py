@@ -44,8 +44,8 @@ RULES = (
     ("v1_a",   "V1_a"),   ("v1_b",   "V1_b"),   ("v1_c",   "V1_c"),   ("v1_c1",  "V1_c1"),
     ("m2_a",   "Mn_a"),   ("m2_b",   "Mn_b"),   ("m2_c",   "Mn_c"),   ("m2_c1",  "Mn_c1"),
     ("m2_d",   "Mn_d"),
-    ("nw_c",   "NW_c"),   ("nw_e",   "NW_e"),
-    ("psd_c",  "pSD_c"),  ("psd_d",  "pSD_d"),
+    ("nw_c",   "NW_c"),   ("nw_d",   "NW_d"),   ("nw_e",   "NW_e"),
+    ("psd_c",  "pSD_c"),  ("psd_d",  "pSD_d"),  ("psd_i",  "pSD_i"),  ("psd_j",  "pSD_j"),
 )
 AREA_RULES = {"M1_d", "Mn_d"}
 

@@ -168,3 +168,20 @@ def test_narrow_inverter_routes(tmp_path, cell, sites):
     r = run(tmp_path, cell, CASES / f"{cell}.cdl")
     assert r.returncode == 0, r.stderr
     assert r.stdout.split()[4] == sites
+
+
+# ---- fingers the row holds: 1.12 um PMOS (NW.c), 0.85 um NMOS (NW.d) ----
+@pytest.mark.parametrize("row, finger_um, fits", [
+    ("pmos", "1.12", True), ("pmos", "1.125", False), ("nmos", "0.85", True), ("nmos", "0.855", False)])
+def test_finger_just_past_the_row_fails(tmp_path, row, finger_um, fits):
+    p, n = (finger_um, "0.74") if row == "pmos" else ("1.12", finger_um)
+    cdl = tmp_path / "finger.cdl"
+    cdl.write_text(".SUBCKT chw_case A Y VDD VSS\n*.PININFO A:I Y:O VDD:B VSS:B\n"
+                   f"MP0 Y A VDD VDD sg13_lv_pmos w={p}u l=0.13u ng=1\n"
+                   f"MN0 Y A VSS VSS sg13_lv_nmos w={n}u l=0.13u ng=1\n.ENDS\n")
+    r = run(tmp_path, "chw_case", cdl)
+    if fits:
+        assert r.returncode == 0, r.stderr
+    else:
+        assert r.returncode == 1
+        assert "over the " + ("1120" if row == "pmos" else "850") + " nm that its row holds" in r.stderr

@@ -75,9 +75,12 @@ constexpr int m2_c   = 5;
 constexpr int m2_c1  = 50;      // M2.c1 of sg13g2_maximal.drc, no Mn_c1 in the rule table
 constexpr int m2_d   = 144000;
 constexpr int nw_c   = 310;
+constexpr int nw_d   = 310;
 constexpr int nw_e   = 240;
 constexpr int psd_c  = 180;
 constexpr int psd_d  = 180;
+constexpr int psd_i  = 300;
+constexpr int psd_j  = 300;
 
 // ---- usable Metal1 tracks (y, nm) ----
 constexpr int usable_track_count = 6;

@@ -246,6 +246,13 @@ int row_columns(const netlist& n, row_kind row) {
 
 int metal1_side_gap() { return edge_gap; }
 
+// the PMOS row ends where NWell and pSD still enclose it, the NMOS row where they still keep clear
+int widest_finger(row_kind row) {
+  if (row == row_kind::pmos)
+    return pmos_active_top - std::max({nwell_bottom + nw_c, psd_pmos_bottom + psd_c, psd_pmos_bottom + psd_i});
+  return std::min({nwell_bottom - nw_d, psd_pmos_bottom - psd_d, psd_pmos_bottom - psd_j}) - nmos_active_bottom;
+}
+
 int width_lower_bound(const netlist& n) {
   int cols = std::max(row_columns(n, row_kind::nmos), row_columns(n, row_kind::pmos));
   int width = 2 * edge_margin() + cols * least_pitch();
@@ -363,6 +370,10 @@ struct cell_problem::impl {
 // ---- netlist checks the model relies on ----
 void cell_problem::impl::check_netlist() {
   for (const auto& d : n.devices) {
+    int room = widest_finger(d.row);
+    if (d.finger > room)
+      throw stage_error(n.cell + ": model: " + d.name + " has fingers of " + std::to_string(d.finger) + " nm, over the " +
+                        std::to_string(room) + " nm that its row holds under NW.c, NW.d, pSD.c, pSD.d, pSD.i and pSD.j");
     const char* wrong = d.row == row_kind::nmos ? "VDD" : "VSS";
     if (d.drain == wrong || d.source == wrong)
       throw stage_error(n.cell + ": model: " + d.name + " has " + wrong + " on its row, which is not encoded");

@@ -31,6 +31,9 @@ int width_lower_bound(const netlist& n);
 // Metal1 end to the cell side, where a trunk that reaches the side stops
 int metal1_side_gap();
 
+// widest finger a row of the template holds, nm
+int widest_finger(row_kind row);
+
 class cell_problem {
  public:
   cell_problem(const netlist& n, const problem_options& o);
