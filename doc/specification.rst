@@ -248,3 +248,32 @@ shape of the cell. The landings required are listed below.
 chwgen holds this rule in its routing problem, and ``checks/pin_access.py``
 checks it on each written cell. The block's phase is the one that MAKE_TRACKS
 sets when the routed block is built (``plan:block:central``).
+
+
+7. Inverters and buffers
+========================
+
+The inverters and buffers keep the output-stage widths of the kit cells they
+are compared with. A buffer's first stage is sized so that no delay of the
+buffer is longer than the kit cell's. The row below compares the cell's
+characterised tables with those of the kit cell characterised the same way,
+from the netlist that ``signoff extract`` writes for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 40 17 26
+
+   * - Row
+     - Figure
+     - Limit
+     - Meaning
+   * - buf_delay
+     - cell_rise and cell_fall of chw_buf_8 against sg13g2_buf_8 at every
+       point of the kit cell's 7 by 7 tables, at both corners
+     - at most 1
+     - the buffer is never slower than the kit buffer it replaces
+
+chw_buf_8's first stage has three fingers of 1.12 um PMOS and 0.74 um NMOS.
+1.12 um is the widest PMOS finger that the row template holds (NW.c), a fourth
+finger does not fit in the 13 sites of sg13g2_buf_8, and a wider NMOS alone
+speeds the rising output but slows the falling one.
