@@ -14,7 +14,7 @@ CHWGEN   := build/gen/chwgen
 JOBS     ?= $(shell nproc)
 
 .PHONY: all venv header header-check ladder ladder-check chwgen chwgen-cases fault-cases cross-check cells lef checks pin-access area signoff test \
-        test-python fault-cell clean
+        test-python fault-cell clean extract char views str-liberty kit-compare hand-checks char-tests
 
 all: signoff
 
@@ -93,6 +93,29 @@ fault-cases: $(PY)
 	cmake --build build/fault-gen -j $(JOBS)
 	$(call lay_cases,build/fault-gen/chwgen)
 
+# ---- characterisation ----
+# The kit cells are characterised the same way, as the reference of the comparison with the kit.
+TIMED    := chw_inv_4 chw_buf_8
+KIT_REF  := sg13g2_inv_4 sg13g2_buf_8
+KIT_LIB  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+
+extract: cells
+	signoff extract signoff/central.toml $(CENTRAL) $(KIT_REF)
+
+char: extract
+	$(PY) char/characterise.py --jobs $(JOBS) --cells $(TIMED) $(KIT_REF)
+	$(PY) char/str_views.py --jobs $(JOBS)
+	$(PY) char/liberty.py --cells $(CENTRAL) --central $(CENTRAL) --out build/lib
+	$(PY) char/liberty.py --cells $(KIT_REF) --central $(KIT_REF) --out build/char/kit_reference
+	$(PY) char/verilog.py --liberty build/lib/chw_typ_1p20V_25C.lib --out build/verilog
+
+# the committed views, from the last characterisation
+views: char
+	mkdir -p lib/central verilog
+	cp build/lib/*.lib lib/
+	cp build/lib/central/*.lib lib/central/
+	cp build/verilog/*.v verilog/
+
 # ---- own checks ----
 pin-access: cells
 	$(PY) checks/pin_access.py --header gen/include/sg13g2_template.hpp \
@@ -100,6 +123,25 @@ pin-access: cells
 
 area: cells
 	$(PY) checks/area.py --lef-dir lef --kit-lef $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+
+str-liberty: $(PY)
+	$(PY) checks/str_liberty.py --lib lib/chw_typ_1p20V_25C.lib --corner tt --jobs $(JOBS)
+	$(PY) checks/str_liberty.py --lib lib/chw_slow_1p08V_125C.lib --corner ss --jobs $(JOBS)
+
+char-tests: $(PY)
+	$(PY) -m pytest -q -m characterisation tests
+
+hand-checks: $(PY)
+	$(PY) checks/hand_checks.py --lib-tt lib/chw_typ_1p20V_25C.lib --lib-ss lib/chw_slow_1p08V_125C.lib \
+	  --netlists build/extracted
+
+kit-compare: $(PY)
+	$(PY) checks/kit_compare.py --lib-tt lib/chw_typ_1p20V_25C.lib --lib-ss lib/chw_slow_1p08V_125C.lib \
+	  --kit-tt build/char/kit_reference/chw_typ_1p20V_25C.lib --kit-ss build/char/kit_reference/chw_slow_1p08V_125C.lib \
+	  --markdown
+	$(PY) checks/kit_compare.py --lib-tt lib/chw_typ_1p20V_25C.lib --lib-ss lib/chw_slow_1p08V_125C.lib \
+	  --kit-tt $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib --kit-ss $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib \
+	  --markdown
 
 checks: pin-access area
 
@@ -111,7 +153,7 @@ signoff: cells checks
 STAGE := tools/stage.sh
 
 test-python: $(PY) cells
-	$(PY) -m pytest -q -m "not crosscheck" tests
+	$(PY) -m pytest -q -m "not crosscheck and not characterisation" tests
 
 cross-check: $(PY)
 	$(PY) -m pytest -q -m crosscheck tests
@@ -119,6 +161,7 @@ cross-check: $(PY)
 test:
 	$(STAGE) "installs and chwgen build" 6 $(MAKE) --no-print-directory venv chwgen header-check ladder-check
 	$(STAGE) "solving the central cells" 5 $(MAKE) --no-print-directory cells chwgen-cases
+	$(STAGE) "characterisation" 7 $(MAKE) --no-print-directory char str-liberty kit-compare hand-checks char-tests
 	$(STAGE) "unit tests and own checks" 2 $(MAKE) --no-print-directory test-python checks
 	$(STAGE) "solver cross-check" 4 $(MAKE) --no-print-directory cross-check
 	$(STAGE) "solver cases, drawn checks" 4 signoff run signoff/cases.toml --only drc,lvs,lef,faults

@@ -99,6 +99,7 @@ def row_values(copy):
     return values
 
 
+@pytest.mark.characterisation
 def test_even_chain_fails_str_noise_d_and_str_upset(tmp_path):
     clean = row_values(copy_project(tmp_path / "clean"))
     for row in ROWS:

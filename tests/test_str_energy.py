@@ -81,6 +81,7 @@ def second_energy_fj(tmp_path, cell):
 
 
 # ---- energy per edge: both cells, within 15 % ----
+@pytest.mark.characterisation
 @pytest.mark.parametrize("cell", ["chw_str_1", "chw_str_2"])
 def test_energy_per_edge_matches_a_second_simulation(tmp_path, cell):
     tag = chosen_tag() if cell == "chw_str_1" else "chw_str_2"

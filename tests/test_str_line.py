@@ -320,6 +320,7 @@ def measured(text, name):
     return float(match[1])
 
 
+@pytest.mark.characterisation
 def test_bench_against_one_picosecond_meas(tmp_path):
     title, body = (ROOT / "benches" / "str" / "line.sp").read_text().split("\n", 1)
     simulate(tmp_path, "line", title, body)
