@@ -136,8 +136,12 @@ column names the pending row that holds it.
      - An own check compares each leakage state and energy with a second
        ngspice run, and the energy once with a hand sum of the switched
        capacitance.
-     - The check and its tests, with a Liberty copy whose two leakage states
-       are swapped and must fail, are held by ``plan:check:str_tr_liberty``.
+     - ``checks/str_liberty.py`` compares each STR leakage state and energy
+       with a second ngspice run within 2 %, and the energy and pin
+       capacitance with hand sums. Its tests hold a Liberty copy with the two
+       leakage states swapped and one with an energy doubled, and both fail.
+       CI runs it on both corners in the characterisation stage. The TR is
+       held by ``plan:check:tr_liberty``.
    * - 9
      - The noise benches read the klayout-pex ladder, which exists only after
        the line test, so a clean CI run finds no file.
@@ -170,9 +174,13 @@ column names the pending row that holds it.
      - degrades
      - Each chw cell takes the load index of the kit cell it is compared with.
        The Verilog delay point is each table's second index pair.
-     - The index comparison with the kit cell and a maximum-capacitance report
-       on a 2 mm line driven by chw_inv_8 are held by ``plan:char:liberty`` and
-       ``plan:char:verilog``.
+     - chw_inv_4 and chw_buf_8 are characterised on the load indices of
+       sg13g2_inv_4 (to 1.2 pF) and sg13g2_buf_8 (to 2.4 pF).
+       ``checks/kit_compare.py`` compares them at the kit's table points and
+       fails on a kit point past our table, and ``tests/test_verilog_writer.py``
+       checks that each Verilog delay is table entry [1][1]. The
+       maximum-capacitance report on a 2 mm line driven by chw_inv_8 waits for
+       that cell (``plan:cell:chw_inv_8``).
    * - 12
      - Planted faults solve again in signoff's copy under limits set for the
        clean cells, where a spent limit counts as a failed build and not as a
