@@ -11,7 +11,7 @@ ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "char"
 sys.path.insert(0, str(ROOT))
 
-from char import characterise, kit, spice  # noqa: E402
+from char import characterise, corners, kit, spice  # noqa: E402
 
 BLOCKS = ["0.001pF", "0.0936pF"]
 
@@ -144,7 +144,7 @@ def test_timing_deck():
     deck = spice.timing_deck("chw_inv_4", "tt", netlist, 0.0966, [0.001, 0.0936], [(0.03, 0.02), (0.1, 0.1)])
     lines = deck.splitlines()
     assert lines[0].startswith("* chw_inv_4 tt slew 0.0966 ns: delay, transition")
-    assert ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt" in lines
+    assert f".lib {corners.MODELS} mos_tt" in lines
     assert "xdut a y vdd vss chw_inv_4" in lines
     named = {line.split()[2] for line in lines if line.startswith("meas tran")}
     assert named == set(spice.figure_names("chw_inv_4"))
