@@ -276,4 +276,6 @@ from the netlist that ``signoff extract`` writes for it.
 chw_buf_8's first stage has three fingers of 1.12 um PMOS and 0.74 um NMOS.
 1.12 um is the widest PMOS finger that the row template holds (NW.c), a fourth
 finger does not fit in the 13 sites of sg13g2_buf_8, and a wider NMOS alone
-speeds the rising output but slows the falling one.
+speeds the rising output but slows the falling one. At these widths the row is
+met only with a short n1 net, so the layout keeps the trunks of inner nets as
+short as its width allows.

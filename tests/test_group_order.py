@@ -172,6 +172,16 @@ def test_a_saved_model_over_todays_limit_is_solved_again(tmp_path):
             assert "order3_head: " in r.stderr and "unknown" in r.stderr
 
 
+def test_a_saved_model_from_other_stages_is_solved_again(tmp_path):
+    cdl = variant(tmp_path, "order3", lambda t: t)
+    assert lay_out(tmp_path, "order3", cdl=cdl).returncode == 0
+    (tmp_path / "solve" / "order3" / "order3_mid" / "stages.txt").write_text("width pitch contacts\n")
+    again = lay_out(tmp_path, "order3", cdl=cdl)
+    assert again.returncode == 0, again.stderr
+    assert result_line(again, "order3_head").endswith("(saved model)")
+    assert not result_line(again, "order3_mid").endswith("(saved model)")
+
+
 def same_views(a, b, cell):
     return all(filecmp.cmp(a / kind / f"{cell}.{kind}", b / kind / f"{cell}.{kind}", shallow=False)
                for kind in ("gds", "lef"))

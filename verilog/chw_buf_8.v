@@ -13,7 +13,7 @@ module chw_buf_8 (X, A);
 	// Timing
 
 	specify
-		(A +=> X) = (0.151317, 0.148875);
+		(A +=> X) = (0.148899, 0.145957);
 	endspecify
 
 endmodule

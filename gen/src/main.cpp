@@ -25,6 +25,9 @@ namespace {
 // one incremental solver cost less than a fresh solver per width wherever the lower bound was not the width
 const char* default_mode = "incremental";
 
+// the stages of a solve; a saved model is taken again only when it went through these
+const char* stage_names = "width pitch metal2 ends trunks contacts";
+
 struct options {
   std::string cell, cdl, limits = "cells/limits.txt", mode = default_mode;
   std::string gds_dir = "build/gds", lef_dir = "build/lef", solve_dir = "build/solve";
@@ -208,6 +211,7 @@ struct solve_record {
 // today's limit
 bool saved_solve(const std::string& dir, const std::string& text, unsigned long long limit, solve_record& saved) {
   if (!fs::exists(dir + "/model.txt") || slurp(dir + "/problem.smt2") != text) return false;
+  if (slurp(dir + "/stages.txt") != std::string(stage_names) + "\n") return false;
   std::string line = slurp(dir + "/result.txt");
   std::istringstream words(line);
   std::vector<std::string> fields;
@@ -322,7 +326,9 @@ solve_record solve_cell(const netlist& n, const options& o, const std::string& c
     // diffusion ends; each least count is held for the next ----
     z3.forbid(problem.pitches_from(pitch + 1));
     for (const auto& [stage, lits] : {std::pair<std::string, std::vector<std::string>>{"metal2", problem.metal2_joiners()},
-                                      {"ends", problem.exposed_ends()}}) {
+                                      {"ends", problem.exposed_ends()},
+                                      {"trunks", problem.inner_trunk_columns()}}) {
+      if (lits.empty()) continue;
       unsigned count = 0;
       for (const auto& l : lits) count += values.at(l);
       while (count > 0) {
@@ -352,7 +358,7 @@ solve_record solve_cell(const netlist& n, const options& o, const std::string& c
     }
   } catch (const stage_error& e) {
     std::string what = e.what(), stage = "contacts";
-    for (const char* s : {"pitch", "metal2", "ends"})
+    for (const char* s : {"pitch", "metal2", "ends", "trunks"})
       if (what.find(std::string(": ") + s + ":") != std::string::npos) stage = s;
     result("unknown", stage, sites, pitch);
     throw;
@@ -360,6 +366,7 @@ solve_record solve_cell(const netlist& n, const options& o, const std::string& c
 
   write_model(out_dir, values);
   write_source(out_dir, {n.cell, cdl, least, greatest});
+  std::ofstream(out_dir + "/stages.txt") << stage_names << "\n";
   solve_record done;
   done.values = values;
   done.line   = result("sat", "", sites, problem.read(values).p.pitch);

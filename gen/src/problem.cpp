@@ -1270,6 +1270,16 @@ const std::vector<std::string>& cell_problem::topology() const { return m_->b.to
 const std::vector<std::string>& cell_problem::contacts() const { return m_->contact_lits; }
 const std::vector<std::string>& cell_problem::exposed_ends() const { return m_->exposed_ends; }
 
+std::vector<std::string> cell_problem::inner_trunk_columns() const {
+  std::vector<std::string> lits;
+  for (const auto& info : m_->nets) {
+    const port* boundary = m_->n.find_port(info.name);
+    if (info.pin || info.supply || (boundary && boundary->pass)) continue;
+    for (const auto& t : info.trunks) lits.insert(lits.end(), t.cover.begin(), t.cover.end());
+  }
+  return lits;
+}
+
 std::vector<std::string> cell_problem::metal2_joiners() const {
   std::vector<std::string> lits;
   for (const auto& j : m_->metal2) lits.insert(lits.end(), j.at.begin(), j.at.end());

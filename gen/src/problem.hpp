@@ -45,6 +45,7 @@ class cell_problem {
   const std::vector<std::string>& topology() const;    // held while the contacts are raised
   const std::vector<std::string>& contacts() const;    // one literal per diffusion contact site
   const std::vector<std::string>& exposed_ends() const;   // signal nets on unshared diffusion ends
+  std::vector<std::string>        inner_trunk_columns() const;   // columns that trunks of inner nets cover
   std::vector<std::string>        metal2_joiners() const;  // one literal per Metal2 joiner and track
   std::string                     sites_literal(int sites) const;
   std::vector<std::string>        pitches_from(int pitch_nm) const;   // candidates at or above
