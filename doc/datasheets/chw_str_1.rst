@@ -215,27 +215,27 @@ is the rlimit of all checks of one solve on one core, from ``make cells``.
    * - ``str1_chain_b``
      - the pulse chain from B and N3
      - 8
-     - 7.30
+     - 9.95
    * - ``str1_rise``
      - P1, N1, N2, P2 and the driver P3
      - 9
-     - 6.54
+     - 6.57
    * - ``str1_keeper``
      - the weak keeper on D
      - 5
-     - 1.68
+     - 1.70
    * - ``str1_late``
      - the late copy DL
      - 5
-     - 1.58
+     - 1.61
    * - ``str1_fall``
      - N4, P4, P5, N5 and the driver N6
      - 10
-     - 5.30
+     - 6.52
    * - ``str1_chain_c``
      - the pulse chain from C and P6
      - 8
-     - 5.61
+     - 6.99
 
 The nets between groups run on Metal1 tracks fixed for the whole cell (D at 2.10 um, A at 1.68 um, DL at 2.52 um, and B and C at 1.26 um), and the order
 problem checks that they meet at every boundary. B, C, D, DL, n1, p4 and every
@@ -318,7 +318,7 @@ The energy per edge, from the cell's own supply on the 2 mm line at tt, is
 The rows of chase-wire specification, Section 2, are run at both corners. The
 schematic columns come from ``signoff sim signoff/central.toml BENCH
 --schematic`` for each STR bench, and the extracted columns from ``signoff run
-signoff/central.toml`` (signoff 1.6c) on the layout of commit b5e3466, where
+signoff/central.toml`` (signoff 1.6c) on the layout of commit 136ec76, where
 every row runs on the netlist that signoff extracts. The table gives the worst
 value of each row over its lines, levels and polarities.
 
@@ -344,8 +344,8 @@ value of each row over its lines, levels and polarities.
      - 40 to 600 ps
      - 260 to 297
      - 425 to 477
-     - 467 to 532
-     - 780 to 881
+     - 477 to 543
+     - 798 to 899
      - met on the schematic, missed at ss after extraction
    * - str_rate
      - exactly 1
@@ -358,36 +358,36 @@ value of each row over its lines, levels and polarities.
      - below 1
      - 1.172
      - 1.160
-     - 1.258
-     - 1.249
+     - 1.251
+     - 1.241
      - missed on 0.5 and 2 mm
    * - str_overlap_up
      - at most 1 uA
      - 0.0052
      - 0.0043
-     - 0.0004
-     - 0.0012
+     - 0.0005
+     - 0.0016
      - met
    * - str_overlap_dn
      - at most 1 uA
      - 0.016
      - 0.013
-     - 0.0022
-     - 0.0049
+     - 0.0032
+     - 0.0058
      - met
    * - str_noise_hold
      - at most 10 % of VDD
      - 0.0004
      - 0.0006
-     - 0.0005
+     - 0.0006
      - 0.0012
      - met
    * - str_noise_d
      - at most 10 % of VDD
      - 0.0016
      - 0.013
-     - 0.0021
-     - 0.034
+     - 0.0022
+     - 0.021
      - met
    * - str_dc_hold
      - at most 1 D edge
@@ -400,15 +400,15 @@ value of each row over its lines, levels and polarities.
      - at most 10 % of VDD
      - 0.0043
      - 0.010
-     - 0.0083
-     - 0.021
+     - 0.0060
+     - 0.015
      - met
    * - speedup_pct
      - printed
      - -8.8 to -1.7
      - -9.1 to -1.5
-     - -14.4 to -2.6
-     - -15.3 to -2.5
+     - -14.1 to -2.6
+     - -15.0 to -2.4
      - slower than the bare line
 
 ``str_width`` is met on the schematic and at tt, but not at ss after

@@ -126,27 +126,27 @@ is the rlimit of all checks of one solve on one core, from ``make cells``.
    * - ``str1_chain_b``
      - the pulse chain from B and N3 (shared with chw_str_1)
      - 8
-     - 7.30
+     - 9.95
    * - ``str2_rise``
      - P1, N1, N2, P2 and the driver P3
      - 15
-     - 14.38
+     - 14.52
    * - ``str2_keeper``
      - the weak keeper on D
      - 5
-     - 1.68
+     - 1.72
    * - ``str2_late``
      - the late copy DL
      - 5
-     - 1.26
+     - 1.29
    * - ``str2_fall``
      - N4, P4, P5, N5 and the driver N6
      - 16
-     - 16.11
+     - 17.52
    * - ``str1_chain_c``
      - the pulse chain from C and P6 (shared with chw_str_1)
      - 8
-     - 5.61
+     - 6.99
 
 The nets between groups run on Metal1 tracks fixed for the whole cell (A at 2.52 um, D at 2.10 um, DL at 1.68 um, and B and C at 1.26 um), and the order
 problem checks that they meet at every boundary. B, C, D, DL, n1, p4 and every
@@ -226,7 +226,7 @@ The energy per edge on the 2 mm line at tt is 71.0 fJ in the sweep and
 The rows of chase-wire specification, Section 2, are run at both corners. The
 schematic columns come from ``signoff sim signoff/central.toml BENCH
 --schematic`` for each STR bench, and the extracted columns from ``signoff run
-signoff/central.toml`` (signoff 1.6c) on the layout of commit b5e3466, where
+signoff/central.toml`` (signoff 1.6c) on the layout of commit 136ec76, where
 every row runs on the netlist that signoff extracts. The table gives the worst
 value of each row over its lines, levels and polarities.
 
@@ -252,8 +252,8 @@ value of each row over its lines, levels and polarities.
      - 40 to 600 ps
      - 288 to 312
      - 461 to 497
-     - 470 to 510
-     - 774 to 845
+     - 481 to 524
+     - 793 to 870
      - met on the schematic, missed at ss after extraction
    * - str_rate
      - exactly 1
@@ -266,22 +266,22 @@ value of each row over its lines, levels and polarities.
      - below 1
      - 1.338
      - 1.313
-     - 1.494
-     - 1.468
+     - 1.480
+     - 1.455
      - missed on 0.5 and 2 mm
    * - str_overlap_up
      - at most 1 uA
      - 0.0009
      - 0.0020
-     - 0.0013
-     - 0.0031
+     - 0.0018
+     - 0.0038
      - met
    * - str_overlap_dn
      - at most 1 uA
      - 0.0033
      - 0.0075
-     - 0.010
-     - 0.015
+     - 0.0095
+     - 0.016
      - met
    * - str_noise_hold
      - at most 10 % of VDD
@@ -294,8 +294,8 @@ value of each row over its lines, levels and polarities.
      - at most 10 % of VDD
      - 0.0031
      - 0.027
-     - 0.0063
-     - 0.048
+     - 0.0060
+     - 0.038
      - met
    * - str_dc_hold
      - at most 1 D edge
@@ -315,8 +315,8 @@ value of each row over its lines, levels and polarities.
      - printed
      - -16.4 to -3.1
      - -17.1 to -2.8
-     - -25.5 to -4.8
-     - -27.1 to -4.5
+     - -25.0 to -4.7
+     - -26.6 to -4.3
      - slower than the bare line
 
 ``str_width`` is met on the schematic and at tt, but not at ss after

@@ -13,13 +13,13 @@ Four cells are built. The widths below are the result lines that chwgen writes t
 | chw_str_1 | self-timed regenerator on A | 45 sites | sg13g2_buf_2, 5 sites |
 | chw_str_2 | self-timed regenerator on A, double driver | 57 sites | sg13g2_buf_4, 8 sites |
 
-All four pass drc, abutment, lvs, pex, lef and original in `signoff run signoff/central.toml`. The STR cells come with a sizing study (`benches/str_sizing/report.rst`) and draft datasheets (`doc/datasheets/`), and every STR row of the specification runs on their extracted netlists at both corners. On SG13G2 Metal3 they do not speed up the lines studied. Two rows are missed after extraction: `str_drive` on the 0.5 and 2 mm lines, and `str_width` at ss, where the layout's wiring stretches the pulse to 774 to 881 ps against the 600 ps limit.
+All four pass drc, abutment, lvs, pex, lef and original in `signoff run signoff/central.toml`. The STR cells come with a sizing study (`benches/str_sizing/report.rst`) and draft datasheets (`doc/datasheets/`), and every STR row of the specification runs on their extracted netlists at both corners. On SG13G2 Metal3 they do not speed up the lines studied. Two rows are missed after extraction: `str_drive` on the 0.5 and 2 mm lines, and `str_width` at ss, where the layout's wiring stretches the pulse to 793 to 899 ps against the 600 ps limit.
 
-chwgen solves one model of placement and routing per width, from a lower bound up, on z3's finite-domain core. It routes on the six usable Metal1 tracks, adds vertical Metal2 between two trunks of a net only where Metal1 falls short, can stack an NMOS and a PMOS of two gate nets in one column on split poly, and widens the Activ at the contacts of fingers under 0.30 um. A cell whose CDL has a `*.GROUPS` line, as the STR cells have, is solved as stage groups (`cells/groups/`), each a cell of its own with the nets between groups on fixed tracks (`*.PASS` lines). A second small z3 problem then sets the order and flips of the groups so that those tracks meet at every boundary, and the groups are joined side by side. A group whose problem is unchanged keeps its saved model. `chwgen --from-model build/solve/CELL` writes the GDS and LEF again from the saved models without solving, and gives the same bytes as the solved run. The solver cases (`tests/cases/chwgen/`) and the STR stage groups are laid out by `make chwgen-cases` and judged by `signoff run signoff/cases.toml`.
+chwgen solves one model of placement and routing per width, from a lower bound up, on z3's finite-domain core. At the least width it takes the least pitch, the fewest Metal2 joiners, the fewest signal nets on unshared diffusion ends and the shortest trunks of inner nets, in that order, which keeps the wiring of nets such as a buffer's middle node short. It routes on the six usable Metal1 tracks, adds vertical Metal2 between two trunks of a net only where Metal1 falls short, can stack an NMOS and a PMOS of two gate nets in one column on split poly, and widens the Activ at the contacts of fingers under 0.30 um. A cell whose CDL has a `*.GROUPS` line, as the STR cells have, is solved as stage groups (`cells/groups/`), each a cell of its own with the nets between groups on fixed tracks (`*.PASS` lines). A second small z3 problem then sets the order and flips of the groups so that those tracks meet at every boundary, and the groups are joined side by side. A group whose problem is unchanged keeps its saved model. `chwgen --from-model build/solve/CELL` writes the GDS and LEF again from the saved models without solving, and gives the same bytes as the solved run. The solver cases (`tests/cases/chwgen/`) and the STR stage groups are laid out by `make chwgen-cases` and judged by `signoff run signoff/cases.toml`.
 
 The central cells are characterised on their extracted netlists by the project's own ngspice runs (`char/`, `make char`), at the kit's typical (1.20 V, 25 C) and slow (1.08 V, 125 C) corners, with the kit's input-transition index and each kit cell's load index. `lib/chw_typ_1p20V_25C.lib` and `lib/chw_slow_1p08V_125C.lib` hold every built cell and `lib/central/` the central cells alone, which `signoff/central.toml` reads. `verilog/CELL.v` takes its `specify` delays from the typical tables. The STR cells follow the kit's `sg13g2_sighold`: pin A is `inout` with no function, and the cells are `dont_touch` and `dont_use`. chw_inv_4 and chw_buf_8 pass logic, liberty and arcs at both corners, and `checks/str_liberty.py` and `checks/hand_checks.py` check the figures that signoff does not simulate again.
 
-`checks/kit_compare.py` compares the tables with those of the kit cells at every point of the kit's tables. The first table below compares them with the kit cells characterised the same way, from the netlists that `signoff extract` writes for them. The second compares them with the kit's own Liberty files. Each figure is the ratio of ours to the kit's: the greatest over the table points for delay, transition and input capacitance, the mean for the internal energy, and `cell_leakage_power` for leakage. Both tables come from `make char kit-compare` on commit 1a74ba5.
+`checks/kit_compare.py` compares the tables with those of the kit cells at every point of the kit's tables. The first table below compares them with the kit cells characterised the same way, from the netlists that `signoff extract` writes for them. The second compares them with the kit's own Liberty files. Each figure is the ratio of ours to the kit's: the greatest over the table points for delay, transition and input capacitance, the mean for the internal energy, and `cell_leakage_power` for leakage. Both tables come from `make char kit-compare` on commit 136ec76.
 
 Against the kit cells characterised the same way:
 
@@ -27,8 +27,8 @@ Against the kit cells characterised the same way:
 |---|---|---|---:|---:|---:|---:|---:|---:|
 | chw_inv_4 | sg13g2_inv_4 | tt | 1.001 | 1.001 | 1.000 | 1.014 | 0.999 | 1.000 |
 | chw_inv_4 | sg13g2_inv_4 | ss | 1.001 | 1.001 | 1.000 | 1.014 | 0.999 | 1.000 |
-| chw_buf_8 | sg13g2_buf_8 | tt | 1.024 | 1.026 | 1.037 | 1.048 | 1.027 | 1.000 |
-| chw_buf_8 | sg13g2_buf_8 | ss | 1.027 | 1.028 | 1.037 | 1.050 | 1.030 | 1.000 |
+| chw_buf_8 | sg13g2_buf_8 | tt | 0.999 | 0.999 | 1.000 | 1.024 | 0.975 | 1.000 |
+| chw_buf_8 | sg13g2_buf_8 | ss | 0.999 | 0.999 | 1.000 | 1.025 | 0.972 | 1.000 |
 
 Against the kit's Liberty:
 
@@ -36,12 +36,12 @@ Against the kit's Liberty:
 |---|---|---|---:|---:|---:|---:|---:|---:|
 | chw_inv_4 | sg13g2_inv_4 | tt | 1.060 | 1.081 | 1.130 | 1.103 | 1.101 | 0.921 |
 | chw_inv_4 | sg13g2_inv_4 | ss | 1.060 | 1.052 | 1.057 | 1.128 | 1.119 | 0.990 |
-| chw_buf_8 | sg13g2_buf_8 | tt | 0.980 | 0.965 | 0.992 | 1.123 | 0.964 | 0.921 |
-| chw_buf_8 | sg13g2_buf_8 | ss | 0.986 | 0.975 | 1.025 | 1.157 | 0.970 | 0.990 |
+| chw_buf_8 | sg13g2_buf_8 | tt | 0.976 | 0.961 | 0.988 | 1.098 | 0.915 | 0.921 |
+| chw_buf_8 | sg13g2_buf_8 | ss | 0.981 | 0.971 | 0.991 | 1.131 | 0.916 | 0.990 |
 
 The two references differ. The kit cells characterised here come out 0.83 to 1.09 times the kit's Liberty in delay and 1.05 to 1.14 times in input capacitance, so the first table is the one that compares like with like.
 
-chw_buf_8 is slower than the kit buffer characterised the same way by 0.2 to 2.8 % at every table point, which the specification's row `buf_delay` does not allow. It is a listed miss. Its first stage already uses the widest PMOS finger that the row template holds (1.12 um), a fourth finger does not fit in 13 sites, and its n1 net couples more to A and X than the kit cell's does.
+chw_buf_8 is at most as slow as the kit buffer characterised the same way at every point of the kit's tables (worst ratio 0.999 at both corners), which the specification's row `buf_delay` requires. Its first stage uses the widest PMOS finger that the row template holds (1.12 um), and its n1 net is kept short.
 
 Everything else in the plan is listed in `signoff/pending`, which CI prints.
 
