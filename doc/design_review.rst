@@ -164,7 +164,7 @@ column names the pending row that holds it.
        between close edges.
      - ``str_rate`` and the two overlap rows pass at ss on the schematic and on
        the extracted netlists. ``str_width`` passes on the schematic and at tt
-       but misses at ss after extraction, at 793 to 899 ps
+       but misses at ss after extraction, at 793 to 899 ps in the central run at 136ec76
        (``central:spec:str_width``). The fault ``str_late_copy_dropped`` gates
        P2 by D in the schematic and in the stage group ``str1_rise``, and is
        caught by ``str_overlap_up`` on the extracted netlist.

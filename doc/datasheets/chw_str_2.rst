@@ -113,7 +113,7 @@ of its own, and a second small z3 problem sets the order and flips of the
 groups. The groups abut at whole sites and share no diffusion, so the width is
 the sum of the group widths and is optimal only within this partition. The
 groups are listed from left to right, and none is mirrored. The solver effort
-is the rlimit of all checks of one solve on one core, from ``make cells``.
+is the rlimit of all checks of one solve on one core, from ``make cells`` at commit 136ec76.
 
 .. list-table::
    :header-rows: 1

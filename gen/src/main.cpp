@@ -25,9 +25,6 @@ namespace {
 // one incremental solver cost less than a fresh solver per width wherever the lower bound was not the width
 const char* default_mode = "incremental";
 
-// the stages of a solve; a saved model is taken again only when it went through these
-const char* stage_names = "width pitch metal2 ends trunks contacts";
-
 struct options {
   std::string cell, cdl, limits = "cells/limits.txt", mode = default_mode;
   std::string gds_dir = "build/gds", lef_dir = "build/lef", solve_dir = "build/solve";
@@ -207,11 +204,26 @@ struct solve_record {
   unsigned long long          used = 0;
 };
 
-// a saved solve is taken again only for the same problem text, with status sat and a count within
-// today's limit
-bool saved_solve(const std::string& dir, const std::string& text, unsigned long long limit, solve_record& saved) {
+// tie-breaks at the solved width and pitch, in order, each a count of literals to bring down
+std::vector<std::pair<std::string, std::vector<std::string>>> tie_breaks(const cell_problem& problem) {
+  return {{"metal2", problem.metal2_joiners()},
+          {"ends", problem.exposed_ends()},
+          {"trunks", problem.inner_trunk_columns()}};
+}
+
+// the stages a solve goes through, as recorded beside its model
+std::string stage_record(const cell_problem& problem) {
+  std::string record = "width pitch";
+  for (const auto& [stage, lits] : tie_breaks(problem)) record += " " + stage;
+  return record + " contacts\n";
+}
+
+// a saved solve is taken again only for the same problem text and stages, with status sat and a count
+// within today's limit
+bool saved_solve(const std::string& dir, const std::string& text, const std::string& stages, unsigned long long limit,
+                 solve_record& saved) {
   if (!fs::exists(dir + "/model.txt") || slurp(dir + "/problem.smt2") != text) return false;
-  if (slurp(dir + "/stages.txt") != std::string(stage_names) + "\n") return false;
+  if (slurp(dir + "/stages.txt") != stages) return false;
   std::string line = slurp(dir + "/result.txt");
   std::istringstream words(line);
   std::vector<std::string> fields;
@@ -241,7 +253,7 @@ solve_record solve_cell(const netlist& n, const options& o, const std::string& c
   cell_problem problem(n, {least, greatest, !o.plain});
   std::string text = "(set-logic QF_FD)\n" + problem.text();
   solve_record saved;
-  if (reuse && saved_solve(out_dir, text, b.limit, saved)) {
+  if (reuse && saved_solve(out_dir, text, stage_record(problem), b.limit, saved)) {
     saved.values = read_model(out_dir, problem.constants());
     std::cout << saved.line << "\n";
     return saved;
@@ -323,11 +335,9 @@ solve_record solve_cell(const netlist& n, const options& o, const std::string& c
     }
 
     // ---- tie-breaks at the solved width and pitch: fewer Metal2 joiners, then fewer signal nets on
-    // diffusion ends; each least count is held for the next ----
+    // diffusion ends, then shorter trunks of inner nets; each least count is held for the next ----
     z3.forbid(problem.pitches_from(pitch + 1));
-    for (const auto& [stage, lits] : {std::pair<std::string, std::vector<std::string>>{"metal2", problem.metal2_joiners()},
-                                      {"ends", problem.exposed_ends()},
-                                      {"trunks", problem.inner_trunk_columns()}}) {
+    for (const auto& [stage, lits] : tie_breaks(problem)) {
       if (lits.empty()) continue;
       unsigned count = 0;
       for (const auto& l : lits) count += values.at(l);
@@ -358,15 +368,17 @@ solve_record solve_cell(const netlist& n, const options& o, const std::string& c
     }
   } catch (const stage_error& e) {
     std::string what = e.what(), stage = "contacts";
-    for (const char* s : {"pitch", "metal2", "ends", "trunks"})
-      if (what.find(std::string(": ") + s + ":") != std::string::npos) stage = s;
+    std::vector<std::string> earlier = {"pitch"};
+    for (const auto& [name, lits] : tie_breaks(problem)) earlier.push_back(name);
+    for (const auto& s : earlier)
+      if (what.find(": " + s + ":") != std::string::npos) stage = s;
     result("unknown", stage, sites, pitch);
     throw;
   }
 
   write_model(out_dir, values);
   write_source(out_dir, {n.cell, cdl, least, greatest});
-  std::ofstream(out_dir + "/stages.txt") << stage_names << "\n";
+  std::ofstream(out_dir + "/stages.txt") << stage_record(problem);
   solve_record done;
   done.values = values;
   done.line   = result("sat", "", sites, problem.read(values).p.pitch);
