@@ -6,7 +6,7 @@ CENTRAL  := chw_inv_4 chw_buf_8 chw_str_1 chw_str_2
 CELLS    := $(CENTRAL)
 CASES    := lone_gate_pad inv_chain3 inv2_pins nand2_flip nor2_series inv_twins split_drivers split_tight chw_one chw_two \
             str1_chain_b str1_rise str1_keeper str1_late str1_fall str1_chain_c \
-            str2_rise str2_keeper str2_late str2_fall order3 order3_rev
+            str2_chain_b str2_rise str2_keeper str2_late str2_fall str2_chain_c order3 order3_rev
 VENV     := build/venv
 PY       := $(VENV)/bin/python
 Z3_ROOT   = $(abspath $(wildcard $(VENV)/lib/python3*/site-packages/z3))
@@ -99,8 +99,9 @@ TIMED    := chw_inv_4 chw_buf_8
 KIT_REF  := sg13g2_inv_4 sg13g2_buf_8
 KIT_LIB  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 
+# the STR stand-in and length study also take the line's receiver from its extraction
 extract: cells
-	signoff extract signoff/central.toml $(CENTRAL) $(KIT_REF)
+	signoff extract signoff/central.toml $(CENTRAL) $(KIT_REF) sg13g2_inv_1
 
 char: extract
 	$(PY) char/characterise.py --jobs $(JOBS) --cells $(TIMED) $(KIT_REF)

@@ -59,6 +59,17 @@ def test_chain_is_cut_by_net_names_whatever_its_length_and_sizes():
     assert "MP6  D  CQ" in changed and "MN6  A  C" in changed
 
 
+def test_one_stage_chain_is_removed_and_p6_gated_by_c():
+    one = "".join(line for line in SCHEMATIC.splitlines(keepends=True)
+                  if not line.startswith(("MPC2", "MNC2", "MPC3", "MNC3", "MPC4", "MNC4", "MPC5", "MNC5")))
+    one = one.replace("C1 C ", "CQ C ").replace("five stages each", "one stage each")
+    changed = "".join(str_chain_even.even_chain(one.splitlines(keepends=True)))
+    assert "MP6  D  C   VDD VDD sg13_lv_pmos w=2.00u" in changed
+    assert "MPC1" not in changed and "MNC1" not in changed and "CQ" not in changed
+    assert "none on C (deliberate test bug)" in changed
+    assert str_chain_even.cut_words(1) == ("one stage", "none", "C straight to the gate of P6")
+
+
 def test_patch_writer_fails_on_a_chain_it_cannot_cut():
     later = ("MPC3", "MNC3", "MPC4", "MNC4", "MPC5", "MNC5")
     two = "".join(line for line in SCHEMATIC.splitlines(keepends=True) if not line.startswith(later))

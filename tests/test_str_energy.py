@@ -6,17 +6,21 @@ import csv
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "str_sizing"))
+import sweep  # noqa: E402
 
 ROOT    = Path(__file__).resolve().parents[1]
 PDK     = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 RESULTS = ROOT / "benches" / "str_sizing" / "results.csv"
 LADDER  = ROOT / "benches" / "lib" / "metal3_ladder.sp"
 
-# second simulation: committed schematic, ngspice's own integral of the
-# cell's supply current over one fall and one rise of a 2 mm line
+# second simulation: the sweep's own circuit of the point, ngspice's own
+# integral of the cell's supply current over one fall and one rise of a 2 mm line
 DECK = """\
 * STR energy per edge on a 2 mm line, second simulation
 .lib {pdk}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
@@ -62,14 +66,25 @@ def chosen_tag():
     return match[1]
 
 
-def second_energy_fj(tmp_path, cell):
+def swept_sizes(tag):
+    with open(RESULTS, newline="") as stream:
+        rows = [row for row in csv.reader(line for line in stream if not line.startswith("#"))]
+    header, rows = rows[0], rows[1:]
+    for row in rows:
+        record = dict(zip(header, row))
+        if record["bench"] == "point" and record["tag"] == tag:
+            sizes = dict(word.split("=") for word in record["sizes"].split())
+            return {key: int(value) if key == "chain_stages" else float(value) for key, value in sizes.items()}
+    pytest.fail(f"{RESULTS} has no sizes of point {tag}")
+
+
+def second_energy_fj(tmp_path, cell, tag):
     (tmp_path / ".spiceinit").write_text(
         "set num_threads=1\n"
         f"osdi '{PDK}/libs.tech/ngspice/osdi/psp103.osdi'\n")
-    # kit devices are subcircuits, so CDL M lines become X instances
+    # the sweep's point, not the committed cell, which was sized again on its wiring
     schematic = tmp_path / f"{cell}.spice"
-    lines = (ROOT / "cells" / f"{cell}.cdl").read_text().splitlines()
-    schematic.write_text("\n".join("X" + line if line.startswith("M") else line for line in lines) + "\n")
+    schematic.write_text(sweep.str_subckt(cell, swept_sizes(tag)))
     deck = tmp_path / "energy.sp"
     deck.write_text(DECK.format(pdk=PDK, schematic=schematic, ladder=LADDER, cell=cell))
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=300)
@@ -86,5 +101,5 @@ def second_energy_fj(tmp_path, cell):
 def test_energy_per_edge_matches_a_second_simulation(tmp_path, cell):
     tag = chosen_tag() if cell == "chw_str_1" else "chw_str_2"
     swept = sweep_energy_fj(tag)
-    second = second_energy_fj(tmp_path, cell)
+    second = second_energy_fj(tmp_path, cell, tag)
     assert second == pytest.approx(swept, rel=0.15), f"{cell}: sweep {swept} fJ, second run {second:.2f} fJ"

@@ -151,3 +151,24 @@ def find(found, label, polarity, drain, source, gates):
         names = "; ".join(" ".join(instance.name for instance in group) for group in groups.values())
         raise FindError(f"{label}: {len(groups)} devices fit and cannot be told apart ({names})")
     return Device(label, next(iter(groups.values())))
+
+
+def find_by_terminals(found, label, polarity, drain, source):
+    """The device of one polarity between drain and source, whatever its gate.
+
+    The gate is not compared, because a driver cut from its pulse node has its
+    gate on a net of its own, which can differ between fingers. Instances of
+    another model or length are a second device, which is ambiguous.
+    """
+    drain, source = drain.lower(), source.lower()
+    fits   = [instance for instance in found
+              if instance.polarity == polarity and {instance.drain, instance.source} == {drain, source}]
+    groups = {}
+    for instance in fits:
+        groups.setdefault((instance.model, instance.l), []).append(instance)
+    if not groups:
+        raise FindError(f"{label}: no {polarity} from {source} to {drain}")
+    if len(groups) > 1:
+        names = "; ".join(" ".join(instance.name for instance in group) for group in groups.values())
+        raise FindError(f"{label}: {len(groups)} devices fit and cannot be told apart ({names})")
+    return Device(label, next(iter(groups.values())))

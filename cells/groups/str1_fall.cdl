@@ -6,6 +6,6 @@
 MN4  C   A   VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=2
 MP4  C   A   p4  VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
 MP5  p4  D   VDD VDD sg13_lv_pmos w=1.69u l=0.13u ng=2
-MN5  C   DL  VSS VSS sg13_lv_nmos w=0.20u l=0.13u ng=1
+MN5  C   DL  VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1
 MN6  A   C   VSS VSS sg13_lv_nmos w=1.12u l=0.13u ng=2
 .ENDS

@@ -6,6 +6,6 @@
 MP1  B   A   VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=2
 MN1  B   A   n1  VSS sg13_lv_nmos w=0.75u l=0.13u ng=1
 MN2  n1  D   VSS VSS sg13_lv_nmos w=1.12u l=0.13u ng=2
-MP2  B   DL  VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+MP2  B   DL  VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
 MP3  A   B   VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2
 .ENDS

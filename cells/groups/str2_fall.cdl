@@ -6,6 +6,6 @@
 MN4  C   A   VSS VSS sg13_lv_nmos w=2.40u l=0.13u ng=4
 MP4  C   A   p4  VDD sg13_lv_pmos w=2.24u l=0.13u ng=2
 MP5  p4  D   VDD VDD sg13_lv_pmos w=3.38u l=0.13u ng=4
-MN5  C   DL  VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
+MN5  C   DL  VSS VSS sg13_lv_nmos w=0.85u l=0.13u ng=1
 MN6  A   C   VSS VSS sg13_lv_nmos w=2.24u l=0.13u ng=4
 .ENDS
