@@ -75,7 +75,9 @@ setups below.
    * - device current
      - The PSP channel current (``ids``) of a named device, which the bench
        finds in the netlist by its terminal nets (P2 is the PMOS from VDD to B
-       gated by D).
+       gated by D). P3 and N6 are found by drain and source alone (the only
+       PMOS from A to VDD and the only NMOS from A to VSS), so that a driver
+       whose gate is cut off its pulse node is still found.
 
 2.2 Rows
 --------
@@ -115,6 +117,16 @@ The rows below apply to chw_str_1 and chw_str_2. Pulse widths run from 50 % to
      - least device current of P5, P4 and N5 at the worst instant
      - at most 1 uA
      - P5, P4 and N5 never conduct together
+   * - str_boost
+     - peak device current of P3 after A rises and of N6 after A falls, on
+       the 2 mm line bench
+     - at least 10 uA
+     - each driver follows its pulse node and is not stuck off
+   * - str_boost_settled
+     - device current of P3 and of N6 3 ns after the opposite edge, on the
+       2 mm line bench
+     - at most 1 uA
+     - each driver is off between its pulses and is not left half on
    * - str_noise_hold
      - error of A 3 ns after a pulse injection on the noise bench
      - at most 10 % of VDD
@@ -143,6 +155,19 @@ most 20 mV. Each step starts from the settled held state and is held for
 
 A line-test point at which any STR gives more than one pulse after an edge is
 rejected.
+
+The row ``str_drive`` cannot be met on the 0.5 and 2 mm lines by any sizing of
+this circuit, because the cell fires only after most of the bare line's edge
+has passed. It stays as written and is marked out of reach with the records
+of three measured attempts (the loop sizing search, a lag-free detector at
+mid-rail, and two and four times the drivers). The STR line length study,
+Section 4, gives the shortest line on which each cell speeds the edge and the
+shortest on which it cuts the far-end delay.
+
+The clean drivers peak at 50 to 330 uA, and a driver whose gate floats after a
+cut of its pulse node conducts a few uA against the held line, so the 10 uA
+floor and the 1 uA ceiling of ``str_boost`` and ``str_boost_settled`` lie far
+from both.
 
 
 3. Transparent repeater
