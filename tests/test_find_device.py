@@ -2,8 +2,6 @@
 # test_find_device.py: STR device finder and overlap command
 # ========================================================================
 
-import os
-import stat
 import sys
 from pathlib import Path
 
@@ -14,6 +12,7 @@ sys.path.insert(0, str(ROOT / "benches" / "str"))
 
 import find_device  # noqa: E402
 import overlap      # noqa: E402
+from bench_support import FAILED_RUNS, command_environment  # noqa: E402
 
 # STR detectors and their decoys, as an extraction writes them: fingers apart, drains swapped
 NETLIST = """\
@@ -195,18 +194,6 @@ def test_deck_probes_every_finger():
 # command exit status
 # ========================================================================
 
-def command_environment(tmp_path, monkeypatch, netlist, ngspice):
-    (tmp_path / "cells.spice").write_text(netlist)
-    (tmp_path / "header.spice").write_text("* header\n")
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    (tools / "ngspice").write_text("#!/bin/sh\n" + ngspice)
-    (tools / "ngspice").chmod(stat.S_IRWXU)
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-
 
 def test_command_fails_on_missing_device(tmp_path, monkeypatch, capsys):
     command_environment(tmp_path, monkeypatch, NETLIST.replace("X5 n1 D", "X5 n1 DL"), "exit 0\n")
@@ -214,12 +201,7 @@ def test_command_fails_on_missing_device(tmp_path, monkeypatch, capsys):
     assert "N2: no nmos" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("ngspice", [
-    "exit 1\n",
-    "echo 'Error: no such vector'\nexit 0\n",
-    "echo 'doAnalyses: TRAN:  Timestep too small'\nexit 0\n",
-    "exit 0\n",
-])
+@pytest.mark.parametrize("ngspice", FAILED_RUNS)
 def test_command_fails_on_failed_simulation(tmp_path, monkeypatch, capsys, ngspice):
     command_environment(tmp_path, monkeypatch, NETLIST, ngspice)
     assert overlap.main(["chw_case"]) == 1

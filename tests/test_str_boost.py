@@ -4,7 +4,6 @@
 
 import os
 import re
-import stat
 import subprocess
 import sys
 import tomllib
@@ -17,6 +16,7 @@ sys.path.insert(0, str(ROOT / "benches" / "str"))
 
 import boost        # noqa: E402
 import find_device  # noqa: E402
+from bench_support import FAILED_RUNS, command_environment, row, within  # noqa: E402
 
 VDD       = 1.2
 STEP      = 5e-12
@@ -172,17 +172,6 @@ def printed(lines):
 
 def figures(**options):
     return printed(boost.figure_lines(boost_waves(**{**CLEAN, **options}), PROBES))
-
-
-def row(name):
-    with open(ROOT / "signoff" / "central.toml", "rb") as stream:
-        rows = {entry["name"]: entry for entry in tomllib.load(stream)["spec"]}
-    return rows[name]
-
-
-def within(name, value):
-    limits = row(name)
-    return limits.get("min", -float("inf")) <= value <= limits.get("max", float("inf"))
 
 
 # ========================================================================
@@ -343,19 +332,6 @@ def write_waves(path, waves):
     path.write_text("\n".join(rows) + "\n")
 
 
-def command_environment(tmp_path, monkeypatch, netlist, ngspice):
-    (tmp_path / "cells.spice").write_text(netlist)
-    (tmp_path / "header.spice").write_text("* header\n")
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    (tools / "ngspice").write_text("#!/bin/sh\n" + ngspice)
-    (tools / "ngspice").chmod(stat.S_IRWXU)
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-
-
 def bench_waves(drop=None):
     """Clean synthetic waves under the names the deck of NETLIST saves."""
     waves = boost_waves(**CLEAN)
@@ -411,12 +387,7 @@ def test_command_fails_without_environment(tmp_path, monkeypatch, capsys, name):
     assert f"{name} is not set" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("ngspice", [
-    "exit 1\n",
-    "echo 'Error: no such vector'\nexit 0\n",
-    "echo 'doAnalyses: TRAN:  Timestep too small'\nexit 0\n",
-    "exit 0\n",
-])
+@pytest.mark.parametrize("ngspice", FAILED_RUNS)
 def test_command_fails_on_failed_simulation(tmp_path, monkeypatch, capsys, ngspice):
     command_environment(tmp_path, monkeypatch, NETLIST, ngspice)
     assert boost.main(["chw_case"]) == 1

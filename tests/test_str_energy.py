@@ -46,12 +46,14 @@ XREC out  far vdd 0 sg13g2_inv_1
 """
 
 
-def sweep_energy_fj(cell_tag):
+def sweep_records():
     with open(RESULTS, newline="") as stream:
         rows = [row for row in csv.reader(line for line in stream if not line.startswith("#"))]
-    header, rows = rows[0], rows[1:]
-    for row in rows:
-        record = dict(zip(header, row))
+    return [dict(zip(rows[0], row)) for row in rows[1:]]
+
+
+def sweep_energy_fj(cell_tag):
+    for record in sweep_records():
         if (record["bench"], record["tag"], record["corner"], record["kind"], record["length_um"],
                 record["driver"], record["count"]) == ("line", cell_tag, "tt", "str", "2000", "sg13g2_inv_4", "1"):
             return float(record["energy_fj"])
@@ -67,11 +69,7 @@ def chosen_tag():
 
 
 def swept_sizes(tag):
-    with open(RESULTS, newline="") as stream:
-        rows = [row for row in csv.reader(line for line in stream if not line.startswith("#"))]
-    header, rows = rows[0], rows[1:]
-    for row in rows:
-        record = dict(zip(header, row))
+    for record in sweep_records():
         if record["bench"] == "point" and record["tag"] == tag:
             sizes = dict(word.split("=") for word in record["sizes"].split())
             return {key: int(value) if key == "chain_stages" else float(value) for key, value in sizes.items()}

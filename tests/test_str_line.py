@@ -6,7 +6,6 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -15,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "str"))
 
 import line_figures  # noqa: E402
+from bench_support import within  # noqa: E402
 
 VDD     = 1.2
 STEP    = 1e-12
@@ -97,17 +97,6 @@ def figures(**options):
 
 def values(found, name, label=""):
     return [value for value, where in found[name] if label in where]
-
-
-def row(name):
-    with open(ROOT / "signoff" / "central.toml", "rb") as stream:
-        rows = {entry["name"]: entry for entry in tomllib.load(stream)["spec"]}
-    return rows[name]
-
-
-def within(name, value):
-    limits = row(name)
-    return limits.get("min", -float("inf")) <= value <= limits.get("max", float("inf"))
 
 
 # ========================================================================

@@ -4,14 +4,14 @@
 # ========================================================================
 
 import argparse
-import os
-import subprocess
 import sys
 from pathlib import Path
 
+import command_bench
+from command_bench import BenchError
 from find_device import FindError, find_by_terminals, instances
 from line_figures import FigureError, arrival, input_edges, read_waves, value_at
-from overlap import RUN_ERROR, probe
+from overlap import probe
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -152,36 +152,12 @@ def device_report(cells):
 # command line
 # ========================================================================
 
-def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise BoostError(f"{name} is not set")
-    return value
-
-
 def run(cell_names):
-    header  = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-    folder  = Path(environment("SIGNOFF_DIR"))
-    try:
-        text = Path(netlist).read_text(encoding="utf-8")
-    except (OSError, UnicodeDecodeError) as error:
-        raise BoostError(f"{netlist}: cannot read netlist ({error})") from None
-
+    header, netlist, text, folder = command_bench.inputs()
     cells = {cell: driver_devices(text, cell) for cell in cell_names}
     (folder / "devices.txt").write_text(device_report(cells))
     deck, probes = deck_text(header, netlist, cells)
-    (folder / "boost.sp").write_text(deck)
-    (folder / "boost.txt").unlink(missing_ok=True)
-
-    # ngspice's log stays in a file, because the caller reads error lines from this output
-    with open(folder / "boost.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "boost.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL)
-    messages = RUN_ERROR.findall((folder / "boost.log").read_text(errors="replace"))
-    if done.returncode != 0 or messages:
-        raise BoostError(f"ngspice failed (exit {done.returncode}); see {folder / 'boost.log'}")
-    return figure_lines(read_waves(folder / "boost.txt"), probes)
+    return figure_lines(read_waves(command_bench.simulate(folder, "boost", deck)), probes)
 
 
 def main(argv=None):
@@ -190,7 +166,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         lines = run(args.cells)
-    except (BoostError, FindError, FigureError) as error:
+    except (BoostError, BenchError, FindError, FigureError) as error:
         print(f"boost: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

@@ -142,15 +142,8 @@ def find(found, label, polarity, drain, source, gates):
     fits   = [instance for instance in found
               if instance.polarity == polarity and instance.gate in gates
               and {instance.drain, instance.source} == {drain, source}]
-    groups = {}
-    for instance in fits:
-        groups.setdefault((instance.gate, instance.model, instance.l), []).append(instance)
-    if not groups:
-        raise FindError(f"{label}: no {polarity} from {source} to {drain} gated by {' or '.join(gates)}")
-    if len(groups) > 1:
-        names = "; ".join(" ".join(instance.name for instance in group) for group in groups.values())
-        raise FindError(f"{label}: {len(groups)} devices fit and cannot be told apart ({names})")
-    return Device(label, next(iter(groups.values())))
+    return one_device(label, fits, lambda instance: (instance.gate, instance.model, instance.l),
+                      f"{label}: no {polarity} from {source} to {drain} gated by {' or '.join(gates)}")
 
 
 def find_by_terminals(found, label, polarity, drain, source):
@@ -163,11 +156,17 @@ def find_by_terminals(found, label, polarity, drain, source):
     drain, source = drain.lower(), source.lower()
     fits   = [instance for instance in found
               if instance.polarity == polarity and {instance.drain, instance.source} == {drain, source}]
+    return one_device(label, fits, lambda instance: (instance.model, instance.l),
+                      f"{label}: no {polarity} from {source} to {drain}")
+
+
+def one_device(label, fits, key, missing):
+    """The fitting instances as one device, when they share one key."""
     groups = {}
     for instance in fits:
-        groups.setdefault((instance.model, instance.l), []).append(instance)
+        groups.setdefault(key(instance), []).append(instance)
     if not groups:
-        raise FindError(f"{label}: no {polarity} from {source} to {drain}")
+        raise FindError(missing)
     if len(groups) > 1:
         names = "; ".join(" ".join(instance.name for instance in group) for group in groups.values())
         raise FindError(f"{label}: {len(groups)} devices fit and cannot be told apart ({names})")

@@ -4,12 +4,11 @@
 # ========================================================================
 
 import argparse
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
+import command_bench
+from command_bench import BenchError
 from find_device import FindError, find, instances
 from line_figures import FigureError, read_waves
 
@@ -27,7 +26,6 @@ TRIOS = {
 LINES     = (("0p5", "m3_0p25mm"), ("2", "m3_1mm"), ("5", "m3_2p5mm"))
 DRIVE     = ("PWL(0 {vdd} 1n {vdd} 1.05n 0 7n 0 7.05n {vdd}"
              " 13n {vdd} 13.05n 0 15n 0 15.05n {vdd} 17n {vdd} 17.05n 0 19n 0 19.05n {vdd})")
-RUN_ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector")
 
 
 class OverlapError(Exception):
@@ -123,36 +121,12 @@ def device_report(cells):
 # command line
 # ========================================================================
 
-def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise OverlapError(f"{name} is not set")
-    return value
-
-
 def run(cell_names):
-    header  = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-    folder  = Path(environment("SIGNOFF_DIR"))
-    try:
-        text = Path(netlist).read_text(encoding="utf-8")
-    except (OSError, UnicodeDecodeError) as error:
-        raise OverlapError(f"{netlist}: cannot read netlist ({error})") from None
-
+    header, netlist, text, folder = command_bench.inputs()
     cells = {cell: trio_devices(text, cell) for cell in cell_names}
     (folder / "devices.txt").write_text(device_report(cells))
     deck, probes = deck_text(header, netlist, cells)
-    (folder / "overlap.sp").write_text(deck)
-    (folder / "overlap.txt").unlink(missing_ok=True)
-
-    # ngspice's log stays in a file, because the caller reads error lines from this output
-    with open(folder / "overlap.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "overlap.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL)
-    messages = RUN_ERROR.findall((folder / "overlap.log").read_text(errors="replace"))
-    if done.returncode != 0 or messages:
-        raise OverlapError(f"ngspice failed (exit {done.returncode}); see {folder / 'overlap.log'}")
-    return figure_lines(read_waves(folder / "overlap.txt"), probes)
+    return figure_lines(read_waves(command_bench.simulate(folder, "overlap", deck)), probes)
 
 
 def main(argv=None):
@@ -161,7 +135,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         lines = run(args.cells)
-    except (OverlapError, FindError, FigureError) as error:
+    except (OverlapError, BenchError, FindError, FigureError) as error:
         print(f"overlap: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
