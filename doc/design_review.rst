@@ -7,7 +7,10 @@ fix the project adopts and to the test or run that exercises it. Round 1 takes
 the fifteen findings of chase-wire design review, round 1. Round 2 holds six
 cases that came out of a second reading of the plan. Round 3 holds the findings
 of chase-wire design review, round 3 (the revised layout engine), as the work
-that covers each of them is done.
+that covers each of them is done. Round 4 holds the findings of chase-wire
+design review, round 4 (the STR after extraction, the engine on larger
+problems, and the CI order), each with the test or run of the resized STRs
+that covers it or the pending row that holds it until a later step.
 
 A finding blocks when a requirement cannot be met, breaks when a check fails or
 a planted fault goes uncaught, and degrades when a figure is worse than it
@@ -41,8 +44,8 @@ column names the pending row that holds it.
        is to be solved as stage groups.
      - ``tests/test_chwgen.py`` requires a non-zero exit naming the cell, the
        stage and the status on unknown, on a spent limit and on unsat at the
-       greatest width. The solve records go to ``build/solve/CELL/``. The stage
-       groups are held by ``plan:chwgen:stage_groups``.
+       greatest width. The solve records go to ``build/solve/CELL/``. The STR
+       cells are solved as stage groups (round 3, finding 18).
    * - 2
      - With columns at a fixed contacted pitch, every contact sits exactly at
        the contact-to-gate spacing whatever the model says. Dropping
@@ -57,13 +60,12 @@ column names the pending row that holds it.
        ``poly_cont_dropped`` makes chwgen solve chw_inv_4 again at 4 sites and
        a 340 nm pitch, and the kit deck reports the new item
        ``chw_inv_4/Cnt.f``. The faults check credits a new item only when no
-       item of the clean run broke off, and the clean drc run holds error
-       items for the STR cells, whose files do not exist yet. The fault
-       therefore stays open under ``central:faults:poly_cont_dropped`` until
-       the STR layouts land (round 3, finding 17).
-       ``tests/test_fault_xor.py`` stands in. It requires the XOR of the two
-       GDS files to be non-empty and finds Cont on Activ closer than Cnt.f to
-       GatPoly only in the faulty layout.
+       item of the clean run broke off, so the fault was open until the STR
+       layouts landed (round 3, finding 17). With them drawn, the central run
+       on commit ee2f859 catches it as ``drc:chw_inv_4/Cnt.f``.
+       ``tests/test_fault_xor.py`` stays as a unit test. It requires the XOR
+       of the two GDS files to be non-empty and finds Cont on Activ closer
+       than Cnt.f to GatPoly only in the faulty layout.
    * - 3
      - The Metal1 tracks next to the rails are too close to them, and a
        horizontal wire can cross another net's vertical strap. That short is
@@ -98,7 +100,7 @@ column names the pending row that holds it.
        The datasheet states the gain found or its absence.
      - ``benches/str_sizing/report.rst`` and ``results.csv`` hold the sweep
        with the transient trip points, and ``speedup_pct`` runs in
-       ``signoff/central.toml`` on the schematic. The draft datasheets
+       ``signoff/central.toml`` on the extracted netlists. The draft datasheets
        (``doc/datasheets/chw_str_1.rst`` and ``chw_str_2.rst``) state the gain
        found. The finished datasheets are held by ``plan:doc:datasheets``.
    * - 6
@@ -109,14 +111,17 @@ column names the pending row that holds it.
      - The row ``str_drive`` judges the edge that P3 and N6 make on A. Nets B,
        C, D, n1 and p4 are labelled in the layout's top cell. The node-B fault
        patches the writer stage alone.
-     - The row ``str_drive`` runs on the extracted netlists and misses on the
-       0.5 and 2 mm lines (``central:spec:str_drive``). The probe nets carry
-       Metal1 labels in both STR layouts (``tests/test_str_layout.py``). The
+     - The row ``str_drive`` runs on the extracted netlists and is out of
+       reach on the 0.5 and 2 mm lines (``central:spec:str_drive``, round 4,
+       finding 23). The probe nets carry Metal1 labels in both STR layouts
+       (``tests/test_str_layout.py``). The
        fault ``str_node_b_cut`` is caught by lvs in ``signoff run
        signoff/central.toml``, and ``tests/test_str_layout.py`` finds both
        pieces of B in the cut layout's extracted netlist. Its twin
        ``str_node_b_cut_tran`` cannot be credited while ``str_drive`` fails on
-       the clean cells (``central:faults:str_node_b_cut_tran``).
+       the clean cells (``central:faults:str_node_b_cut_tran``). The third
+       fault on the same cut, ``str_node_b_cut_pulse``, is caught by
+       ``str_boost`` (round 4, finding 24).
    * - 7
      - A steady injection into a held line can park A in the band where both
        halves fire, and the STR oscillates. The short-pulse bench still
@@ -127,8 +132,10 @@ column names the pending row that holds it.
        sweep keeps the band clear of the bench's range. The datasheet states
        the band and the weakest holding driver allowed.
      - ``str_dc_hold`` passes at both corners with the steps of round 2 case
-       2, on the schematic and on the extracted netlists of both STR layouts.
-       The draft datasheets state the band and the weakest holding driver.
+       2, on the schematics of the first sizes and on the extracted netlists
+       of both resized STR layouts in the central run on commit ee2f859. The
+       draft datasheets state the band and the weakest holding driver from the
+       first sizing sweep, on the schematic.
    * - 8
      - signoff compares no Liberty figure of the STR or TR with ngspice, so
        their leakage states and passive power would ship unchecked.
@@ -162,12 +169,14 @@ column names the pending row that holds it.
        chain length is set at ss. Overlap is read from each device's PSP
        channel current. The row ``str_rate`` checks that the cell re-arms
        between close edges.
-     - ``str_rate`` and the two overlap rows pass at ss on the schematic and on
-       the extracted netlists. ``str_width`` passes on the schematic and at tt
-       but misses at ss after extraction, at 793 to 899 ps in the central run at 136ec76
-       (``central:spec:str_width``). The fault ``str_late_copy_dropped`` gates
-       P2 by D in the schematic and in the stage group ``str1_rise``, and is
-       caught by ``str_overlap_up`` on the extracted netlist.
+     - ``str_rate`` and the two overlap rows pass at tt and ss on the
+       extracted netlists. ``str_width`` missed at ss on the first layouts, at
+       793 to 899 ps in the central run at 136ec76. Since the loop was sized
+       on the wired stand-in (round 4, finding 22), it is met at tt and ss on
+       both extracted cells in the central run on commit ee2f859, and no
+       pending row holds it. The fault ``str_late_copy_dropped`` gates P2 by D
+       in the schematic and in the stage group ``str1_rise``, and is caught by
+       ``str_overlap_up`` on the extracted netlist.
    * - 11
      - Every compared kit cell overrides the load index, so a short table would
        leave STA extrapolating on long nets.
@@ -192,10 +201,12 @@ column names the pending row that holds it.
        CDL solves again only the stage group whose problem changed. Each fault
        sits in one configuration. The blocks stay small and have no clock
        tree.
-     - The six faults of ``signoff/central.toml`` run in CI, and five are
-       caught. ``tests/test_group_order.py`` shows that the writer gives the
-       same bytes from a saved model and that an unchanged group keeps its
-       model. The blocks are held by ``plan:block:central`` and
+     - The seven faults of ``signoff/central.toml`` run in CI, and six are
+       caught in the central run on commit ee2f859. The seventh,
+       ``str_node_b_cut_tran``, is listed
+       (``central:faults:str_node_b_cut_tran``).
+       ``tests/test_group_order.py`` shows that the writer gives the same
+       bytes from a saved model and that an unchanged group keeps its model. The blocks are held by ``plan:block:central`` and
        ``plan:block:full``, and the timed fault run waits for them.
    * - 13
      - Thirty random netlists of up to eight devices under the full objective
@@ -204,7 +215,8 @@ column names the pending row that holds it.
      - The property test uses 2 to 6 devices, a width-only objective and a
        stated resource-limit formula.
      - The thirty solves timed on one core are held by
-       ``plan:check:property``.
+       ``plan:check:property``. Round 4, finding 28, widens the test to 2 to
+       10 devices solved as cells are.
    * - 14
      - The default interpreter is Python 3.11, so the virtual environment for
        klayout-pex cannot be made and the line test cannot run.
@@ -225,8 +237,8 @@ column names the pending row that holds it.
        ``--check``.
 
 chwgen now encodes vertical Metal2 between two trunks of one net and split
-poly. The STR stage groups and their pass-through tracks are held by
-``plan:chwgen:stage_groups``.
+poly. The STR stage groups and their pass-through tracks are built (round 3,
+finding 18).
 
 
 2. Round 2
@@ -234,8 +246,8 @@ poly. The STR stage groups and their pass-through tracks are held by
 
 The six cases below came out of a second reading of the plan. Each holds for the
 plan as far as reasoning shows. The figures in the case column are hand estimates, not measurements. Cases
-1 and 2 are now benches of ``signoff/central.toml`` and pass on the STR
-schematics. Cases 3 to 6 wait for the TR, the clock buffer and the timing
+1 and 2 are now benches of ``signoff/central.toml`` and pass on the extracted
+netlists of both STR cells in the central run on commit ee2f859. Cases 3 to 6 wait for the TR, the clock buffer and the timing
 script, which are not built.
 
 .. list-table::
@@ -355,14 +367,16 @@ findings 16 to 21 are below.
      - The chw_str_1 groups (``str1_chain_b``, ``str1_rise``,
        ``str1_keeper``, ``str1_late``, ``str1_fall``, ``str1_chain_c``) and
        the chw_str_2 groups (``str2_rise``, ``str2_keeper``, ``str2_late``,
-       ``str2_fall``) solve and pass drc, lvs and lef in ``signoff run
-       signoff/cases.toml``. The two cells have track plans of their own, and
-       chw_str_2's chains have the sizes and tracks of chw_str_1's, so those
-       two cases stand for both cells. ``tests/test_pass_tracks.py`` reads
-       back that each such net reaches its sides on its track. The
-       group-order problem joins the groups into chw_str_1 and chw_str_2,
-       which pass drc, abutment and lvs in ``signoff run
-       signoff/central.toml``. ``tests/test_group_order.py`` holds a
+       ``str2_fall``) solved and passed drc, lvs and lef in ``signoff run
+       signoff/cases.toml`` at the first sizes, when chw_str_2 shared
+       chw_str_1's chain groups. Since the loop was sized again, chw_str_2's
+       chain stages, N3 and P6 differ from chw_str_1's, so it has chain groups
+       of its own (``str2_chain_b``, ``str2_chain_c``), and all twelve groups
+       are cases of ``signoff/cases.toml``. The two cells have track plans of
+       their own. ``tests/test_pass_tracks.py`` reads back that each such net
+       reaches its sides on its track. The group-order problem joins the
+       groups into chw_str_1 and chw_str_2, which pass drc, abutment and lvs
+       in ``signoff run signoff/central.toml`` on commit ee2f859. ``tests/test_group_order.py`` holds a
        three-group case whose only order needs one mirrored group, the same
        case with its groups given in reverse, and a case whose nets leave the
        cell, which is unsat. Placement in columns with shared diffusion across
@@ -425,10 +439,15 @@ findings 16 to 21 are below.
        and ``tests/test_fault_xor.py`` stays as a unit test.
 
 The solver effort of both modes is listed below. Each figure is the rlimit of
-all checks of one solve on one core, from chwgen built at commit bcab5ac (the
-model has not changed since) and run with ``--mode fresh`` and ``--mode
-incremental`` under ``taskset``, with a limit of 400 M and each cell's greatest
-width from its limits file. The first engine used 0.48 M on chw_inv_4 and
+all checks of one solve on one core, measured with chwgen built at commit
+bcab5ac and run with ``--mode fresh`` and ``--mode incremental`` under
+``taskset``, with a limit of 400 M and each cell's greatest width from its
+limits file. The model has changed since, when commit 136ec76 added the
+tie-break of the shortest inner trunks, and so have the STR groups, which were
+sized again, with chain groups of its own for chw_str_2. The STR rows below
+are therefore of the first sizes. Today's STR group counts are in the
+datasheets (chw_str_1, Section 3.4, and chw_str_2, Section 2.1), and round 4
+below names the group that is over its target. The first engine used 0.48 M on chw_inv_4 and
 5.0 M on chw_buf_8. The last column counts the Metal2 joiners of the
 incremental solve.
 
@@ -620,3 +639,139 @@ incremental solve.
      - 37.91 M
      - 16.11 M
      - 3
+
+
+4. Round 4
+==========
+
+Round 4 of chase-wire design review covers the STR after extraction, the
+engine on larger problems and the CI order. Its findings 22 to 29 are below.
+Where a part is not built yet, the last column names the pending row that
+holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 22
+     - The STR loop was sized on a schematic with no wiring. The first
+       layouts put 1.3 to 10 fF of wire on each near-minimum loop net, and
+       the pulse passed the 600 ps limit at ss after extraction (finding 10).
+     - breaks
+     - The loop is sized on a stand-in made of the hand schematic and the
+       wiring of the last extracted layout, with every wiring capacitor kept
+       between its two nets, each device split into its drawn fingers, and
+       ``pre_layout=0`` as in the extracted netlist. The plan's first
+       stand-in, with each net's wire lumped to VSS, agreed with the first
+       layouts only because two errors of about 12 % and 7 % cancelled. The
+       chain is one skewed stage per half, and N3, P6, P2, N5 and the late
+       copy are widened.
+     - ``benches/str_sizing/standin.py`` writes the stand-in and
+       ``benches/str_sizing/resize.py`` runs the loop ("STR loop sizing on
+       the wired stand-in", Sections 4 and 5). Its second pass kept the
+       chosen sizes, so the cells were drawn only once from them.
+       ``tests/test_str_standin.py``
+       requires the stand-in within 5 % of the extracted cell on the 2 mm
+       line at ss, for both pulses. ``str_width`` is met at tt and ss on both
+       extracted cells in the central run on commit ee2f859.
+   * - 23
+     - ``str_drive`` cannot be met on the 0.5 and 2 mm lines by any sizing.
+       The driver gate reaches mid-swing long after A starts its edge, and
+       even a detector with no lag at mid-rail stays over 1 on the 0.5 mm
+       line. The node-B cut can therefore never be credited through this
+       row.
+     - breaks
+     - The row stays as written and carries ``out_of_reach`` with the records
+       of three attempts. A length study gives the shortest useful line. The
+       transient catch of the cut moves to ``str_boost`` (finding 24).
+     - The row ``str_drive`` carries ``out_of_reach`` in
+       ``signoff/central.toml`` with three records in
+       ``benches/str/drive_attempts/`` (the loop sizing search, a lag-free
+       detector at mid-rail, and two and four times the drivers). No attempt
+       on the real cell meets it. "STR line length study", Section 4, gives
+       the shortest useful lines, and the datasheets state them. The row is
+       held by ``central:spec:str_drive``.
+   * - 24
+     - ``str_boost`` as first written (a peak of at least 100 uA, P3 found by
+       its gate net) fails the clean chw_str_1 at ss. After the node-B cut
+       the finder cannot find P3, whose gate is on a net of its own, so the
+       bench crashes and the fault is not credited.
+     - breaks
+     - P3 and N6 are found by drain and source alone. The row ``str_boost``
+       takes a peak floor of 10 uA, and a new row ``str_boost_settled`` a
+       ceiling of 1 uA on the current after the opposite edge, which catches
+       a driver left half on by a cut, floating gate.
+     - ``str_boost`` and ``str_boost_settled`` are met at tt and ss on both
+       extracted cells in the central run on commit ee2f859.
+       ``find_by_terminals`` in ``benches/str/find_device.py`` finds P3 and
+       N6 by drain and source, and ``tests/test_str_boost.py`` holds the
+       finder and the bench. In the same run the fault
+       ``str_node_b_cut_pulse`` is caught by ``spec:str_boost`` at 0.034 uA
+       (tt).
+   * - 25
+     - Continuing CI on any SIGNOFF OPEN lets a never-routed central block
+       through to the full set, and a missing ``signoff/chw.toml`` gives
+       SIGNOFF ERROR. A row listed for good also blocks the release.
+     - breaks
+     - The central run passes for CI only when its open items are
+       ``out_of_reach`` rows or items that such a row alone makes fail. Any
+       other open item stops CI before the full set with a line naming it.
+       The full stage prints that it was not run until
+       ``signoff/chw.toml`` exists.
+     - Not built yet. The gate and its test on fixture reports come with the
+       full set, held by ``plan:config:chw.toml``.
+   * - 26
+     - A lower bound at the widened-Activ pitch whenever a narrow finger
+       exists cuts a legal optimum. An AND3-like cell with a 0.20 um middle
+       NMOS between two shared series nodes needs no contact beside it and
+       fits 7 sites at 0.51 um, while the bound says 8.
+     - degrades
+     - The wide pitch enters the bound only when a narrow finger has a
+       terminal that every layout must contact.
+     - Held by the next engine repair, with the AND3-like case against
+       ``chwgen --plain`` (``plan:chwgen:group_columns`` and
+       ``plan:chwgen:effort_str2_rise``).
+   * - 27
+     - The budget table added to 56 minutes and left out the solver
+       cross-check and solver cases stages that CI already runs, so CI came
+       to 64 minutes with the full block, the property test and the line
+       test. Each STR group was solved three times per run.
+     - breaks
+     - One table of every printed stage, adding to 54 minutes. Each group is
+       solved once per run and its saved model reused, and the node-B faults
+       share one patched build.
+     - Not built yet. The stage lines of ``.ci/run`` against the table come
+       with the full set, held by ``plan:config:chw.toml``.
+   * - 28
+     - The property test was to solve width only, while the effort targets
+       hold random netlists to 20 M with the tie-breaks. Three of five
+       held-out netlists of 7 to 10 devices found their width and then spent
+       their limit in the Metal2 tie-break, which a width-only test never
+       sees.
+     - degrades
+     - The property test solves netlists of 2 to 10 devices exactly as cells
+       are solved, and the tie-breaks must cost less than the width search.
+     - Held by ``plan:check:property``.
+   * - 29
+     - Stage groups abut without sharing diffusion, so chw_str_1 was 45 sites
+       against 27 and 29 for the kit's flip-flops of 32 and 34 devices. The
+       whole cell in one model spent 400 M on its first check, at a bound of
+       27 sites taken at the plain pitch.
+     - degrades
+     - The partition is chosen by measurement, merging neighbours or sharing
+       diffusion across boundaries within the effort targets, with the bound
+       at the real pitch.
+     - The resized cells are 41 sites (chw_str_1) and 55 sites (chw_str_2)
+       in six groups each, and ``str2_rise`` spends more than the 20 M target
+       of a stage group (``plan:chwgen:effort_str2_rise``). The partition is
+       held by ``plan:chwgen:group_columns`` and the widths against the kit
+       by ``plan:area:chw_str_*``.
+
+The even-chain fault on the one-stage chains removes the stage, so P6 is
+gated by C. In the central run on commit ee2f859, ``str_chain_even`` is caught
+by ``spec:str_noise_d`` and ``str_chain_even_upset`` by ``spec:str_upset``.

@@ -76,7 +76,7 @@ LOOP = {"p2": 1.00, "n3": 1.11, "n5": 0.80, "p6": 1.68,
         "late1_p": 0.90, "late1_n": 0.45, "late2_p": 1.20, "late2_n": 0.60}
 
 # The B-side chain NMOS is 0.30 um, because a 0.15 um finger would force the widened
-# contact pitch on its whole group for a 7 ps shorter pulse. The second late-copy
+# contact pitch on its whole group for a pulse about 6 ps shorter. The second late-copy
 # inverter is 1.12/0.56 um, and both late-copy PMOS are folded in two, as drawn. chw_str_2 ends its pulses with one-finger
 # P2 and N5 and sets D through wider N3, P6 and chain stages, because its doubled
 # front end loads B, C and D twice as much.

@@ -2,8 +2,8 @@
 chw_str_2
 =========
 
-Self-timed regenerator, double driver. Draft datasheet. The layout is drawn and
-its extracted figures are given, and the Liberty view is not made yet.
+Self-timed regenerator, double driver. Draft datasheet. The layout is drawn,
+its extracted figures are given, and the Liberty view exists.
 
 
 1. Description
@@ -11,11 +11,12 @@ its extracted figures are given, and the Liberty view is not made yet.
 
 chw_str_2 is the circuit of chw_str_1 with twice the driver and detector
 width. The chw_str_1 datasheet, Sections 1 to 3, gives its operation, the
-reconstruction of the document's Fig. 2 and the changes made in the port. Like
-chw_str_1 it does not speed up the lines that were studied, and it must not be
-used as a repeater in its present form. With one cell at mid-line and
-sg13g2_inv_4 driving, every line of 0.5 to 5 mm is 2.8 to 17.1 % slower than
-the bare line (Section 4).
+reconstruction of the document's Fig. 2, the sizing of the pulse loop and the
+changes made in the port. Like chw_str_1 it does not speed up the lines that
+were studied, and it must not be used as a repeater in its present form. With
+one cell at mid-line and sg13g2_inv_4 driving, the far end of every line of
+0.5 to 5 mm switches later than on the bare line (Section 4, row
+``speedup_pct``).
 
 The pins are those of chw_str_1 (A inout, VDD, VSS).
 
@@ -26,8 +27,10 @@ The pins are those of chw_str_1 (A inout, VDD, VSS).
 The devices that differ from chw_str_1 are listed below. Widths are in um at
 L = 0.13 um, and ng is the finger count of the schematic. Besides the driver
 (P3, N6) and the detector (N1, N2, P4, P5), P1 and N4 are doubled to keep the
-B gate threshold above the C gate threshold, and P2 and N5 are doubled to end
-the pulse on the doubled driver gate in about the same time.
+B gate threshold above the C gate threshold. The doubled N2 and P5 load D, so
+N3 and P6 are wider, and so is the strong device of each chain stage that
+drives them. P2 and N5 end the pulse on the doubled driver gates, each in one
+finger.
 
 .. list-table::
    :header-rows: 1
@@ -58,9 +61,9 @@ the pulse on the doubled driver gate in about the same time.
      - 4
      - enables rising detection
    * - P2
-     - 0.30
+     - 1.00
      - 1
-     - 0.60
+     - 1.12
      - 1
      - ends the B pulse
    * - P3
@@ -69,6 +72,12 @@ the pulse on the doubled driver gate in about the same time.
      - 4.48
      - 4
      - pull-up driver
+   * - N3
+     - 1.11
+     - 2
+     - 1.70
+     - 2
+     - sets D low after the rising pulse
    * - N4
      - 1.20
      - 2
@@ -88,9 +97,9 @@ the pulse on the doubled driver gate in about the same time.
      - 4
      - enables falling detection
    * - N5
-     - 0.20
+     - 0.80
      - 1
-     - 0.40
+     - 0.85
      - 1
      - ends the C pulse
    * - N6
@@ -99,21 +108,44 @@ the pulse on the doubled driver gate in about the same time.
      - 2.24
      - 4
      - pull-down driver
+   * - P6
+     - 1.68
+     - 2
+     - 2.24
+     - 2
+     - sets D high after the falling pulse
+   * - MPB1
+     - 0.60
+     - 1
+     - 0.90
+     - 1
+     - B chain, raises BQ when B falls
+   * - MNC1
+     - 0.45
+     - 1
+     - 0.60
+     - 1
+     - C chain, lowers CQ when C rises
 
-N3, P6, the chains, the keeper and the late copy are those of chw_str_1.
+The weak device of each chain stage (0.30 um), the keeper and the late copy
+are those of chw_str_1. The cell has 24 devices. The loop was sized on the
+wired stand-in with chw_str_1 ("STR loop sizing on the wired stand-in",
+Sections 4 and 5).
 
 
 2.1 Layout
 ----------
 
-The layout is 57 sites (27.36 um) wide on the kit's CoreSite, against
+The layout is 55 sites (26.40 um) wide on the kit's CoreSite, against
 8 sites for sg13g2_buf_4, the kit buffer of the nearest driver width. chwgen
 solves it as the six stage groups below, each placed and routed by a z3 model
 of its own, and a second small z3 problem sets the order and flips of the
 groups. The groups abut at whole sites and share no diffusion, so the width is
 the sum of the group widths and is optimal only within this partition. The
 groups are listed from left to right, and none is mirrored. The solver effort
-is the rlimit of all checks of one solve on one core, from ``make cells`` at commit 136ec76.
+is the rlimit of all checks of one solve on one core in incremental mode, from
+``make cells`` at commit f0069ea. The layouts are unchanged up to commit
+ee2f859.
 
 .. list-table::
    :header-rows: 1
@@ -123,32 +155,41 @@ is the rlimit of all checks of one solve on one core, from ``make cells`` at com
      - Devices
      - Sites
      - rlimit (M)
-   * - ``str1_chain_b``
-     - the pulse chain from B and N3 (shared with chw_str_1)
-     - 8
-     - 9.95
+   * - ``str2_chain_b``
+     - the chain stage from B and N3
+     - 5
+     - 0.93
    * - ``str2_rise``
      - P1, N1, N2, P2 and the driver P3
-     - 15
-     - 14.52
+     - 16
+     - 21.62
    * - ``str2_keeper``
      - the weak keeper on D
      - 5
      - 1.72
    * - ``str2_late``
      - the late copy DL
-     - 5
-     - 1.29
+     - 8
+     - 2.63
    * - ``str2_fall``
      - N4, P4, P5, N5 and the driver N6
      - 16
-     - 17.52
-   * - ``str1_chain_c``
-     - the pulse chain from C and P6 (shared with chw_str_1)
-     - 8
-     - 6.99
+     - 16.19
+   * - ``str2_chain_c``
+     - the chain stage from C and P6
+     - 5
+     - 1.00
 
-The nets between groups run on Metal1 tracks fixed for the whole cell (A at 2.52 um, D at 2.10 um, DL at 1.68 um, and B and C at 1.26 um), and the order
+The chain groups are chw_str_2's own, because its chain stages, N3 and P6
+differ from those of chw_str_1. ``str2_rise`` spends more than the 20 M target
+of a stage group (chase-wire architecture, Section 4.3). A second finger of P2
+makes that group unsat at 18 sites, and the miss is listed in the pending
+list. The keeper is solved at the widened contact pitch of 0.57 um, which its
+0.15 um fingers force, and every other group at 0.51 um. The order problem
+used 0.017 M.
+
+The nets between groups run on Metal1 tracks fixed for the whole cell (A at
+2.52 um, D at 2.10 um, DL at 1.68 um, and B and C at 1.26 um), and the order
 problem checks that they meet at every boundary. B, C, D, DL, n1, p4 and every
 other inner net carry a Metal1 text label in the top cell, so that benches can
 probe them. Only A, VDD and VSS are pins in the LEF, and A is ``INOUT``.
@@ -157,87 +198,80 @@ probe them. Only A, VDD and VSS are pins in the LEF, and A is ``INOUT``.
 3. Operation
 ============
 
-The figures below are from the line bench of ``signoff/central.toml``
-(``signoff sim signoff/central.toml str_line --schematic``), with the cell at
-the middle of the line and sg13g2_inv_4 driving. The trip point is the level
-of A when B (rising) or C (falling) crosses 50 %.
+The figures below are from the line bench ``str_line`` in ``signoff run
+signoff/central.toml`` (signoff 1.6c) on the extracted netlist of the layouts
+at commit ee2f859, with the cell at the middle of the line and sg13g2_inv_4
+driving. The trip point is the level of A when B (rising) or C (falling)
+crosses 50 %. The pulse width covers both edges, isolated and 2 ns apart.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 18 18 18 18
+   :widths: 16 12 24 24 24
 
    * - Line
      - Corner
      - Trip point, rising (V)
      - Trip point, falling (V)
      - Pulse width (ps)
-     - Edge time ratio
    * - 0.5 mm
      - tt
-     - 0.987
-     - 0.152
-     - 288 to 290
-     - 1.32 to 1.34
+     - 1.019
+     - 0.106
+     - 243.7 to 251.7
    * - 2 mm
      - tt
-     - 0.815
-     - 0.364
-     - 294 to 298
-     - 0.94 to 0.99
+     - 0.849
+     - 0.312
+     - 250.7 to 260.9
    * - 5 mm
      - tt
-     - 0.715
-     - 0.484
-     - 303 to 312
-     - 0.65
+     - 0.738
+     - 0.453
+     - 264.6 to 276.9
    * - 0.5 mm
      - ss
-     - 0.910
-     - 0.125
-     - 461 to 466
-     - 1.29 to 1.31
+     - 0.940
+     - 0.084
+     - 393.1 to 408.1
    * - 2 mm
      - ss
-     - 0.759
-     - 0.303
-     - 475 to 477
-     - 1.00 to 1.04
+     - 0.795
+     - 0.249
+     - 405.5 to 422.2
    * - 5 mm
      - ss
-     - 0.665
-     - 0.414
-     - 492 to 497
-     - 0.73 to 0.75
+     - 0.691
+     - 0.377
+     - 428.5 to 447.5
 
-The DC thresholds of the two gates are 0.612 V (B gate) and 0.572 V (C gate)
-at tt, and 0.550 V and 0.517 V at ss (``benches/str_sizing/report.rst``,
-Section 5). The B gate trips 41 mV (tt) and 33 mV (ss) above the C gate, so
-there is no band of A in which both halves fire. Note that this margin is
-small and must be checked again on the extracted cell.
-
-The energy per edge on the 2 mm line at tt is 71.0 fJ in the sweep and
-70.3 fJ in a second simulation of this schematic
-(``tests/test_str_energy.py``). At ss it is 53.7 fJ (sweep).
+The DC thresholds of the two gates were measured only on the schematic, in the
+first sizing sweep, and the front end that sets them has not changed since.
+They are 0.612 V (B gate) and 0.572 V (C gate) at tt, and 0.550 V and 0.517 V
+at ss ("STR sizing sweep", Section 5). The B gate trips 41 mV (tt) and 33 mV
+(ss) above the C gate, so there is no band of A in which both halves fire.
+Note that this margin is small. It was not measured again on the extracted
+cell, where ``str_dc_hold`` is met (Section 4).
 
 
 4. Specification rows
 =====================
 
-The rows of chase-wire specification, Section 2, are run at both corners. The
-schematic columns come from ``signoff sim signoff/central.toml BENCH
---schematic`` for each STR bench, and the extracted columns from ``signoff run
-signoff/central.toml`` (signoff 1.6c) on the layout of commit 136ec76, where
-every row runs on the netlist that signoff extracts. The table gives the worst
-value of each row over its lines, levels and polarities.
+The rows of chase-wire specification, Section 2, are run at both corners on
+the netlist that signoff extracts. The landed columns come from ``signoff run
+signoff/central.toml`` (signoff 1.6c) on the layouts of commit 136ec76, before
+the loop was sized again. The extracted columns come from the same command on
+the layouts of commit ee2f859. The table gives the worst value of each row over
+its lines, levels and polarities, and for ``str_boost`` and
+``str_boost_settled`` the value of each driver.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 16 12 12 12 12 20
+   :widths: 14 14 11 11 14 14 22
 
    * - Row
      - Limit
-     - Schematic, tt
-     - Schematic, ss
+     - Landed, tt
+     - Landed, ss
      - Extracted, tt
      - Extracted, ss
      - Result
@@ -250,11 +284,11 @@ value of each row over its lines, levels and polarities.
      - met
    * - str_width
      - 40 to 600 ps
-     - 288 to 312
-     - 461 to 497
      - 481 to 524
      - 793 to 870
-     - met on the schematic, missed at ss after extraction
+     - 243.7 to 276.9
+     - 393.1 to 447.5
+     - met, 152.5 ps under the limit at ss
    * - str_rate
      - exactly 1
      - 1
@@ -264,38 +298,52 @@ value of each row over its lines, levels and polarities.
      - met
    * - str_drive
      - below 1
-     - 1.338
-     - 1.313
      - 1.480
      - 1.455
-     - missed on 0.5 and 2 mm
+     - 1.4803
+     - 1.4555
+     - unmet, out of reach
    * - str_overlap_up
      - at most 1 uA
-     - 0.0009
-     - 0.0020
      - 0.0018
      - 0.0038
+     - 0.0033
+     - 0.0047
      - met
    * - str_overlap_dn
      - at most 1 uA
-     - 0.0033
-     - 0.0075
      - 0.0095
      - 0.016
+     - 0.0156
+     - 0.0181
+     - met
+   * - str_boost
+     - at least 10 uA
+     - no row
+     - no row
+     - P3 330.8, N6 282.7
+     - P3 174.6, N6 137.1
+     - met
+   * - str_boost_settled
+     - at most 1 uA
+     - no row
+     - no row
+     - P3 0.00018, N6 0.00004
+     - P3 0.0013, N6 0.00032
      - met
    * - str_noise_hold
      - at most 10 % of VDD
-     - 0.0006
-     - 0.0012
      - 0.0007
      - 0.0015
+     - 0.00061
+     - 0.00110
      - met
    * - str_noise_d
      - at most 10 % of VDD
-     - 0.0031
-     - 0.027
      - 0.0060
      - 0.038
+     - 0.0052
+     - 0.0414
      - met
    * - str_dc_hold
      - at most 1 D edge
@@ -306,37 +354,69 @@ value of each row over its lines, levels and polarities.
      - met
    * - str_upset
      - at most 10 % of VDD
-     - 0.0081
-     - 0.019
      - 0.013
      - 0.034
+     - 0.0125
+     - 0.0310
      - met
    * - speedup_pct
      - printed
-     - -16.4 to -3.1
-     - -17.1 to -2.8
      - -25.0 to -4.7
      - -26.6 to -4.3
+     - -25.87 to -4.76
+     - -27.54 to -4.41
      - slower than the bare line
 
-``str_width`` is met on the schematic and at tt, but not at ss after
-extraction. chw_str_2 has chw_str_1's chains, late copy, N3 and P6, and a scratch
-study of chw_str_1 found that the layout's wiring puts 1.3 to 1.6 fF on each net
-of the pulse loop and about 9 fF on D, while the near-minimum devices of the loop
-were sized for gate load alone. Only widening every stage of the loop two to
-three times brought chw_str_1's width under 600 ps at ss. It is listed as a miss.
-
-On the schematic, at 2 mm the edge time ratio misses only on the falling edge at
-ss (1.041).
+``str_width`` is met at both corners since the loop was sized on the wired
+stand-in. ``str_drive`` is unmet and out of reach for the reason and with the
+three attempts that the chw_str_1 datasheet, Section 5, gives, and it is
+listed in the pending list.
 
 
-5. Line study
-=============
+5. Line length
+==============
 
-The best lines of each kind from the sizing sweep's report, Section 6, are
-listed below, as the mean of rise and fall delay from the driver input to the
-receiver output, in ps. The run is the one named in the chw_str_1 datasheet,
-Section 6.
+The STR line length study ran chw_str_2 as it ran chw_str_1 (chw_str_1
+datasheet, Section 6). The shortest lines on which the cell speeds the 20 to
+80 % edge at its position and on which it cuts the far-end delay are listed
+below ("STR line length study", Section 4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - Corner
+     - Edge sped, cell
+     - Far-end delay cut, cell
+     - Edge sped, lag-free detector
+     - Far-end delay cut, lag-free detector
+   * - tt
+     - 3 mm
+     - none up to 5 mm
+     - 1 mm
+     - 5 mm
+   * - ss
+     - 5 mm
+     - none up to 5 mm
+     - 1 mm
+     - 5 mm
+
+On the 0.5 mm line the lag-free detector still gives edge time ratios of
+1.020 (rise) and 1.094 (fall) at tt and 1.013 and 1.099 at ss. It comes under
+1 there on both edges only at tt with four times the drivers, and neither
+twice nor four times the drivers bring it under 1 at ss. The same drivers on
+the real cell make the 0.5 mm line worse, at 1.50 to 1.69.
+
+
+6. Line study of the first sizes
+================================
+
+The figures of this section are of the earlier sizes, with three-stage chains
+and the narrower loop, on the schematic. They have not been run again on the
+resized cells. The best lines of each kind from "STR sizing sweep", Section 6,
+are listed below, as the mean of rise and fall delay from the driver input to
+the receiver output, in ps. The run is the one named in the chw_str_1
+datasheet, Section 7.
 
 .. list-table::
    :header-rows: 1
@@ -373,8 +453,48 @@ Section 6.
      - 731 (1 STR, inv_8)
      - 606
 
-chw_str_2 beats the best bare line only at 5 mm and tt, by 2.4 %, and loses to
-the kit's inverter repeaters at 5 mm by 29 % (tt) and 21 % (ss). The weakest
-kit driver that holds a net with this cell against a steady 1 mA injection
-through 0.5 mm of Metal3 is sg13g2_inv_1 at both corners (sweep report,
-Section 5).
+At these sizes chw_str_2 beat the best bare line only at 5 mm and tt, by
+2.4 %, and lost to the kit's inverter repeaters at 5 mm by 29 % (tt) and 21 %
+(ss).
+
+
+7. Use
+======
+
+The Liberty view follows the kit's ``sg13g2_sighold``, as chw_str_1's does.
+Pin A is ``inout`` with no function, and the cell is ``dont_use`` and
+``dont_touch``, so static timing sees it only as a load on the net. The area
+is 99.79 um2. The figures of the view are listed below, from ``make views`` on
+commit ee2f859, which characterises the extracted cell. The energy is the
+internal energy per edge on A over the seven input transitions of the table
+(0.0186 to 2.51 ns). ``checks/str_liberty.py``, which compares the leakage
+states and energies with a second ngspice run, passes on the view at both
+corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - tt (1.20 V, 25 C)
+     - ss (1.08 V, 125 C)
+   * - Capacitance of A (fF)
+     - 21.99
+     - 21.71
+   * - Leakage, A high (pW)
+     - 642.9
+     - 3637
+   * - Leakage, A low (pW)
+     - 751.0
+     - 5102
+   * - Energy per rising edge (fJ)
+     - 54.5 to 181.2
+     - 43.6 to 144.9
+   * - Energy per falling edge (fJ)
+     - 93.0 to 107.9
+     - 75.1 to 79.4
+
+The weakest kit driver that held a net with this cell against a steady 1 mA
+injection through 0.5 mm of Metal3 was sg13g2_inv_1 at both corners, on the
+schematic at the earlier sizes ("STR sizing sweep", Section 5). It has not
+been found again for the resized cell.

@@ -10,10 +10,10 @@ Four cells are built. The widths below are the result lines that chwgen writes t
 |---|---|---|---|
 | chw_inv_4 | Y = !A | 6 sites | sg13g2_inv_4, 6 sites |
 | chw_buf_8 | X = A | 13 sites | sg13g2_buf_8, 13 sites |
-| chw_str_1 | self-timed regenerator on A | 45 sites | sg13g2_buf_2, 5 sites |
-| chw_str_2 | self-timed regenerator on A, double driver | 57 sites | sg13g2_buf_4, 8 sites |
+| chw_str_1 | self-timed regenerator on A | 41 sites | sg13g2_buf_2, 5 sites |
+| chw_str_2 | self-timed regenerator on A, double driver | 55 sites | sg13g2_buf_4, 8 sites |
 
-All four pass drc, abutment, lvs, pex, lef and original in `signoff run signoff/central.toml`. The STR cells come with a sizing study (`benches/str_sizing/report.rst`) and draft datasheets (`doc/datasheets/`), and every STR row of the specification runs on their extracted netlists at both corners. On SG13G2 Metal3 they do not speed up the lines studied. Two rows are missed after extraction: `str_drive` on the 0.5 and 2 mm lines, and `str_width` at ss, where the layout's wiring stretches the pulse to 793 to 899 ps against the 600 ps limit.
+All four pass drc, abutment, lvs, pex, lef and original in `signoff run signoff/central.toml`. The STR cells come with a sizing study (`benches/str_sizing/report.rst`) and draft datasheets (`doc/datasheets/`), and every STR row of the specification runs on their extracted netlists at both corners, including `str_boost` and `str_boost_settled` on the channel currents of the drivers. The pulse loop of each STR was sized again on a stand-in that carries the wiring of the last layout (`benches/str_sizing/resize.py`, report "STR loop sizing on the wired stand-in"), with one skewed chain stage per half. `str_width` is now met after extraction at both corners, with 116.6 ps (chw_str_1) and 152.5 ps (chw_str_2) to spare at ss. On SG13G2 Metal3 the cells do not speed up the lines studied. `str_drive` is unmet and out of reach on the 0.5 and 2 mm lines, and it carries the records of three measured attempts (`benches/str/drive_attempts/`). A line length study ("STR line length study", Section 4) gives the shortest lines on which each cell speeds the edge and cuts the far-end delay.
 
 chwgen solves one model of placement and routing per width, from a lower bound up, on z3's finite-domain core. At the least width it takes the least pitch, the fewest Metal2 joiners, the fewest signal nets on unshared diffusion ends and the shortest trunks of inner nets, in that order, which keeps the wiring of nets such as a buffer's middle node short. It routes on the six usable Metal1 tracks, adds vertical Metal2 between two trunks of a net only where Metal1 falls short, can stack an NMOS and a PMOS of two gate nets in one column on split poly, and widens the Activ at the contacts of fingers under 0.30 um. A cell whose CDL has a `*.GROUPS` line, as the STR cells have, is solved as stage groups (`cells/groups/`), each a cell of its own with the nets between groups on fixed tracks (`*.PASS` lines). A second small z3 problem then sets the order and flips of the groups so that those tracks meet at every boundary, and the groups are joined side by side. A group whose problem is unchanged keeps its saved model. `chwgen --from-model build/solve/CELL` writes the GDS and LEF again from the saved models without solving, and gives the same bytes as the solved run. The solver cases (`tests/cases/chwgen/`) and the STR stage groups are laid out by `make chwgen-cases` and judged by `signoff run signoff/cases.toml`.
 
@@ -77,7 +77,7 @@ The project needs these tools on PATH or in place.
 | `tech/` | template extractor (KLayout Python) |
 | `gen/` | chwgen sources and the generated template header |
 | `cells/` | hand-written CDL, the STR stage groups (`groups/`) and per-cell solver limits |
-| `benches/` | Metal3 ladder library, STR benches (`str/`) and the STR sizing sweep (`str_sizing/`) |
+| `benches/` | Metal3 ladder library, STR benches with the line length study and the `str_drive` attempt records (`str/`), the STR sizing sweep and the loop sizing on the wired stand-in (`str_sizing/`) |
 | `checks/` | pin access, area table, GDS and LEF read-back |
 | `lef/` | committed LEF abstracts |
 | `signoff/` | configurations, locked limits copies, pending list |
