@@ -159,7 +159,8 @@ def test_unparsed_output_fails(text, message):
 
 # ---- outline and inputs ----
 def test_area_from_the_lef():
-    assert str_views.cell_area("chw_str_1") == pytest.approx(21.6 * 3.78)
+    # a small LEF written here, so the test does not follow the cell's width
+    assert str_views.cell_area("chw_str_1", ROOT / "tests" / "cases" / "area") == pytest.approx(2.88 * 3.78)
 
 
 def test_lef_without_size_fails(tmp_path):
