@@ -23,6 +23,7 @@ for folder in (HERE, ROOT / "benches"):
     if str(folder) not in sys.path:
         sys.path.insert(0, str(folder))
 
+import kit_deck  # noqa: E402
 import ladder  # noqa: E402
 from find_device import FindError, find, instances, subckt_lines  # noqa: E402
 from line_figures import (FigureError, arrival, column, crossings, edge_time,  # noqa: E402
@@ -34,7 +35,6 @@ STUDY     = ROOT / "build" / "length_study"
 EXTRACTED = ROOT / "build" / "extracted"
 REPORT    = HERE / "length_report.rst"
 ATTEMPTS  = HERE / "drive_attempts"
-PDK       = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 CELLS          = ("chw_str_1", "chw_str_2")
 KIT_CELLS      = ("sg13g2_inv_4", "sg13g2_inv_1")
@@ -255,19 +255,7 @@ def scaled_subckt(text, cell, factor):
 # ========================================================================
 
 def header(corner):
-    models = PDK / "libs.tech" / "ngspice" / "models"
-    sections = (("MOSlv", corner.section), ("MOShv", corner.section), ("RES", "res_typ"),
-                ("CAP", "cap_typ"), ("HBT", "hbt_typ"), ("DIO", f"dio_{corner.name}"))
-    lines = [f".lib {models}/corner{part}.lib {section}" for part, section in sections]
-    return lines + [f".include {models}/sg13g2_bondpad.lib", ".option seed=1",
-                    f".temp {corner.temp}", f".param vdd={corner.vdd:g}"]
-
-
-def spice_init():
-    """The ngspice start-up file that signoff writes for the kit: models and one thread."""
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {path}" for path in sorted((PDK / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))]
-    return "\n".join(lines) + "\n"
+    return kit_deck.header_lines(corner.name, corner.vdd, corner.temp)
 
 
 def ladder_text(lengths):
@@ -440,7 +428,7 @@ def run_study():
     STUDY.mkdir(parents=True, exist_ok=True)
     init_folder = STUDY / "spice"
     init_folder.mkdir(exist_ok=True)
-    (init_folder / ".spiceinit").write_text(spice_init())
+    (init_folder / ".spiceinit").write_text(kit_deck.spice_init())
 
     jobs = plan()
     planned = len(jobs) + sum(len(detector_jobs(job.cell, job.corner, {}))

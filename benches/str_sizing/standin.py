@@ -4,7 +4,6 @@
 # ========================================================================
 
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -12,12 +11,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "str"))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import kit_deck  # noqa: E402
 from find_device import FindError, net, number, subckt_lines  # noqa: E402
 
-PDK      = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MODELS   = PDK / "libs.tech" / "ngspice" / "models"
-OSDI     = PDK / "libs.tech" / "ngspice" / "osdi"
 SUPPLIES = {"vdd", "vss", "0", "gnd"}
 KIT      = ("sg13g2_inv_4", "sg13g2_inv_1")
 OTHER    = {"chw_str_1": "chw_str_2", "chw_str_2": "chw_str_1"}
@@ -231,21 +229,8 @@ def write_standin(cell, cdl, extracted, out, name=None, mode="drawn"):
 
 def header(corner):
     spec = CORNERS[corner]
-    lines = [f"* run at {corner}, {spec['vdd']} V, {spec['temp']} C",
-             f".lib {MODELS}/cornerMOSlv.lib mos_{spec['process']}",
-             f".lib {MODELS}/cornerMOShv.lib mos_{spec['process']}",
-             f".lib {MODELS}/cornerRES.lib res_typ",
-             f".lib {MODELS}/cornerCAP.lib cap_typ",
-             f".lib {MODELS}/cornerHBT.lib hbt_typ",
-             f".lib {MODELS}/cornerDIO.lib dio_{spec['process']}",
-             f".temp {spec['temp']}",
-             f".param vdd={spec['vdd']}"]
-    return "\n".join(lines) + "\n"
-
-
-def spiceinit():
-    names = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
-    return "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {OSDI}/{name}.osdi\n" for name in names)
+    lines = [f"* run at {corner}, {spec['vdd']} V, {spec['temp']} C"]
+    return "\n".join(lines + kit_deck.header_lines(spec["process"], spec["vdd"], spec["temp"])) + "\n"
 
 
 def kit_cells(extracted_dir):
@@ -262,7 +247,7 @@ def run_deck(folder, deck, corner, cells_text, params):
     """Runs one bench deck with the given cells, signoff's way; returns the folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / ".spiceinit").write_text(kit_deck.spice_init())
     (folder / "cells.spice").write_text(cells_text)
     body = read(deck, "bench deck").replace("$ROOT", str(ROOT))
     title, _, rest = body.partition("\n")
