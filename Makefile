@@ -111,7 +111,9 @@ char: extract
 	$(PY) char/verilog.py --liberty build/lib/chw_typ_1p20V_25C.lib --out build/verilog
 
 # the committed views, from the last characterisation
-views: char
+# The Liberty area is read from the committed LEF, so the LEF is refreshed before characterising.
+views: lef
+	$(MAKE) --no-print-directory char
 	mkdir -p lib/central verilog
 	cp build/lib/*.lib lib/
 	cp build/lib/central/*.lib lib/central/

@@ -164,8 +164,10 @@ mid-rail, and two and four times the drivers). The STR line length study,
 Section 4, gives the shortest line on which each cell speeds the edge and the
 shortest on which it cuts the far-end delay.
 
-The clean drivers peak at 50 to 330 uA, and a driver whose gate floats after a
-cut of its pulse node conducts a few uA against the held line, so the 10 uA
+The clean drivers peak at 52 to 331 uA in ``signoff run signoff/central.toml``
+on commit ee2f859, and with node B cut the floating P3 gate leaves P3 conducting
+3.2 to 4.7 uA 3 ns after the opposite edge in a run of the same benches on the
+cut layout of that commit, so the 10 uA
 floor and the 1 uA ceiling of ``str_boost`` and ``str_boost_settled`` lie far
 from both.
 

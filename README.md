@@ -13,7 +13,7 @@ Four cells are built. The widths below are the result lines that chwgen writes t
 | chw_str_1 | self-timed regenerator on A | 41 sites | sg13g2_buf_2, 5 sites |
 | chw_str_2 | self-timed regenerator on A, double driver | 55 sites | sg13g2_buf_4, 8 sites |
 
-All four pass drc, abutment, lvs, pex, lef and original in `signoff run signoff/central.toml`. The STR cells come with a sizing study (`benches/str_sizing/report.rst`) and draft datasheets (`doc/datasheets/`), and every STR row of the specification runs on their extracted netlists at both corners, including `str_boost` and `str_boost_settled` on the channel currents of the drivers. The pulse loop of each STR was sized again on a stand-in that carries the wiring of the last layout (`benches/str_sizing/resize.py`, report "STR loop sizing on the wired stand-in"), with one skewed chain stage per half. `str_width` is now met after extraction at both corners, with 116.6 ps (chw_str_1) and 152.5 ps (chw_str_2) to spare at ss. On SG13G2 Metal3 the cells do not speed up the lines studied. `str_drive` is unmet and out of reach on the 0.5 and 2 mm lines, and it carries the records of three measured attempts (`benches/str/drive_attempts/`). A line length study ("STR line length study", Section 4) gives the shortest lines on which each cell speeds the edge and cuts the far-end delay.
+All four pass drc, abutment, lvs, pex, lef and original in `signoff run signoff/central.toml`. The STR cells come with a sizing study (`benches/str_sizing/report.rst`) and draft datasheets (`doc/datasheets/`), and every STR row of the specification runs on their extracted netlists at both corners, including `str_boost` and `str_boost_settled` on the channel currents of the drivers. The pulse loop of each STR was sized again on a stand-in that carries the wiring of the last layout (`benches/str_sizing/resize.py`, report "STR loop sizing on the wired stand-in"), with one skewed chain stage per half. `str_width` is now met after extraction at both corners, with 116.6 ps (chw_str_1) and 152.5 ps (chw_str_2) to spare at ss in `signoff run signoff/central.toml` on commit ee2f859. On SG13G2 Metal3 the cells do not speed up the lines studied. `str_drive` is unmet and out of reach on the 0.5 and 2 mm lines, and it carries the records of three measured attempts (`benches/str/drive_attempts/`). A line length study ("STR line length study", Section 4) gives the shortest lines on which each cell speeds the edge and cuts the far-end delay.
 
 chwgen solves one model of placement and routing per width, from a lower bound up, on z3's finite-domain core. At the least width it takes the least pitch, the fewest Metal2 joiners, the fewest signal nets on unshared diffusion ends and the shortest trunks of inner nets, in that order, which keeps the wiring of nets such as a buffer's middle node short. It routes on the six usable Metal1 tracks, adds vertical Metal2 between two trunks of a net only where Metal1 falls short, can stack an NMOS and a PMOS of two gate nets in one column on split poly, and widens the Activ at the contacts of fingers under 0.30 um. A cell whose CDL has a `*.GROUPS` line, as the STR cells have, is solved as stage groups (`cells/groups/`), each a cell of its own with the nets between groups on fixed tracks (`*.PASS` lines). A second small z3 problem then sets the order and flips of the groups so that those tracks meet at every boundary, and the groups are joined side by side. A group whose problem is unchanged keeps its saved model. `chwgen --from-model build/solve/CELL` writes the GDS and LEF again from the saved models without solving, and gives the same bytes as the solved run. The solver cases (`tests/cases/chwgen/`) and the STR stage groups are laid out by `make chwgen-cases` and judged by `signoff run signoff/cases.toml`.
 
