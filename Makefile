@@ -5,15 +5,16 @@
 CENTRAL  := chw_inv_4 chw_buf_8 chw_str_1 chw_str_2
 CELLS    := $(CENTRAL)
 CASES    := lone_gate_pad inv_chain3 inv2_pins nand2_flip nor2_series inv_twins split_drivers split_tight chw_one chw_two \
-            str1_chain_b str1_rise str1_keeper str1_late str1_fall str1_chain_c \
-            str2_chain_b str2_rise str2_keeper str2_late str2_fall str2_chain_c order3 order3_rev
+            str1_chain_b str1_rise str1_keeper_late str1_fall str1_chain_c \
+            str2_chain_b str2_rise str2_keeper str2_late str2_fall str2_chain_c order3 order3_rev order3_shared \
+            and3_narrow ao21_folded merged_pass
 VENV     := build/venv
 PY       := $(VENV)/bin/python
 Z3_ROOT   = $(abspath $(wildcard $(VENV)/lib/python3*/site-packages/z3))
 CHWGEN   := build/gen/chwgen
 JOBS     ?= $(shell nproc)
 
-.PHONY: all venv header header-check ladder ladder-check chwgen chwgen-cases fault-cases cross-check cells lef checks pin-access area signoff test \
+.PHONY: all venv header header-check ladder ladder-check chwgen chwgen-cases fault-cases cross-check cells lef checks pin-access area stage-counts signoff test \
         test-python fault-cell clean extract char views str-liberty kit-compare hand-checks char-tests
 
 all: signoff
@@ -146,7 +147,11 @@ kit-compare: $(PY)
 	  --kit-tt $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib --kit-ss $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib \
 	  --markdown
 
-checks: pin-access area
+# the rlimit of every stage of the built solves; no tie-break may cost more than its width search
+stage-counts: $(PY)
+	$(PY) checks/stage_counts.py build/solve build/cases/solve
+
+checks: pin-access area stage-counts
 
 # ---- sign-off ----
 signoff: cells checks

@@ -2,7 +2,7 @@
 
 .SUBCKT chw_str_1 A VDD VSS
 *.PININFO A:B VDD:B VSS:B
-*.GROUPS str1_chain_b str1_rise str1_keeper str1_late str1_fall str1_chain_c
+*.GROUPS str1_chain_b str1_rise str1_keeper_late str1_fall str1_chain_c
 * rising half: B = NAND(A, D), pull-up driver P3
 * P2 ends the B pulse against P3's gate and the wiring of B, so it is 1.00 um.
 MP1  B   A   VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=2

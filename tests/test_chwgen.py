@@ -109,7 +109,7 @@ def test_resource_limit_spent(tmp_path):
     assert r.returncode == 1
     assert "chw_starved: width: unknown" in r.stderr
     words = result_of(tmp_path, "chw_starved")
-    assert words[:3] == ["chw_starved", "status", "unknown"] and words[-2:] == ["stage", "width"]
+    assert words[:3] == ["chw_starved", "status", "unknown"] and words[words.index("stage") + 1] == "width"
     assert not (tmp_path / "gds" / "chw_starved.gds").exists()
 
 
@@ -135,7 +135,10 @@ def test_solved_cell_records(tmp_path):
     words = r.stdout.split()
     assert words[:5] == ["chw_case", "status", "sat", "sites", words[4]]
     assert words[5:7] == ["lower_bound", words[6]] and int(words[6]) <= int(words[4])
-    assert "rlimit" in words and "seconds" in words and words[-2:] == ["mode", "incremental"]
+    assert words[7:9] == ["bound_pitch_nm", "510"]
+    assert "rlimit" in words and "seconds" in words and words[words.index("mode") + 1] == "incremental"
+    counts = words[words.index("counts") + 1:]
+    assert counts[0].startswith("width:") and all(c.split(":")[1].isdigit() for c in counts)
     solve = tmp_path / "solve" / "chw_case"
     assert (solve / "result.txt").read_text().split() == words
     assert "(declare-const rule_poly_cont_space Bool)" in (solve / "problem.smt2").read_text()
@@ -185,3 +188,84 @@ def test_finger_just_past_the_row_fails(tmp_path, row, finger_um, fits):
     else:
         assert r.returncode == 1
         assert "over the " + ("1120" if row == "pmos" else "850") + " nm that its row holds" in r.stderr
+
+
+# ---- the lower bound at the pitch the fingers allow (chase-wire architecture, Section 4.2) ----
+# A NAND2 of one-finger devices; the widths of its NMOS decide whether a narrow finger must be contacted.
+def nand2(tmp_path, n_top, n_bottom, ng_bottom=1):
+    cdl = tmp_path / "nand2.cdl"
+    cdl.write_text(".SUBCKT chw_case A B Y VDD VSS\n*.PININFO A:I B:I Y:O VDD:B VSS:B\n"
+                   "MP0 Y A VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1\n"
+                   "MP1 Y B VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1\n"
+                   f"MN0 Y A n1 VSS sg13_lv_nmos w={n_top}u l=0.13u ng=1\n"
+                   f"MN1 n1 B VSS VSS sg13_lv_nmos w={n_bottom}u l=0.13u ng={ng_bottom}\n.ENDS\n")
+    return cdl
+
+
+def bound_of(tmp_path, cdl):
+    r = run(tmp_path, "chw_case", cdl)
+    assert r.returncode == 0, r.stderr
+    words = r.stdout.split()
+    return int(words[words.index("lower_bound") + 1]), int(words[words.index("bound_pitch_nm") + 1])
+
+
+@pytest.mark.parametrize("n_top, n_bottom, pitch", [
+    ("0.42", "0.42", 510),    # no narrow finger
+    ("0.30", "0.30", 510),    # fingers as wide as a contact needs
+    ("0.42", "0.295", 570),   # just narrower, on the supply
+    ("0.295", "0.42", 570),   # just narrower, on the pin Y
+    ("0.15", "0.42", 570),
+])
+def test_a_narrow_finger_on_a_supply_or_pin_raises_the_bound(tmp_path, n_top, n_bottom, pitch):
+    assert bound_of(tmp_path, nand2(tmp_path, n_top, n_bottom))[1] == pitch
+
+
+def test_a_folded_narrow_device_raises_the_bound(tmp_path):
+    # two fingers of 0.20 um: the outer terminal sits on two columns, each contacted
+    assert bound_of(tmp_path, nand2(tmp_path, "0.42", "0.40", ng_bottom=2))[1] == 570
+
+
+def test_the_widened_pitch_raises_the_bound_in_sites(tmp_path):
+    # an inverter of five fingers a row: five columns and two 0.26 um margins make 0.52 + 5 x 0.51 = 3.07 um,
+    # 7 sites, with 0.30 um NMOS fingers, and 0.52 + 5 x 0.57 = 3.37 um, 8 sites, with 0.20 um ones
+    def inverter(n_width):
+        cdl = tmp_path / f"inv_{n_width}.cdl"
+        cdl.write_text(".SUBCKT chw_case A Y VDD VSS\n*.PININFO A:I Y:O VDD:B VSS:B\n"
+                       "MP0 Y A VDD VDD sg13_lv_pmos w=3.00u l=0.13u ng=5\n"
+                       f"MN0 Y A VSS VSS sg13_lv_nmos w={n_width}u l=0.13u ng=5\n.ENDS\n")
+        return cdl
+    assert bound_of(tmp_path / "plain", inverter("1.50")) == (7, 510)
+    assert bound_of(tmp_path / "narrow", inverter("1.00")) == (8, 570)
+
+
+# ---- a tie-break given one count less than it needs ----
+def stage_costs(checks):
+    """Cumulative rlimit at the end of each stage, from a solve's checks.smt2."""
+    total, ends = 0, {}
+    for line in checks.splitlines():
+        if "; " not in line or "rlimit " not in line:
+            continue
+        stage = line.split("; ")[1].split()[0]
+        total += int(line.split("rlimit ")[1])
+        ends[stage] = total
+    return ends
+
+
+@pytest.mark.parametrize("stage", ["ends", "metal2", "trunks"])
+def test_a_tie_break_one_count_short_fails_and_writes_nothing(tmp_path, stage):
+    full = run(tmp_path / "full", "inv_chain3", CASES / "inv_chain3.cdl")
+    assert full.returncode == 0, full.stderr
+    ends = stage_costs((tmp_path / "full" / "solve" / "inv_chain3" / "checks.smt2").read_text())
+    assert stage in ends, ends
+    limits = limits_file(tmp_path, f"inv_chain3 {ends[stage] - 1} 8")
+    r = run(tmp_path / "short", "inv_chain3", CASES / "inv_chain3.cdl", limits=limits)
+    assert r.returncode == 1
+    assert f"inv_chain3: {stage}: unknown" in r.stderr, r.stderr
+    words = result_of(tmp_path / "short", "inv_chain3")
+    assert words[:3] == ["inv_chain3", "status", "unknown"] and words[words.index("stage") + 1] == stage
+    assert not (tmp_path / "short" / "gds" / "inv_chain3.gds").exists()
+    assert not (tmp_path / "short" / "lef" / "inv_chain3.lef").exists()
+    # with the count it needs, it passes
+    limits = limits_file(tmp_path, f"inv_chain3 {ends[stage]} 8")
+    r = run(tmp_path / "enough", "inv_chain3", CASES / "inv_chain3.cdl", limits=limits)
+    assert f"inv_chain3: {stage}: unknown" not in r.stderr

@@ -18,8 +18,10 @@ HEADER = ROOT / "gen" / "include" / "sg13g2_template.hpp"
 with open(ROOT / "signoff" / "cases.toml", "rb") as f:
     NAMES = tomllib.load(f)["library"]["cells"]
 
-# a cell of stage groups is cross-checked group by group
-PARENT = {group: cell for cell in NAMES for group in groups_of(cell)}
+# a cell of stage groups is cross-checked group by group; a group that shares a boundary column is solved
+# with that side's rules, which a plain solve of the group alone does not have, so its unshared solve is read
+PARENT = {group: cell for cell in reversed(NAMES) for group in groups_of(cell)
+          if "*.SHARE" not in case_cdl(cell).read_text()}
 PLAIN  = [name for cell in NAMES for name in (groups_of(cell) or [cell])]
 
 # cases with no layout, listed in signoff/pending as misses of their drawn checks

@@ -236,3 +236,45 @@ def test_writer_fails_without_a_source_record(tmp_path):
     r = from_model(tmp_path / "solve" / "inv2_pins", tmp_path / "written")
     assert r.returncode == 1
     assert "cannot open source.txt" in r.stderr
+
+
+# ---- a boundary column shared by two neighbouring groups (*.SHARE) ----
+def test_a_shared_boundary_is_written_again_from_its_saved_models(tmp_path):
+    solved = tmp_path / "solved"
+    r = lay_out(solved, "order3_shared")
+    assert r.returncode == 0, r.stderr
+    line = result_line(r, "order3_shared")
+    assert field(line, "shared") == "1"
+    assert order_of(line) == ["order3_head", "order3_mid:mirrored", "order3_tail"]
+    source = (solved / "solve" / "order3_shared" / "order3_mid" / "source.txt").read_text()
+    assert "left " in source and "mirrored yes" in source
+    assert "right shared" in (solved / "solve" / "order3_shared" / "order3_head" / "source.txt").read_text()
+    out = from_model(solved / "solve" / "order3_shared", tmp_path / "again")
+    assert out.returncode == 0, out.stderr
+    assert same_views(solved, tmp_path / "again", "order3_shared")
+
+
+def test_a_garbled_shared_side_in_a_saved_source_fails(tmp_path):
+    solved = tmp_path / "solved"
+    assert lay_out(solved, "order3_shared").returncode == 0
+    source = solved / "solve" / "order3_shared" / "order3_mid" / "source.txt"
+    lines = [("left 740 1120 x 3360" if line.startswith("left ") else line) for line in source.read_text().splitlines()]
+    source.write_text("\n".join(lines) + "\n")
+    r = from_model(solved / "solve" / "order3_shared", tmp_path / "again")
+    assert r.returncode == 1
+    assert "garbled left side in source.txt" in r.stderr
+
+
+@pytest.mark.parametrize("share, message", [
+    ("*.SHARE order3_head/order3_tail", "*.SHARE names order3_head/order3_tail, which the order does not put side by side"),
+    ("*.SHARE order3_head", "garbled *.SHARE entry 'order3_head'"),
+    ("*.SHARE order3_head/", "garbled *.SHARE entry 'order3_head/'"),
+    ("*.SHARE", "*.SHARE names no pair"),
+])
+def test_a_share_of_groups_that_are_not_neighbours_or_garbled_fails(tmp_path, share, message):
+    cdl = variant(tmp_path, "order3", lambda t: t.replace("*.GROUPS order3_head order3_mid order3_tail",
+                                                          "*.GROUPS order3_head order3_mid order3_tail\n" + share))
+    r = lay_out(tmp_path, "order3", cdl=cdl)
+    assert r.returncode == 1
+    assert message in r.stderr, r.stderr
+    assert not (tmp_path / "gds" / "order3.gds").exists()

@@ -61,7 +61,7 @@ def sides_reached(cell, net, y):
 
 
 def test_the_groups_are_there():
-    assert {"str1_chain_b", "str1_rise", "str1_keeper", "str1_late", "str1_fall", "str1_chain_c",
+    assert {"str1_chain_b", "str1_rise", "str1_keeper_late", "str1_fall", "str1_chain_c",
             "str2_chain_b", "str2_rise", "str2_keeper", "str2_late", "str2_fall", "str2_chain_c"} <= set(GROUPS)
 
 

@@ -13,7 +13,7 @@ module chw_buf_8 (X, A);
 	// Timing
 
 	specify
-		(A +=> X) = (0.148899, 0.145957);
+		(A +=> X) = (0.149271, 0.146397);
 	endspecify
 
 endmodule

@@ -200,10 +200,10 @@ group_order order_problem::read(const std::map<std::string, bool>& values) const
 // ============================================================================
 // the joined cell
 // ============================================================================
-cell_layout assemble(const netlist& cell, const std::vector<group_part>& parts, const group_order& order) {
+cell_layout assemble(const netlist& cell, const std::vector<placed_group>& parts, int width) {
   cell_layout c;
-  c.cell = cell.cell;
-  for (const auto& part : parts) c.width += part.s.p.sites * site_width;
+  c.cell  = cell.cell;
+  c.width = width;
   int h = row_height, half_rail = rail_width / 2, gap = metal1_side_gap();
   draw_row_template(c, c.width);
 
@@ -212,16 +212,11 @@ cell_layout assemble(const netlist& cell, const std::vector<group_part>& parts, 
   metal["VDD"].push_back({0, h - half_rail, c.width, h + half_rail});
   std::map<std::string, std::pair<double, double>> antenna;   // gate and diffusion area of each pin
 
-  int x = 0;
-  for (size_t k = 0; k < order.order.size(); ++k) {
-    int g = order.order[k];
-    bool flip = order.flip[g];
-    const group_part& part = parts[g];
-    int w = part.s.p.sites * site_width;
+  for (const auto& part : parts) {
+    int x = part.x;
+    int w = part.s.p.width;
     cell_layout piece = draw(part.n, part.s.p, part.s.v, part.s.r, false);
-    auto place = [&](const rect& b) {
-      return flip ? rect{x + w - b.x1, b.y0, x + w - b.x0, b.y1} : rect{x + b.x0, b.y0, x + b.x1, b.y1};
-    };
+    auto place = [&](const rect& b) { return rect{x + b.x0, b.y0, x + b.x1, b.y1}; };
 
     // pass trunks run on to the group's side, to meet the neighbour's
     for (const auto& t : part.s.r.trunks) {
@@ -235,6 +230,15 @@ cell_layout assemble(const netlist& cell, const std::vector<group_part>& parts, 
       }
     }
 
+    // Activ past a shared column stops at Gat.d from the neighbour's first gate; the neighbour's own Activ
+    // covers the column where both rows' fingers meet
+    int left_column = part.s.p.x0, right_column = part.s.p.x0 + part.s.p.columns * part.s.p.pitch;
+    for (auto& b : piece.layers[key(activ)]) {
+      int r = b.y0 >= nwell_bottom;
+      if (part.clip_left[r] >= 0) b.x0 = std::max(b.x0, left_column - part.clip_left[r]);
+      if (part.clip_right[r] >= 0) b.x1 = std::min(b.x1, right_column + part.clip_right[r]);
+    }
+
     for (const auto& [layer, boxes] : piece.layers) {
       if (layer == key(metal1) || layer == key(metal1_pin)) continue;
       for (const auto& b : boxes) c.layers[layer].push_back(place(b));
@@ -246,7 +250,6 @@ cell_layout assemble(const netlist& cell, const std::vector<group_part>& parts, 
       antenna[pin.name].first += pin.gate_area_um2;
       antenna[pin.name].second += pin.diff_area_um2;
     }
-    x += w;
   }
 
   for (const auto& [net, boxes] : metal)

@@ -13,9 +13,14 @@
 
 namespace chw {
 
-struct group_part {
+// a stage group in the joined cell
+struct placed_group {
   netlist     n;
   solved_cell s;
+  int         x = 0;                            // left side in the cell, nm
+  bool        shared_left = false;              // shares its left column with the group before it
+  int         clip_left[2]  = {-1, -1};   // per row, Activ limit past a shared column, nm from it; -1 for none
+  int         clip_right[2] = {-1, -1};
 };
 
 struct group_order {
@@ -44,6 +49,8 @@ class order_problem {
   std::unique_ptr<impl> m_;
 };
 
-cell_layout assemble(const netlist& cell, const std::vector<group_part>& parts, const group_order& order);
+// groups left to right, each in the cell's orientation, in a cell of the given width; neighbours overlap on
+// their shared columns
+cell_layout assemble(const netlist& cell, const std::vector<placed_group>& parts, int width);
 
 }  // namespace chw

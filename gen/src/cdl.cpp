@@ -155,6 +155,17 @@ netlist read_cdl(const std::string& path, const std::string& cell) {
       continue;
     }
     // stage groups: *.GROUPS NAME ..., each in groups/NAME.cdl beside this file
+    // neighbouring stage groups that share their boundary column: *.SHARE LEFT/RIGHT ...
+    if (head == "*.SHARE") {
+      if (words.size() < 2) throw stage_error(cell + ": read: *.SHARE names no pair at " + where);
+      for (size_t i = 1; i < words.size(); ++i) {
+        auto slash = words[i].find('/');
+        if (slash == std::string::npos || slash == 0 || slash + 1 == words[i].size())
+          throw stage_error(cell + ": read: garbled *.SHARE entry '" + words[i] + "' at " + where);
+        n.shared.push_back({words[i].substr(0, slash), words[i].substr(slash + 1)});
+      }
+      continue;
+    }
     if (head == "*.GROUPS") {
       if (words.size() < 2) throw stage_error(cell + ": read: *.GROUPS names no group at " + where);
       n.groups.insert(n.groups.end(), words.begin() + 1, words.end());

@@ -59,6 +59,7 @@ options parse(int argc, char** argv) {
     else if (a == "--solve") o.solve_dir = value;
     else if (a == "--mode") o.mode = value;
     else if (a == "--from-model") o.from_model = value;
+
     else throw std::invalid_argument("unknown option " + a);
   }
   if (!o.from_model.empty()) {
@@ -105,12 +106,15 @@ std::string joined_words(const std::vector<std::string>& words) {
 // the core again on every column the cell could hold, so that the rules that exclude them show;
 // it may spend a quarter of the cell's limit, or what the width search spent if that is more, and a spent
 // limit leaves the core of the width search
-bool telling_core(const netlist& n, budget& b, int greatest, const std::string& out_dir,
+bool telling_core(const netlist& n, budget& b, int greatest, const problem_options& sides, const std::string& out_dir,
                   std::vector<std::string>& core, double& seconds, int& checks) {
   budget share;
   share.limit = std::min(b.limit - b.used, std::max(b.used, b.limit / 4));
   if (share.limit == 0) return false;
-  cell_problem wide(n, {greatest, greatest, true, true});
+  problem_options every = sides;
+  every.least_sites = every.greatest_sites = greatest;
+  every.symmetry = every.every_column = true;
+  cell_problem wide(n, every);
   fs::create_directories(out_dir + "/core");
   std::ofstream(out_dir + "/core/problem.smt2") << "(set-logic QF_FD)\n" << wide.text();
   checker diagnosis(n.cell, share, out_dir + "/core", wide.rules(), wide.constants());
@@ -129,15 +133,24 @@ bool telling_core(const netlist& n, budget& b, int greatest, const std::string& 
 }
 
 // ---- saved solves ----
-// source.txt names what a saved model was solved from, so that the writer can start from it
+// source.txt names what a saved model was solved from, so that the writer can start from it; a stage group
+// also records its shared sides
 struct source {
   std::string cell, cdl;
   int         least = 0, greatest = 0;
+  shared_side left, right;
+  bool        mirrored = false;
+  int         phase = 0;
 };
 
 void write_source(const std::string& dir, const source& s) {
-  std::ofstream(dir + "/source.txt") << "cell " << s.cell << "\ncdl " << s.cdl << "\nleast " << s.least
-                                     << "\ngreatest " << s.greatest << "\n";
+  std::ofstream out(dir + "/source.txt");
+  out << "cell " << s.cell << "\ncdl " << s.cdl << "\nleast " << s.least << "\ngreatest " << s.greatest << "\n";
+  if (s.left.shared)
+    out << "left " << s.left.width[0] << " " << s.left.width[1] << " " << s.left.poly[0] << " " << s.left.poly[1] << "\n";
+  if (s.phase) out << "phase " << s.phase << "\n";
+  if (s.right.shared) out << "right shared\n";
+  if (s.mirrored) out << "mirrored yes\n";
 }
 
 source read_source(const std::string& dir) {
@@ -152,12 +165,40 @@ source read_source(const std::string& dir) {
     else if (key == "cdl") in >> s.cdl;
     else if (key == "least") in >> s.least;
     else if (key == "greatest") in >> s.greatest;
-    else throw stage_error(dir + ": read: unknown key " + key + " in source.txt");
+    else if (key == "left") {
+      if (!(in >> s.left.width[0] >> s.left.width[1] >> s.left.poly[0] >> s.left.poly[1]))
+        throw stage_error(dir + ": read: garbled left side in source.txt");
+      s.left.shared = true;
+    } else if (key == "phase") {
+      if (!(in >> s.phase) || s.phase < 0) throw stage_error(dir + ": read: garbled phase in source.txt");
+    } else if (key == "right") {
+      std::string word;
+      in >> word;
+      if (word != "shared") throw stage_error(dir + ": read: garbled right side in source.txt");
+      s.right.shared = true;
+    } else if (key == "mirrored") {
+      std::string word;
+      in >> word;
+      if (word != "yes") throw stage_error(dir + ": read: garbled mirrored line in source.txt");
+      s.mirrored = true;
+    } else throw stage_error(dir + ": read: unknown key " + key + " in source.txt");
     if (!in) throw stage_error(dir + ": read: garbled source.txt");
   }
   for (const char* k : {"cell", "cdl", "least", "greatest"})
     if (seen[k] != 1) throw stage_error(dir + ": read: source.txt needs one " + std::string(k) + " line");
+  for (const char* k : {"left", "right", "mirrored", "phase"})
+    if (seen[k] > 1) throw stage_error(dir + ": read: source.txt has more than one " + std::string(k) + " line");
   return s;
+}
+
+problem_options options_of(const source& s) {
+  problem_options po;
+  po.least_sites    = s.least;
+  po.greatest_sites = s.greatest;
+  po.left           = s.left;
+  po.right          = s.right;
+  po.metal2_phase   = s.phase;
+  return po;
 }
 
 std::map<std::string, bool> read_model(const std::string& dir, const std::vector<std::string>& constants) {
@@ -204,17 +245,28 @@ struct solve_record {
   unsigned long long          used = 0;
 };
 
-// tie-breaks at the solved width and pitch, in order, each a count of literals to bring down
-std::vector<std::pair<std::string, std::vector<std::string>>> tie_breaks(const cell_problem& problem) {
-  return {{"metal2", problem.metal2_joiners()},
-          {"ends", problem.exposed_ends()},
-          {"trunks", problem.inner_trunk_columns()}};
+// tie-breaks at the solved width and pitch, in order, each a count of literals to bring down; the ones
+// before the placement is held choose among placements, the ones after among routings of that placement
+struct tie_break {
+  std::string              stage;
+  std::vector<std::string> lits;
+  bool                     placement;
+};
+
+std::vector<tie_break> tie_breaks(const cell_problem& problem) {
+  return {{"ends", problem.exposed_ends(), true},
+          {"metal2", problem.metal2_joiners(), false},
+          {"trunks", problem.inner_trunk_columns(), false}};
 }
 
 // the stages a solve goes through, as recorded beside its model
 std::string stage_record(const cell_problem& problem) {
   std::string record = "width pitch";
-  for (const auto& [stage, lits] : tie_breaks(problem)) record += " " + stage;
+  bool held = false;
+  for (const auto& t : tie_breaks(problem)) {
+    if (!t.placement && !held) record += " placement", held = true;
+    record += " " + t.stage;
+  }
   return record + " contacts\n";
 }
 
@@ -242,15 +294,23 @@ bool saved_solve(const std::string& dir, const std::string& text, const std::str
 }
 
 solve_record solve_cell(const netlist& n, const options& o, const std::string& cdl, const std::string& out_dir,
-                        bool reuse) {
+                        bool reuse, const source& sides = {}) {
   budget b;
   int greatest = 0;
   read_limits(o, n.cell, b, greatest);
-  int lower = width_lower_bound(n);
+  problem_options po;
+  po.left         = sides.left;
+  po.right        = sides.right;
+  po.metal2_phase = sides.phase;
+  width_bound bound = width_lower_bound(n, po);
+  int lower = bound.sites;
   int least = o.plain ? 1 : std::min(lower, greatest);
   std::string mode = o.plain ? "plain" : o.mode;
 
-  cell_problem problem(n, {least, greatest, !o.plain});
+  po.least_sites    = least;
+  po.greatest_sites = greatest;
+  po.symmetry       = !o.plain;
+  cell_problem problem(n, po);
   std::string text = "(set-logic QF_FD)\n" + problem.text();
   solve_record saved;
   if (reuse && saved_solve(out_dir, text, stage_record(problem), b.limit, saved)) {
@@ -267,14 +327,19 @@ solve_record solve_cell(const netlist& n, const options& o, const std::string& c
   int extra_checks = 0;
 
   auto result = [&](const std::string& status, const std::string& stage, int sites, int pitch) {
-    char line[320];
+    char line[360];
     std::snprintf(line, sizeof line,
-                  "%s status %s sites %d lower_bound %d pitch_nm %d rlimit %llu of %llu seconds %.2f checks %d mode %s%s%s",
-                  n.cell.c_str(), status.c_str(), sites, lower, pitch, b.used, b.limit, z3.seconds() + extra_seconds,
+                  "%s status %s sites %d lower_bound %d bound_pitch_nm %d pitch_nm %d rlimit %llu of %llu seconds %.2f "
+                  "checks %d mode %s%s%s",
+                  n.cell.c_str(), status.c_str(), sites, lower, bound.pitch, pitch, b.used, b.limit, z3.seconds() + extra_seconds,
                   z3.checks() + extra_checks,
                   mode.c_str(), stage.empty() ? "" : " stage ", stage.c_str());
-    std::ofstream(out_dir + "/result.txt") << line << "\n";
-    return std::string(line);
+    // the rlimit of each stage, width first, so that the tie-breaks can be held against the width search
+    std::string text = line;
+    text += " counts";
+    for (const auto& [name, spent] : z3.stage_counts()) text += " " + name + ":" + std::to_string(spent);
+    std::ofstream(out_dir + "/result.txt") << text << "\n";
+    return text;
   };
   // ---- width: from the lower bound up, one model per width ----
   int sites = 0;
@@ -304,7 +369,7 @@ solve_record solve_cell(const netlist& n, const options& o, const std::string& c
   if (!sites) {
     std::vector<std::string> core = z3.core();
     std::string which = "unsat core";
-    if (!o.plain && telling_core(n, b, greatest, out_dir, core, extra_seconds, extra_checks))
+    if (!o.plain && telling_core(n, b, greatest, po, out_dir, core, extra_seconds, extra_checks))
       which = "unsat core on every column";
     result("unsat", "width", greatest, 0);
     throw stage_error(n.cell + ": width: unsat at the greatest width of " + std::to_string(greatest) +
@@ -334,10 +399,17 @@ solve_record solve_cell(const netlist& n, const options& o, const std::string& c
       if (v == verdict::unsat) break;
     }
 
-    // ---- tie-breaks at the solved width and pitch: fewer Metal2 joiners, then fewer signal nets on
-    // diffusion ends, then shorter trunks of inner nets; each least count is held for the next ----
+    // ---- tie-breaks at the solved width and pitch: fewer signal nets on diffusion ends among the
+    // placements; then, with the placement held, fewer Metal2 joiners and shorter trunks of inner nets among
+    // its routings; each least count is held for the next. Holding the placement keeps the routing
+    // tie-breaks below the width search, whose refutations range over placements as well ----
     z3.forbid(problem.pitches_from(pitch + 1));
-    for (const auto& [stage, lits] : tie_breaks(problem)) {
+    bool held = false;
+    for (const auto& [stage, lits, placement] : tie_breaks(problem)) {
+      if (!placement && !held) {
+        z3.hold(problem.placement_lits(), values);
+        held = true;
+      }
       if (lits.empty()) continue;
       unsigned count = 0;
       for (const auto& l : lits) count += values.at(l);
@@ -369,7 +441,7 @@ solve_record solve_cell(const netlist& n, const options& o, const std::string& c
   } catch (const stage_error& e) {
     std::string what = e.what(), stage = "contacts";
     std::vector<std::string> earlier = {"pitch"};
-    for (const auto& [name, lits] : tie_breaks(problem)) earlier.push_back(name);
+    for (const auto& t : tie_breaks(problem)) earlier.push_back(t.stage);
     for (const auto& s : earlier)
       if (what.find(": " + s + ":") != std::string::npos) stage = s;
     result("unknown", stage, sites, pitch);
@@ -377,7 +449,12 @@ solve_record solve_cell(const netlist& n, const options& o, const std::string& c
   }
 
   write_model(out_dir, values);
-  write_source(out_dir, {n.cell, cdl, least, greatest});
+  source done_source = sides;
+  done_source.cell     = n.cell;
+  done_source.cdl      = cdl;
+  done_source.least    = least;
+  done_source.greatest = greatest;
+  write_source(out_dir, done_source);
   std::ofstream(out_dir + "/stages.txt") << stage_record(problem);
   solve_record done;
   done.values = values;
@@ -387,21 +464,71 @@ solve_record solve_cell(const netlist& n, const options& o, const std::string& c
   return done;
 }
 
-// ---- stage groups: each solved alone, then their order and flips ----
+// ---- stage groups: their order and flips, then each group solved left to right ----
 std::string group_cdl(const std::string& cell_cdl, const std::string& group) {
   return (fs::path(cell_cdl).parent_path() / "groups" / (group + ".cdl")).string();
 }
-
-struct joined_cell {
-  std::vector<group_part> parts;
-  group_order             order;
-};
 
 std::vector<netlist> read_groups(const netlist& cell, const std::string& cdl) {
   std::vector<netlist> groups;
   for (const auto& g : cell.groups) groups.push_back(read_cdl(group_cdl(cdl, g), g));
   check_partition(cell, groups);
   return groups;
+}
+
+// a group that the order mirrors is solved in the cell's orientation, with its pass sides swapped
+netlist oriented(const netlist& g, bool mirrored) {
+  netlist out = g;
+  if (mirrored)
+    for (auto& p : out.ports) p.side = p.side == 'L' ? 'R' : p.side == 'R' ? 'L' : p.side;
+  return out;
+}
+
+// what the right group must know of its left neighbour's shared column: the finger beside it in each row,
+// and the poly of the last gate column
+void neighbour_column(const solved_cell& s, shared_side& side) {
+  int last = s.p.columns - 1;
+  for (int r = 0; r < 2; ++r)
+    side.width[r] = s.v.diff[r][s.p.columns].used && !s.v.gate[r][last].net.empty() ? s.v.gate[r][last].finger : 0;
+  auto spans = column_poly(s.v, s.r, last);
+  side.poly[0] = side.poly[1] = 0;
+  for (size_t i = 0; i < spans.size(); ++i) {
+    side.poly[0] = i == 0 ? spans[i].first : std::min(side.poly[0], spans[i].first);
+    side.poly[1] = i == 0 ? spans[i].second : std::max(side.poly[1], spans[i].second);
+  }
+}
+
+// the origin of a group in the cell: the side of its left neighbour, or the column it shares with it
+int group_origin(const std::vector<placed_group>& parts, size_t k, bool shared_left) {
+  if (k == 0) return 0;
+  const auto& prev = parts[k - 1];
+  if (!shared_left) return prev.x + prev.s.p.width;
+  return prev.x + prev.s.p.x0 + prev.s.p.columns * prev.s.p.pitch;
+}
+
+// the x, in a group's frame, of the cell's Metal2 tracks
+int metal2_phase(int origin) { return (site_width_nm() - origin % site_width_nm()) % site_width_nm(); }
+
+// the groups' origins, the Activ limit past each shared column (the neighbour's gate less Gat.d), and the
+// width of the cell
+int place_groups(std::vector<placed_group>& parts) {
+  int right = 0;
+  for (size_t k = 0; k < parts.size(); ++k) {
+    auto& part = parts[k];
+    part.x = group_origin(parts, k, part.shared_left);
+    if (k > 0 && part.shared_left) {
+      const auto& prev = parts[k - 1];
+      // where both groups have diffusion at the column, each one's Activ stops short of the other's first gate
+      for (int r = 0; r < 2; ++r)
+        if (prev.s.v.diff[r][prev.s.p.columns].used && part.s.v.diff[r][0].used) {
+          part.clip_left[r]          = activ_past_shared(prev.s.p.pitch);
+          parts[k - 1].clip_right[r] = activ_past_shared(part.s.p.pitch);
+        }
+    }
+    right = std::max(right, part.x + part.s.p.width);
+  }
+  // one rounding to sites for the whole cell
+  return (right + site_width_nm() - 1) / site_width_nm() * site_width_nm();
 }
 
 int run_groups(const options& o, const netlist& cell) {
@@ -411,17 +538,7 @@ int run_groups(const options& o, const netlist& cell) {
   fs::remove_all(out_dir + "/order");
   std::vector<netlist> groups = read_groups(cell, o.cdl);
 
-  joined_cell joined;
-  unsigned long long group_used = 0;
-  for (const auto& g : groups) {
-    solve_record r = solve_cell(g, o, group_cdl(o.cdl, g.cell), out_dir + "/" + g.cell, true);
-    source s = read_source(out_dir + "/" + g.cell);
-    cell_problem problem(g, {s.least, s.greatest, true});
-    joined.parts.push_back({g, problem.read(r.values)});
-    group_used += r.used;
-  }
-
-  // ---- order and flips, then the fewest flips ----
+  // ---- order and flips, then the fewest flips; they need the pass tracks only ----
   budget b;
   int greatest = 0;
   read_limits(o, cell.cell, b, greatest);
@@ -431,15 +548,16 @@ int run_groups(const options& o, const netlist& cell) {
   std::ofstream(order_dir + "/problem.smt2") << "(set-logic QF_FD)\n" << problem.text();
   checker z3(cell.cell, b, order_dir, problem.rules(), problem.constants());
   z3.load(problem.text());
-  int sites = 0;
-  for (const auto& part : joined.parts) sites += part.s.p.sites;
+  int sites = 0, shared = 0;
+  unsigned long long group_used = 0;
   // the order is printed left to right, a mirrored group marked :mirrored
   auto result = [&](const std::string& status, const std::string& stage, const group_order* order = nullptr) {
     char line[320];
     std::snprintf(line, sizeof line,
-                  "%s status %s sites %d groups %zu group_rlimit %llu order_rlimit %llu of %llu seconds %.2f checks %d",
-                  cell.cell.c_str(), status.c_str(), sites, groups.size(), group_used, b.used, b.limit, z3.seconds(),
-                  z3.checks());
+                  "%s status %s sites %d groups %zu shared %d group_rlimit %llu order_rlimit %llu of %llu seconds %.2f "
+                  "checks %d",
+                  cell.cell.c_str(), status.c_str(), sites, groups.size(), shared, group_used, b.used, b.limit,
+                  z3.seconds(), z3.checks());
     std::string text = line;
     if (order) {
       text += " order";
@@ -450,11 +568,6 @@ int run_groups(const options& o, const netlist& cell) {
     std::ofstream(out_dir + "/result.txt") << text << "\n";
     return text;
   };
-  if (sites > greatest) {
-    result("unsat", "order");
-    throw stage_error(cell.cell + ": order: the groups need " + std::to_string(sites) + " sites, over the greatest width of " +
-                      std::to_string(greatest));
-  }
   std::map<std::string, bool> values;
   try {
     if (z3.check("order", {}) == verdict::unsat) {
@@ -478,10 +591,59 @@ int run_groups(const options& o, const netlist& cell) {
     throw;
   }
   write_model(order_dir, values);
-  joined.order = problem.read(values);
-  write_source(out_dir, {cell.cell, o.cdl, sites, greatest});
-  write_views(assemble(cell, joined.parts, joined.order), o);
-  std::cout << result("sat", "", &joined.order) << "\n";
+  group_order order = problem.read(values);
+
+  // ---- the boundaries that *.SHARE names, each between neighbours of the solved order ----
+  std::vector<bool> share(order.order.size(), false);   // boundary after position k
+  for (const auto& [a, c] : cell.shared) {
+    bool found = false;
+    for (size_t k = 0; k + 1 < order.order.size(); ++k) {
+      const std::string& left = groups[order.order[k]].cell;
+      const std::string& right = groups[order.order[k + 1]].cell;
+      if ((left == a && right == c) || (left == c && right == a)) share[k] = found = true;
+    }
+    if (!found) {
+      result("unsat", "order");
+      throw stage_error(cell.cell + ": order: *.SHARE names " + a + "/" + c + ", which the order does not put side by side");
+    }
+  }
+
+  // ---- each group in the cell's orientation, left to right ----
+  std::vector<placed_group> parts;
+  for (size_t k = 0; k < order.order.size(); ++k) {
+    int gi = order.order[k];
+    netlist g = oriented(groups[gi], order.flip[gi]);
+    source sides;
+    sides.mirrored = order.flip[gi];
+    if (k > 0 && share[k - 1]) {
+      sides.left.shared = true;
+      neighbour_column(parts.back().s, sides.left);
+      ++shared;
+    }
+    sides.phase = metal2_phase(group_origin(parts, k, sides.left.shared));
+    sides.right.shared = share[k];
+    std::string group_dir = out_dir + "/" + g.cell;
+    solve_record r = solve_cell(g, o, group_cdl(o.cdl, g.cell), group_dir, true, sides);
+    cell_problem solved(g, options_of(read_source(group_dir)));
+    parts.push_back({g, solved.read(r.values)});
+    parts.back().shared_left = sides.left.shared;
+    group_used += r.used;
+  }
+  int width = place_groups(parts);
+  sites = width / site_width_nm();
+  if (sites > greatest) {
+    result("unsat", "order");
+    throw stage_error(cell.cell + ": order: the groups need " + std::to_string(sites) + " sites, over the greatest width of " +
+                      std::to_string(greatest));
+  }
+  source cell_source;
+  cell_source.cell     = cell.cell;
+  cell_source.cdl      = o.cdl;
+  cell_source.least    = sites;
+  cell_source.greatest = greatest;
+  write_source(out_dir, cell_source);
+  write_views(assemble(cell, parts, width), o);
+  std::cout << result("sat", "", &order) << "\n";
   return 0;
 }
 
@@ -492,23 +654,28 @@ int from_model(const options& o) {
   source s = read_source(dir);
   netlist n = read_cdl(s.cdl, s.cell);
   if (n.groups.empty()) {
-    cell_problem problem(n, {s.least, s.greatest, true});
+    cell_problem problem(n, options_of(s));
     solved_cell cell = problem.read(read_model(dir, problem.constants()));
     write_views(draw(n, cell.p, cell.v, cell.r), o);
     return 0;
   }
   std::vector<netlist> groups = read_groups(n, s.cdl);
-  joined_cell joined;
-  for (const auto& g : groups) {
+  order_problem order_model(n.cell, groups);
+  group_order order = order_model.read(read_model(dir + "/order", order_model.constants()));
+  std::vector<placed_group> parts;
+  for (int gi : order.order) {
+    netlist g = oriented(groups[gi], order.flip[gi]);
     std::string group_dir = dir + "/" + g.cell;
     source gs = read_source(group_dir);
     if (gs.cell != g.cell) throw stage_error(group_dir + ": read: source.txt names " + gs.cell + ", not " + g.cell);
-    cell_problem problem(g, {gs.least, gs.greatest, true});
-    joined.parts.push_back({g, problem.read(read_model(group_dir, problem.constants()))});
+    if (gs.mirrored != order.flip[gi])
+      throw stage_error(group_dir + ": read: source.txt and the saved order differ on the mirror of " + g.cell);
+    cell_problem problem(g, options_of(gs));
+    parts.push_back({g, problem.read(read_model(group_dir, problem.constants()))});
+    parts.back().shared_left = gs.left.shared;
   }
-  order_problem order(n.cell, groups);
-  joined.order = order.read(read_model(dir + "/order", order.constants()));
-  write_views(assemble(n, joined.parts, joined.order), o);
+  int width = place_groups(parts);
+  write_views(assemble(n, parts, width), o);
   return 0;
 }
 
@@ -523,7 +690,7 @@ int run(const options& o) {
   if (o.plain) return 0;
   std::string out_dir = o.solve_dir + "/" + o.cell;
   source s = read_source(out_dir);
-  cell_problem problem(n, {s.least, s.greatest, true});
+  cell_problem problem(n, options_of(s));
   solved_cell cell = problem.read(r.values);
   write_views(draw(n, cell.p, cell.v, cell.r), o);
   return 0;

@@ -41,6 +41,7 @@ struct netlist {
   std::vector<device>      devices;
   std::vector<std::string> nets;   // every net, ports first
   std::vector<std::string> groups; // stage groups from *.GROUPS, each solved as a cell of its own
+  std::vector<std::pair<std::string, std::string>> shared;   // neighbouring groups from *.SHARE that share a column
 
   int  net_id(const std::string& name) const;
   bool is_supply(const std::string& name) const { return name == "VDD" || name == "VSS"; }
@@ -51,6 +52,7 @@ struct netlist {
 // ---- placement ----
 struct placement {
   int              sites       = 0;
+  int              width       = 0;   // nm: the sites, or a stage group's columns and margins
   int              pitch       = 0;   // contacted pitch, nm
   int              cont_space  = 0;   // contact edge to gate edge, nm
   int              x0          = 0;   // left margin: centre of diffusion column 0, nm

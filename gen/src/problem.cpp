@@ -86,6 +86,13 @@ int edge_margin() {
   return least;
 }
 
+// Metal2 centre to a shared column, so that the two groups' Metal2 keep M2.b
+constexpr int shared_metal2 = up(std::max(m2_a, v1_a + 2 * m2_c) / 2 + (m2_b + 1) / 2);
+
+// the least margins a cell's options allow on its two sides
+int left_margin(const problem_options& o) { return o.left.shared ? 0 : edge_margin(); }
+int right_margin(const problem_options& o) { return o.right.shared ? cnt_c + cnt_a / 2 : edge_margin(); }
+
 std::string neg(const std::string& l) {
   if (l == "true") return "false";
   if (l == "false") return "true";
@@ -253,10 +260,54 @@ int widest_finger(row_kind row) {
   return std::min({nwell_bottom - nw_d, psd_pmos_bottom - psd_d, psd_pmos_bottom - psd_j}) - nmos_active_bottom;
 }
 
-int width_lower_bound(const netlist& n) {
-  int cols = std::max(row_columns(n, row_kind::nmos), row_columns(n, row_kind::pmos));
-  int width = 2 * edge_margin() + cols * least_pitch();
-  return (width + site_width - 1) / site_width;
+// A finger narrower than a contact needs the widened-Activ pitch wherever one of its diffusion terminals is
+// contacted. Every layout contacts a terminal on a supply, a pin or a pass net, on a net that reaches a gate,
+// and on a net that cannot sit on one diffusion column: the outer terminal of a folded device, a net in both
+// rows, on three device terminals or on a folded device. A net on two one-finger terminals of one row can share
+// one column between them and go uncontacted (a series node), so it does not raise the pitch.
+bool narrow_contact_forced(const netlist& n) {
+  std::map<std::string, int> gates, terminals, folded;
+  std::map<std::string, std::set<int>> rows;
+  for (const auto& d : n.devices) {
+    ++gates[d.gate];
+    for (const std::string* t : {&d.drain, &d.source}) {
+      ++terminals[*t];
+      if (d.ng > 1) ++folded[*t];
+      rows[*t].insert(d.row == row_kind::pmos);
+      if (d.drain == d.source) break;
+    }
+  }
+  auto contacted = [&](const std::string& t) {
+    const port* p = n.find_port(t);
+    return n.is_supply(t) || n.is_pin(t) || (p && p->pass) || gates[t] > 0 || rows[t].size() > 1 ||
+           terminals[t] > 2 || folded[t] > 0;
+  };
+  for (const auto& d : n.devices) {
+    if (d.finger >= contact_finger) continue;
+    if (d.ng > 1 || contacted(d.drain) || contacted(d.source)) return true;
+  }
+  return false;
+}
+
+int bound_pitch(const netlist& n) {
+  int plain = least_pitch();
+  if (!narrow_contact_forced(n)) return plain;
+  for (int p : candidate_pitches(true))
+    if (p >= std::max(plain, dogbone_pitch)) return p;
+  throw stage_error(n.cell + ": model: no candidate pitch meets the widened-Activ pitch");
+}
+
+int shared_margin() { return cnt_c + cnt_a / 2; }
+int activ_past_shared(int neighbour_pitch) { return neighbour_pitch / 2 - gat_a / 2 - gat_d; }
+int edge_margin_nm() { return edge_margin(); }
+int site_width_nm() { return site_width; }
+int grid_nm() { return grid; }
+
+width_bound width_lower_bound(const netlist& n, const problem_options& o) {
+  int cols  = std::max(row_columns(n, row_kind::nmos), row_columns(n, row_kind::pmos));
+  int pitch = bound_pitch(n);
+  int width = left_margin(o) + right_margin(o) + cols * pitch;
+  return {(width + site_width - 1) / site_width, pitch};
 }
 
 // ============================================================================
@@ -364,6 +415,7 @@ struct cell_problem::impl {
   void metal2_joiners();
   void pin_access();
   void metal1_area();
+  void shared_sides();
   void symmetry();
 };
 
@@ -395,7 +447,7 @@ void cell_problem::impl::geometry() {
   int most = 0;
   for (const auto& d : n.devices) most += d.ng + 1;
   C = o.every_column ? std::min(most, greatest / pitches.front())
-                     : std::min(most, std::max(0, (greatest - 2 * edge_margin()) / least));
+                     : std::min(most, std::max(0, (greatest - left_margin(o) - right_margin(o)) / least));
 
   int widest[2] = {0, 0};
   for (const auto& d : n.devices) widest[d.row == row_kind::pmos] = std::max(widest[d.row == row_kind::pmos], d.finger);
@@ -428,14 +480,30 @@ void cell_problem::impl::widths() {
   for (const auto& r : pitch_rules)
     for (size_t i = 0; i < pitches.size(); ++i)
       if (pitches[i] < r.least) b.clause(r.name, {neg(pitch_lit[i])});
+  // a narrow finger that every layout contacts holds the whole cell at the widened-Activ pitch; the contact
+  // rules imply it, and saying it at once spares the search the pitches below
+  int forced = bound_pitch(n);
+  for (size_t i = 0; i < pitches.size() && forced > least; ++i)
+    if (pitches[i] < forced) b.clause("dogbone", {neg(pitch_lit[i])});
 
   int widest_margin = edge_margin() + site_width - grid;
   xl = make_ladder(b, "xl", range(0, widest_margin, grid), true);
   ncol = make_ladder(b, "ncol", range(1, std::max(1, C)), true);
   for (int c = 0; c < C; ++c) used_column.push_back(ncol.at_least(c + 1));
 
-  for (const auto& r : edge_rules) {
-    b.clause(r.name, {xl.at_least(r.least)});
+  // an outer side keeps the edge rules; a shared side holds its column at the margin it is given (left) or
+  // at least the shared margin from the side (right)
+  std::vector<pitch_rule> left_rules = edge_rules, right_rules = edge_rules;
+  if (o.left.shared) {
+    left_rules.clear();
+    b.clause("shared_side", {xl.at_most(0)});
+  }
+  if (o.right.shared) right_rules.assign(1, pitch_rule{"shared_side", shared_margin()});
+  // each rule's left clause, then its right clauses, in the order of the rules
+  for (size_t k = 0; k < std::max(left_rules.size(), right_rules.size()); ++k) {
+    if (k < left_rules.size()) b.clause(left_rules[k].name, {xl.at_least(left_rules[k].least)});
+    if (k >= right_rules.size()) continue;
+    const auto& r = right_rules[k];
     for (size_t i = 0; i < pitches.size(); ++i)
       if (admitted(i))
         for (int cols = 1; cols <= C; ++cols)
@@ -1026,8 +1094,9 @@ void cell_problem::impl::trunk_spacing() {
 
 // ---- trunk metal past a Via1 on each Metal2 track ----
 void cell_problem::impl::trunk_reach() {
-  for (int m = 1; m2_offset + m * m2_pitch < o.greatest_sites * site_width; ++m)
-    metal2_tracks.push_back(m2_offset + m * m2_pitch);
+  int phase = ((m2_offset + o.metal2_phase) % m2_pitch + m2_pitch) % m2_pitch;
+  for (int x = phase; x < o.greatest_sites * site_width; x += m2_pitch)
+    if (x > 0) metal2_tracks.push_back(x);
   for (size_t a = 0; a < nets.size(); ++a)
     for (size_t k = 0; k < nets[a].trunks.size(); ++k) {
       auto& t = nets[a].trunks[k];
@@ -1208,13 +1277,97 @@ void cell_problem::impl::metal1_area() {
   }
 }
 
+// ---- a side shared with the neighbouring group ----
+void cell_problem::impl::shared_sides() {
+  int supply[2] = {net_index("VSS"), net_index("VDD")};
+  auto narrow_in = [&](const group& g, int r) {
+    for (size_t i : g.devices)
+      if ((n.devices[i].row == row_kind::pmos) == (r == 1) && n.devices[i].finger < contact_finger) return true;
+    return false;
+  };
+  auto crosses = [&](size_t a, size_t k, char side) {
+    const port* p = n.find_port(nets[a].name);
+    return k == 0 && p && p->pass && (p->side == 'B' || p->side == side);
+  };
+
+  // what the shared column at diffusion column j may hold, under the literal `at` that it is there
+  auto column = [&](int j, const std::string& at) {
+    for (int r = 0; r < 2; ++r) {
+      for (size_t a = 0; a < nets.size(); ++a)
+        if (static_cast<int>(a) != supply[r]) b.clause("shared_side", {neg(at), neg(dn[r][j][a])});
+      for (const auto& g : groups)
+        if (narrow_in(g, r)) {
+          int c = j == 0 ? 0 : j - 1;
+          if (c < C) b.clause("shared_side", {neg(at), neg(g.occupies[c])});
+        }
+      for (size_t k = 1; k < cu[r][j].size(); ++k) b.clause("shared_side", {neg(at), neg(cu[r][j][k])});
+    }
+    for (const auto& g : groups) b.clause("shared_side", {neg(at), neg(g.at[j])});
+    for (const auto& e : straps)
+      if (e.kind == strap_vars::joiner) b.clause("shared_side", {neg(at), neg(e.at[j])});
+    for (size_t a = 0; a < nets.size(); ++a)
+      for (size_t k = 0; k < nets[a].trunks.size(); ++k)
+        if (!crosses(a, k, j == 0 ? 'L' : 'R')) b.clause("shared_side", {neg(at), neg(nets[a].trunks[k].cover[j])});
+  };
+
+  // Activ band of a finger in its row, and whether a span of y comes within Gat.d of it
+  auto band = [](int r, int finger) {
+    return r == 0 ? std::pair<int, int>{nmos_active_bottom, nmos_active_bottom + finger}
+                  : std::pair<int, int>{pmos_active_top - finger, pmos_active_top};
+  };
+  auto near = [](std::pair<int, int> a, int lo, int hi) { return lo < hi && lo < a.second + gat_d && hi > a.first - gat_d; };
+
+  if (o.left.shared) {
+    column(0, "true");
+    for (size_t gi = 0; gi < groups.size(); ++gi) {
+      const auto& g = groups[gi];
+      for (int r = 0; r < 2; ++r) {
+        if (o.left.width[r] > 0 && !g.rows[r]) {
+          // the neighbour's row holds diffusion at the column: a gate of the other row only in the first
+          // column keeps its poly, up to or down from its contact bar, Gat.d from that diffusion
+          for (size_t t = 0; t < gate_tracks.size(); ++t) {
+            if (g.track[t] == "false") continue;
+            int y = gate_tracks[t];
+            int lo = r == 1 ? nmos_active_bottom - gat_c : y - bar_half;
+            int hi = r == 1 ? y + bar_half : pmos_active_top + gat_c;
+            if (near(band(r, o.left.width[r]), lo, hi)) b.clause("shared_side", {neg(g.occupies[0]), neg(g.track[t])});
+          }
+        }
+        if (o.left.width[r] == 0 && g.rows[r])
+          // the neighbour's row is empty there: a finger in the first column keeps Gat.d from its poly
+          for (size_t i : g.devices)
+            if ((n.devices[i].row == row_kind::pmos) == (r == 1) &&
+                near(band(r, n.devices[i].finger), o.left.poly[0], o.left.poly[1]))
+              b.clause("shared_side", {neg(g.occupies[0])});
+      }
+    }
+    for (const auto& jn : metal2)
+      for (size_t m = 0; m < metal2_tracks.size(); ++m)
+        b.clause("shared_side", {neg(jn.at[m]), xl.at_most(metal2_tracks[m] - shared_metal2)});
+  }
+  if (o.right.shared)
+    for (int j = 1; j <= C; ++j) {
+      std::string at = b.both(name("rs", {j}), {ncol.at_most(j), ncol.at_least(j)});
+      column(j, at);
+      // a column with no diffusion in either row shares nothing
+      b.clause("shared_side", {neg(at), dn[0][j][supply[0]], dn[1][j][supply[1]]});
+      for (const auto& jn : metal2)
+        for (size_t m = 0; m < metal2_tracks.size(); ++m)
+          for (size_t i = 0; i < pitches.size(); ++i)
+            if (admitted(i))
+              b.clause("shared_side", {neg(jn.at[m]), neg(pitch_lit[i]), neg(at),
+                                       xl.at_least(metal2_tracks[m] + shared_metal2 - static_cast<long>(j) * pitches[i])});
+    }
+}
+
 // ---- search narrowing that keeps one image of every layout ----
 void cell_problem::impl::symmetry() {
   if (!o.symmetry || groups.empty()) return;
 
   // mirror broken by position: the group with most fingers starts in the left half; a net that must
   // reach one side only has no mirror image in the same problem
-  bool one_sided = std::any_of(n.ports.begin(), n.ports.end(), [](const port& p) { return p.pass && p.side != 'B'; });
+  bool one_sided = o.left.shared || o.right.shared ||
+                   std::any_of(n.ports.begin(), n.ports.end(), [](const port& p) { return p.pass && p.side != 'B'; });
   size_t star = 0;
   for (size_t gi = 1; gi < groups.size(); ++gi)
     if (groups[gi].ng > groups[star].ng) star = gi;
@@ -1241,6 +1394,11 @@ cell_problem::cell_problem(const netlist& n, const problem_options& o) : m_(new 
   auto& m = *m_;
   m.b.out << "; chwgen joint model of " << n.cell << ", " << o.least_sites << " to " << o.greatest_sites
           << " sites, symmetry " << (o.symmetry ? "broken" : "kept") << "\n";
+  if (o.left.shared)
+    m.b.out << "; left side shared, neighbour fingers " << o.left.width[0] << " " << o.left.width[1] << ", poly "
+            << o.left.poly[0] << " " << o.left.poly[1] << "\n";
+  if (o.metal2_phase) m.b.out << "; Metal2 phase " << o.metal2_phase << "\n";
+  if (o.right.shared) m.b.out << "; right side shared\n";
   m.check_netlist();
   m.geometry();
   m.widths();
@@ -1257,6 +1415,7 @@ cell_problem::cell_problem(const netlist& n, const problem_options& o) : m_(new 
   m.metal2_joiners();
   m.pin_access();
   m.metal1_area();
+  m.shared_sides();
   m.symmetry();
   m.text = m.b.out.str();
 }
@@ -1269,6 +1428,20 @@ const std::vector<std::string>& cell_problem::constants() const { return m_->b.c
 const std::vector<std::string>& cell_problem::topology() const { return m_->b.topology; }
 const std::vector<std::string>& cell_problem::contacts() const { return m_->contact_lits; }
 const std::vector<std::string>& cell_problem::exposed_ends() const { return m_->exposed_ends; }
+
+std::vector<std::string> cell_problem::placement_lits() const {
+  const auto& m = *m_;
+  std::vector<std::string> lits = m.pitch_lit;
+  auto ladder_lits = [&](const ladder& l) {
+    for (const auto& x : l.le)
+      if (x != "true") lits.push_back(x);
+  };
+  ladder_lits(m.xl);
+  ladder_lits(m.ncol);
+  lits.insert(lits.end(), m.flip.begin(), m.flip.end());
+  for (const auto& g : m.groups) ladder_lits(g.start);
+  return lits;
+}
 
 std::vector<std::string> cell_problem::inner_trunk_columns() const {
   std::vector<std::string> lits;
@@ -1301,10 +1474,11 @@ solved_cell cell_problem::read(const std::map<std::string, bool>& v) const {
   const auto& m = *m_;
   solved_cell out;
   placement& p = out.p;
-  for (int w = m.o.least_sites; w <= m.o.greatest_sites; ++w)
-    if (truth(v, m.sites_lit[w - m.o.least_sites])) p.sites = w;
   for (size_t i = 0; i < m.pitches.size(); ++i)
     if (truth(v, m.pitch_lit[i])) p.pitch = m.pitches[i];
+  for (int w = m.o.least_sites; w <= m.o.greatest_sites; ++w)
+    if (truth(v, m.sites_lit[w - m.o.least_sites])) p.sites = w;
+  p.width = p.sites * site_width;
   if (p.sites == 0 || p.pitch == 0) throw stage_error(m.n.cell + ": read: the model holds no width or pitch");
   p.cont_space = (p.pitch - gat_a - cnt_a) / 2;
   p.x0         = m.xl.value(v);
@@ -1356,7 +1530,7 @@ solved_cell cell_problem::read(const std::map<std::string, bool>& v) const {
       out.r.metal2.push_back({m.n.nets[j.net], m.metal2_tracks[k], std::min(ends[0], ends[1]), std::max(ends[0], ends[1])});
     }
 
-  int width = p.sites * site_width;
+  int width = p.width;
   for (const auto& info : m.nets)
     for (const auto& t : info.trunks) {
       if (!truth(v, t.en)) continue;

@@ -32,10 +32,28 @@ void draw_row_template(cell_layout& c, int w) {
   }
 }
 
+std::vector<std::pair<int, int>> column_poly(const columns_view& v, const routing& r, int col) {
+  std::vector<std::pair<int, int>> spans;
+  if (col < 0 || col >= static_cast<int>(v.gate[0].size())) return spans;
+  const std::string& n_net = v.gate[0][col].net;
+  const std::string& p_net = v.gate[1][col].net;
+  if (!n_net.empty() && n_net == p_net) return {{nmos_active_bottom - gat_c, pmos_active_top + gat_c}};
+  int half_bar = cnt_a / 2 + cnt_d;
+  for (int row = 0; row < 2; ++row) {
+    const std::string& net = row == 0 ? n_net : p_net;
+    if (net.empty()) continue;
+    for (const auto& g : r.gates)
+      if (g.rows[row] && g.first <= col && col <= g.last && g.net == net)
+        spans.push_back(row == 0 ? std::pair<int, int>{nmos_active_bottom - gat_c, g.y + half_bar}
+                                 : std::pair<int, int>{g.y - half_bar, pmos_active_top + gat_c});
+  }
+  return spans;
+}
+
 cell_layout draw(const netlist& n, const placement& p, const columns_view& v, const routing& r, bool row_template) {
   cell_layout c;
   c.cell  = n.cell;
-  c.width = p.sites * site_width;
+  c.width = p.width;
   int w = c.width, h = row_height;
   auto add = [&](const gds_layer& l, rect box) { c.layers[key(l)].push_back(box); };
   auto dx = [&](int j) { return p.x0 + j * p.pitch; };

@@ -46,6 +46,9 @@ struct cell_layout {
 void draw_row_template(cell_layout& c, int w);
 
 // a stage group leaves the row template to the cell that holds it
+// y spans of the poly in one gate column, nm
+std::vector<std::pair<int, int>> column_poly(const columns_view& v, const routing& r, int col);
+
 cell_layout draw(const netlist& n, const placement& p, const columns_view& v, const routing& r,
                  bool row_template = true);
 

@@ -3,6 +3,7 @@
 // ============================================================================
 #include "smt.hpp"
 
+#include <algorithm>
 #include <chrono>
 
 namespace chw {
@@ -115,6 +116,9 @@ verdict checker::check(const std::string& stage, const std::vector<std::string>&
   unsigned long long spent = after > before ? after - before : 0;
   budget_.used += spent;
   ++checks_;
+  auto it = std::find_if(stage_counts_.begin(), stage_counts_.end(), [&](const auto& e) { return e.first == stage; });
+  if (it == stage_counts_.end()) stage_counts_.push_back({stage, spent});
+  else it->second += spent;
   log_ << " ; " << stage << " " << (result == z3::sat ? "sat" : result == z3::unsat ? "unsat" : "unknown")
        << ", rlimit " << spent << "\n";
 

@@ -42,6 +42,8 @@ class checker {
   std::vector<std::string>    core() const;
   double                      seconds() const { return seconds_; }
   int                         checks() const { return checks_; }
+  // rlimit spent by each stage, in the order the stages first ran
+  const std::vector<std::pair<std::string, unsigned long long>>& stage_counts() const { return stage_counts_; }
 
  private:
   std::string                  cell_;
@@ -52,6 +54,7 @@ class checker {
   std::ofstream                log_;
   double                       seconds_ = 0;
   int                          checks_  = 0;
+  std::vector<std::pair<std::string, unsigned long long>> stage_counts_;
 
   z3::expr           lit(const std::string& name);
   unsigned long long rlimit_count();

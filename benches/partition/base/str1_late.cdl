@@ -1,4 +1,6 @@
 * chw_str_1 stage group, the two inverters that make the late copy DL of D, with A passing over
+* Kept for the STR partition study as a group of the six-group base partition; chw_str_1 merges it
+* with its neighbour in str1_keeper_late.
 
 .SUBCKT str1_late A D DL VDD VSS
 *.PININFO A:B D:B DL:O VDD:B VSS:B

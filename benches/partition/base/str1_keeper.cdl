@@ -1,4 +1,6 @@
 * chw_str_1 stage group, the weak keeper on D, with A and DL passing over
+* Kept for the STR partition study as a group of the six-group base partition; chw_str_1 merges it
+* with its neighbour in str1_keeper_late.
 
 .SUBCKT str1_keeper A D DL VDD VSS
 *.PININFO A:B D:B DL:B VDD:B VSS:B
