@@ -733,9 +733,14 @@ holds it.
      - degrades
      - The wide pitch enters the bound only when a narrow finger has a
        terminal that every layout must contact.
-     - Held by the next engine repair, with the AND3-like case against
-       ``chwgen --plain`` (``plan:chwgen:group_columns`` and
-       ``plan:chwgen:effort_str2_rise``).
+     - Built: the bound takes the widened pitch only for a narrow finger
+       on a supply, a pin, a pass net, a net that reaches a gate, or a net
+       that cannot sit on one diffusion column, and the result line gives
+       the pitch it assumed (``bound_pitch_nm``). ``tests/test_chwgen.py``
+       holds fingers of 0.30 and 0.295 um on a supply and on a pin, and a
+       folded narrow device. The case ``and3_narrow`` keeps the 0.51 um
+       bound of 7 sites and solves at 9 sites, as ``chwgen --plain`` finds
+       in the solver cross-check (Section 5.1).
    * - 27
      - The budget table added to 56 minutes and left out the solver
        cross-check and solver cases stages that CI already runs, so CI came
@@ -756,7 +761,12 @@ holds it.
      - degrades
      - The property test solves netlists of 2 to 10 devices exactly as cells
        are solved, and the tie-breaks must cost less than the width search.
-     - Held by ``plan:check:property``.
+     - The tie-breaks now cost at most 0.32 times the width search on
+       every central cell, case and stage group, and at most 0.29 times on
+       every merged group of the partition study that finished, and
+       ``checks/stage_counts.py`` fails a build where one costs more
+       (Section 5.2). The property test itself is held by
+       ``plan:check:property``.
    * - 29
      - Stage groups abut without sharing diffusion, so chw_str_1 was 45 sites
        against 27 and 29 for the kit's flip-flops of 32 and 34 devices. The
@@ -766,12 +776,523 @@ holds it.
      - The partition is chosen by measurement, merging neighbours or sharing
        diffusion across boundaries within the effort targets, with the bound
        at the real pitch.
-     - The resized cells are 41 sites (chw_str_1) and 55 sites (chw_str_2)
-       in six groups each, and ``str2_rise`` spends more than the 20 M target
-       of a stage group (``plan:chwgen:effort_str2_rise``). The partition is
-       held by ``plan:chwgen:group_columns`` and the widths against the kit
-       by ``plan:area:chw_str_*``.
+     - The partition study laid each STR out in 21 partitions and judged
+       every one that solved with signoff drc, lvs and lef ("STR partition
+       study", Section 3). chw_str_1 is 40 sites with its keeper and late
+       copy merged, and chw_str_2 stays at 55 in six groups, every solve
+       within 20 M. The 20 % target (32 and 44 sites) is missed and held by
+       ``plan:chwgen:str_partition``, the order problem's count of shared
+       diffusion by ``plan:chwgen:group_columns``, and the widths against
+       the kit by ``plan:area:chw_str_*`` (Section 5.3).
 
 The even-chain fault on the one-stage chains removes the stage, so P6 is
 gated by C. In the central run on commit ee2f859, ``str_chain_even`` is caught
 by ``spec:str_noise_d`` and ``str_chain_even_upset`` by ``spec:str_upset``.
+
+
+5. The engine repair
+====================
+
+This section records the repair of findings 26, 28 and 29: the lower bound at
+the real pitch, tie-breaks cheaper than the width search, and the narrowest
+STR partition within the effort targets. "Before" is the engine of commit
+2c4ac29 with the stage counts of this change added and nothing else, and
+"after" is commit 4169911. Every count is the rlimit of one solve on one
+core in incremental mode, in M, with a limit of 400 M and each solve's
+greatest width from its limits file.
+
+
+5.1 Lower bound
+---------------
+
+The bound takes the widened-Activ pitch of 0.57 um only when a finger under
+0.30 um has a diffusion terminal that every layout contacts: a supply, a pin,
+a pass net, a net that reaches a gate, a net in both rows, a net on three
+device terminals or on a folded device, or either terminal of a folded narrow
+device. A net on two one-finger terminals of one row can sit on one shared
+column with no contact, so a narrow finger between two such series nodes keeps
+the 0.51 um bound. The model also states the forced pitch at once, which the
+contact rules imply. The result line names the pitch the bound assumed
+(``bound_pitch_nm``).
+
+* The keeper groups and the merged groups with a keeper are bounded at
+  0.57 um; ``merged_pass`` went from a bound of 8 to 9 sites, and solves at
+  13.
+* ``and3_narrow`` (an AND3 whose 0.20 um middle NMOS sits between two series
+  nodes, with a two-finger output inverter) keeps the 0.51 um bound of 7
+  sites and solves at 9 sites at 0.57 um, as ``chwgen --plain`` finds from one
+  site. It has no layout at 7 or 8 sites at either pitch, and none at 9 sites
+  at 0.51 um, so a bound at the wide pitch (8 sites) would not have cut this
+  case's optimum; the finding's 7 sites at 0.51 um were not reproduced with
+  these sizes.
+* ``tests/test_chwgen.py`` holds fingers of 0.30 and 0.295 um on a supply and
+  on a pin, a folded narrow device, and an inverter of five fingers a row whose
+  bound goes from 7 to 8 sites with 0.20 um NMOS fingers.
+
+
+5.2 Tie-breaks
+--------------
+
+The tie-breaks after the width were the pitch, the Metal2 joiners, the
+signal nets on unshared diffusion ends and the trunk columns of inner nets,
+each brought down one count at a time with the placement free, and then the
+diffusion contacts with the topology held. The last check of each, the proof
+that one count fewer is unsat, ranged over every placement and routing of the
+width. The encoding is now: the pitch, then the unshared ends among the
+placements, then the placement held (pitch, margin, columns, device starts and
+flips), then the Metal2 joiners and the trunk columns among the routings of
+that placement, then the contacts as before. A tie-break that runs out of its
+count still fails the cell, names its stage and writes no layout
+(``tests/test_chwgen.py`` gives each of ``ends``, ``metal2`` and ``trunks`` of
+``inv_chain3`` one count less than it needs).
+
+Each result line now ends with the count of every stage, and
+``checks/stage_counts.py`` (``make stage-counts``, in CI) fails when a
+tie-break of a built cell, case or stage group costs more than its width
+search. The table gives the width search and the costliest tie-break of each
+solve of ``make cells chwgen-cases``. The groups ``str1_keeper`` and
+``str1_late`` exist before only, as they are one group after.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 22 9 12 22 9
+
+   * - Solve
+     - Width before (M)
+     - Worst tie-break before (M)
+     - Ratio
+     - Width after (M)
+     - Worst tie-break after (M)
+     - Ratio
+   * - chw_inv_4
+     - 0.54
+     - 0.04 (contacts)
+     - 0.08
+     - 0.54
+     - 0.04 (contacts)
+     - 0.08
+   * - chw_buf_8
+     - 2.30
+     - 0.53 (contacts)
+     - 0.23
+     - 2.30
+     - 0.43 (contacts)
+     - 0.19
+   * - and3_narrow
+     - 3.83
+     - 1.92 (metal2)
+     - 0.50
+     - 3.83
+     - 0.38 (trunks)
+     - 0.10
+   * - ao21_folded
+     - 23.50
+     - 146.11 (metal2)
+     - 6.22
+     - 23.50
+     - 3.29 (trunks)
+     - 0.14
+   * - chw_one
+     - 0.43
+     - 0.02 (metal2)
+     - 0.04
+     - 0.43
+     - 0.01 (contacts)
+     - 0.03
+   * - chw_two
+     - 0.29
+     - 0.02 (contacts)
+     - 0.05
+     - 0.29
+     - 0.02 (contacts)
+     - 0.05
+   * - inv2_pins
+     - 0.29
+     - 0.02 (contacts)
+     - 0.05
+     - 0.29
+     - 0.02 (contacts)
+     - 0.05
+   * - inv_chain3
+     - 1.51
+     - 0.56 (metal2)
+     - 0.37
+     - 1.51
+     - 0.03 (contacts)
+     - 0.02
+   * - inv_twins
+     - 0.50
+     - 0.01 (contacts)
+     - 0.02
+     - 0.50
+     - 0.02 (contacts)
+     - 0.03
+   * - lone_gate_pad
+     - 0.83
+     - 0.23 (ends)
+     - 0.27
+     - 0.83
+     - 0.06 (metal2)
+     - 0.07
+   * - merged_pass
+     - 9.86
+     - 2.83 (metal2)
+     - 0.29
+     - 7.61
+     - 2.40 (ends)
+     - 0.32
+   * - nand2_flip
+     - 0.79
+     - 0.07 (metal2)
+     - 0.08
+     - 0.79
+     - 0.14 (metal2)
+     - 0.17
+   * - nor2_series
+     - 0.51
+     - 0.03 (metal2)
+     - 0.06
+     - 0.51
+     - 0.03 (metal2)
+     - 0.06
+   * - split_drivers
+     - 0.71
+     - 0.00 (ends)
+     - 0.01
+     - 0.71
+     - 0.00 (ends)
+     - 0.01
+   * - split_tight
+     - 0.69
+     - 0.01 (contacts)
+     - 0.02
+     - 0.69
+     - 0.01 (contacts)
+     - 0.01
+   * - str1_chain_b
+     - 0.82
+     - 0.07 (metal2)
+     - 0.09
+     - 0.82
+     - 0.02 (metal2)
+     - 0.03
+   * - str1_chain_c
+     - 0.81
+     - 0.31 (metal2)
+     - 0.38
+     - 0.81
+     - 0.07 (trunks)
+     - 0.08
+   * - str1_fall
+     - 4.42
+     - 0.07 (metal2)
+     - 0.02
+     - 4.42
+     - 0.04 (metal2)
+     - 0.01
+   * - str1_keeper_late
+     - 6.68
+     - 0.59 (metal2)
+     - 0.09
+     - 6.59
+     - 0.12 (trunks)
+     - 0.02
+   * - str1_rise
+     - 4.57
+     - 0.23 (metal2)
+     - 0.05
+     - 4.57
+     - 0.04 (metal2)
+     - 0.01
+   * - str2_chain_b
+     - 0.86
+     - 0.02 (trunks)
+     - 0.02
+     - 0.86
+     - 0.02 (trunks)
+     - 0.02
+   * - str2_chain_c
+     - 0.82
+     - 0.11 (metal2)
+     - 0.13
+     - 0.82
+     - 0.04 (metal2)
+     - 0.05
+   * - str2_fall
+     - 7.70
+     - 4.81 (metal2)
+     - 0.62
+     - 7.70
+     - 1.07 (ends)
+     - 0.14
+   * - str2_keeper
+     - 1.29
+     - 0.38 (metal2)
+     - 0.29
+     - 1.29
+     - 0.02 (metal2)
+     - 0.01
+   * - str2_late
+     - 1.85
+     - 0.72 (metal2)
+     - 0.39
+     - 1.85
+     - 0.05 (metal2)
+     - 0.03
+   * - str2_rise
+     - 14.28
+     - 4.93 (metal2)
+     - 0.34
+     - 14.28
+     - 4.06 (ends)
+     - 0.28
+   * - str1_keeper
+     - 1.29
+     - 0.37 (metal2)
+     - 0.29
+     - -
+     - -
+     - -
+   * - str1_late
+     - 1.88
+     - 0.65 (metal2)
+     - 0.35
+     - -
+     - -
+     - -
+
+
+On the landed groups every tie-break already cost less than the width
+search, at most 0.62 times (``str2_fall``). The landed engine broke down on
+larger problems: on ``ao21_folded`` it spent 146.1 M in the Metal2 tie-break
+after a width search of 23.5 M, and on the merged groups of the partition
+study below it spent up to 0.76 times the width search in the same stage, or
+ran out of its limit there. After the change no tie-break costs more than
+0.32 times the width search of its solve on the cells, cases and groups, and
+at most 0.29 times on the merged groups (the pitch stage of chw_str_2's late
+copy and falling detector, which still ranges over the placements). Holding the placement does not change the width, and the
+central cells keep theirs: chw_inv_4 is laid out as before, and chw_buf_8
+keeps 13 sites with other routing (its delay ratios to the kit buffer
+characterised the same way stay at 0.999).
+
+The merged groups of the partition study, before and after:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 7 8 15 8 7 8 15 8
+
+   * - Merged group
+     - Sites before
+     - Width before (M)
+     - Worst tie-break before (M)
+     - Total before (M)
+     - Sites after
+     - Width after (M)
+     - Worst tie-break after (M)
+     - Total after (M)
+   * - chw_str_1 01_chain_b_rise
+     - 13
+     - 57.4
+     - 43.5 (metal2)
+     - 123.9
+     - 13
+     - 57.4
+     - 1.8 (ends)
+     - 60.1
+   * - chw_str_1 12_rise_keeper
+     - 15
+     - 38.5
+     - 23.3 (metal2)
+     - 78.6
+     - 15
+     - 41.3
+     - 9.0 (ends)
+     - 50.8
+   * - chw_str_1 234_keeper_late_fall
+     - none
+     - -
+     - unknown in width
+     - 400.0
+     - none
+     - -
+     - unknown in width
+     - 400.0
+   * - chw_str_1 23_keeper_late
+     - 12
+     - 9.9
+     - 0.6 (metal2)
+     - 10.8
+     - 12
+     - 9.3
+     - 0.5 (ends)
+     - 10.0
+   * - chw_str_1 345_late_fall_chain_c
+     - none
+     - -
+     - unknown in width
+     - 400.0
+     - none
+     - -
+     - unknown in width
+     - 400.0
+   * - chw_str_1 34_late_fall
+     - 17
+     - 250.0
+     - 54.0 (metal2)
+     - 332.4
+     - 17
+     - 250.0
+     - 45.3 (ends)
+     - 296.2
+   * - chw_str_1 45_fall_chain_c
+     - none
+     - -
+     - unknown in metal2
+     - 400.0
+     - 13
+     - 43.1
+     - 2.4 (metal2)
+     - 49.5
+   * - chw_str_2 01_chain_b_rise
+     - none
+     - -
+     - unknown in width
+     - 400.0
+     - none
+     - -
+     - unknown in width
+     - 400.0
+   * - chw_str_2 12_rise_keeper
+     - 22
+     - 62.7
+     - 15.5 (metal2)
+     - 82.7
+     - 22
+     - 63.6
+     - 10.5 (ends)
+     - 75.1
+   * - chw_str_2 234_keeper_late_fall
+     - none
+     - -
+     - unknown in width
+     - 400.0
+     - none
+     - -
+     - unknown in width
+     - 400.0
+   * - chw_str_2 23_keeper_late
+     - 13
+     - 10.3
+     - 5.2 (metal2)
+     - 16.0
+     - 13
+     - 10.6
+     - 3.1 (ends)
+     - 14.1
+   * - chw_str_2 345_late_fall_chain_c
+     - none
+     - -
+     - unknown in width
+     - 400.0
+     - none
+     - -
+     - unknown in width
+     - 400.0
+   * - chw_str_2 34_late_fall
+     - 23
+     - 166.6
+     - 48.0 (pitch)
+     - 284.7
+     - 23
+     - 166.6
+     - 48.0 (pitch)
+     - 251.1
+   * - chw_str_2 45_fall_chain_c
+     - none
+     - -
+     - unknown in metal2
+     - 400.0
+     - 20
+     - 361.9
+     - 4.7 (ends)
+     - 368.0
+
+The width search itself is what the merged groups cost: it proves every width
+from the bound up unsat, and the last of those proofs is the dear one.
+
+
+5.3 STR partition
+-----------------
+
+"STR partition study" gives the method and every candidate. It laid out 34
+partitions of the two STRs, merged neighbours, shared boundary columns and
+both, and judged each one that solved with signoff drc, lvs and lef; all of
+those were clean. Within 20 M a solve the narrowest are 40 sites for
+chw_str_1, with its keeper and late copy merged, and 55 for chw_str_2, in its
+six groups. The cells take those two partitions. The 20 % target, at most 32
+and 44 sites, is missed and held by ``plan:chwgen:str_partition``. Merges that
+save a site more cost 49.5 to 368 M a solve, three neighbours in one solve did
+not finish in 400 M, and no shared boundary narrowed a cell. Three variants
+of the engine tried on a working copy are reported there too and were not
+kept: groups as wide as their columns (chw_str_1 44 sites), gate contacts
+between the tracks (one site less on one group, three times the effort on
+another) and every assignment of the pass tracks (none narrower).
+
+The boundary columns that two groups may share (``*.SHARE``) are built and
+kept: the case ``order3_shared`` is laid out with one shared column and is
+clean in drc, lvs and lef. The order problem does not count shared diffusion
+yet (``plan:chwgen:group_columns``).
+
+``str2_rise`` spends 18.67 M after the change, within the 20 M target of a
+stage group, where it spent 21.62 M before; ``plan:chwgen:effort_str2_rise``
+goes. Its width search (14.28 M) is most of it.
+
+
+5.4 New cases
+-------------
+
+Four cases were added to ``tests/cases/chwgen/`` and ``signoff/cases.toml``.
+Each is solved by ``make chwgen-cases``, judged by ``signoff run
+signoff/cases.toml --only drc,lvs,lef`` (clean), and crossed with ``chwgen
+--plain`` in the solver cross-check, which found the same width.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 36 8 10 12 16
+
+   * - Case
+     - Shape
+     - Sites
+     - Lower bound
+     - rlimit (M)
+     - drc, lvs, lef
+   * - ``merged_pass``
+     - the keeper and late copy of chw_str_2 in one group, eight devices,
+       A, D and DL on fixed pass tracks
+     - 13
+     - 9 at 0.57 um
+     - 10.18
+     - clean
+   * - ``ao21_folded``
+     - an AOI21 of two-finger devices and a two-finger output inverter,
+       eight devices
+     - 12
+     - 10
+     - 28.30
+     - clean
+   * - ``and3_narrow``
+     - the AND3 of finding 26
+     - 9
+     - 7 at 0.51 um
+     - 4.28
+     - clean
+   * - ``order3_shared``
+     - order3 with the column between head and middle shared
+     - 11
+     - -
+     - 0.003 (order)
+     - clean
+
+``ao21_folded`` spends 28.3 M, its width search alone 23.5 M, against the
+20 M that Section 4.3 of the plan sets for netlists of up to 10 devices in the
+property test; ``plan:chwgen:effort_ao21_folded`` holds it.

@@ -323,16 +323,18 @@ The port differs from the document in the four points below.
 3.4 Layout
 ----------
 
-The layout is 41 sites (19.68 um) wide on the kit's CoreSite, against
+The layout is 40 sites (19.20 um) wide on the kit's CoreSite, against
 5 sites for sg13g2_buf_2, the kit buffer of the nearest driver width. chwgen
-solves it as the six stage groups below, each placed and routed by a z3 model
+solves it as the five stage groups below, each placed and routed by a z3 model
 of its own, and a second small z3 problem sets the order and flips of the
-groups. The groups abut at whole sites and share no diffusion, so the width is
-the sum of the group widths and is optimal only within this partition. The
-groups are listed from left to right, and none is mirrored. The solver effort
-is the rlimit of all checks of one solve on one core in incremental mode, from
-``make cells`` at commit f0069ea. The layouts are unchanged up to commit
-ee2f859.
+groups. The keeper and the late copy, two groups until the engine repair, are
+one solve: merged they need 12 sites against 5 and 8 abutted, and the solve
+stays inside the 20 M target of a stage group ("STR partition study",
+Section 3). The groups abut at whole sites and share no
+diffusion, so the width is the sum of the group widths and is optimal only
+within this partition. The groups are listed from left to right, and none is
+mirrored. The solver effort is the rlimit of all checks of one solve on one
+core in incremental mode, from ``make cells`` at commit 4169911.
 
 .. list-table::
    :header-rows: 1
@@ -345,31 +347,29 @@ ee2f859.
    * - ``str1_chain_b``
      - the chain stage from B and N3
      - 5
-     - 0.94
+     - 0.86
    * - ``str1_rise``
      - P1, N1, N2, P2 and the driver P3
      - 9
-     - 4.94
-   * - ``str1_keeper``
-     - the weak keeper on D
-     - 5
-     - 1.70
-   * - ``str1_late``
-     - the late copy DL
-     - 8
-     - 2.64
+     - 4.69
+   * - ``str1_keeper_late``
+     - the weak keeper on D and the late copy DL
+     - 12
+     - 6.89
    * - ``str1_fall``
      - N4, P4, P5, N5 and the driver N6
      - 9
-     - 4.61
+     - 4.54
    * - ``str1_chain_c``
      - the chain stage from C and P6
      - 5
-     - 1.17
+     - 0.93
 
-The keeper is solved at the widened contact pitch of 0.57 um, which its
-0.15 um fingers force, and every other group at 0.51 um. The order problem
-used 0.017 M.
+The keeper's 0.15 um fingers hold its group at the widened contact pitch of
+0.57 um, and every other group is at 0.51 um. The order problem used 0.012 M.
+Each STR was to be at least 20 % narrower than its six groups abutted, which
+for this cell is at most 32 sites; the narrowest partition within the effort
+targets is 40, and the pending list holds the miss (``plan:chwgen:str_partition``).
 
 The nets between groups run on Metal1 tracks fixed for the whole cell (D at
 2.10 um, A at 1.68 um, DL at 2.52 um, and B and C at 1.26 um), and the order
@@ -387,7 +387,11 @@ at commit ee2f859, with the cell at the middle of the line and sg13g2_inv_4
 driving. The trip point is the level of A when B crosses 50 % on a rising
 edge, and when C crosses 50 % on a falling edge. Because B must also discharge
 the gate of P3, it lies far above the DC threshold of the B gate. The pulse
-width covers both edges, isolated and 2 ns apart.
+width covers both edges, isolated and 2 ns apart. These figures are of the
+41-site layout of commit ee2f859. On the 40-site layout of commit 4169911,
+the same bench in the central run gave pulse widths of 256.4 to 299.2 ps at tt
+and 417.9 to 486.4 ps at ss over the three lines; the trip points were not read
+again.
 
 .. list-table::
    :header-rows: 1
@@ -445,7 +449,7 @@ The rows of chase-wire specification, Section 2, are run at both corners on
 the netlist that signoff extracts. The landed columns come from ``signoff run
 signoff/central.toml`` (signoff 1.6c) on the layouts of commit 136ec76, before
 the loop was sized again. The extracted columns come from the same command on
-the layouts of commit ee2f859. The table gives the worst value of each row over
+the 40-site layouts of commit 4169911. The table gives the worst value of each row over
 its lines, levels and polarities, and for ``str_boost`` and
 ``str_boost_settled`` the value of each driver.
 
@@ -471,9 +475,9 @@ its lines, levels and polarities, and for ``str_boost`` and
      - 40 to 600 ps
      - 477 to 543
      - 798 to 899
-     - 264.0 to 297.1
-     - 430.6 to 483.4
-     - met, 116.6 ps under the limit at ss
+     - 256.4 to 299.2
+     - 417.9 to 486.4
+     - met, 113.6 ps under the limit at ss
    * - str_rate
      - exactly 1
      - 1
@@ -485,29 +489,29 @@ its lines, levels and polarities, and for ``str_boost`` and
      - below 1
      - 1.251
      - 1.241
-     - 1.2605
-     - 1.2512
+     - 1.261
+     - 1.252
      - unmet, out of reach
    * - str_overlap_up
      - at most 1 uA
      - 0.0005
      - 0.0016
-     - 0.0066
-     - 0.0043
+     - 0.0076
+     - 0.0047
      - met
    * - str_overlap_dn
      - at most 1 uA
      - 0.0032
      - 0.0058
-     - 0.020
-     - 0.0135
+     - 0.018
+     - 0.0125
      - met
    * - str_boost
      - at least 10 uA
      - no row
      - no row
-     - P3 153.8, N6 116.9
-     - P3 78.4, N6 51.8
+     - P3 142.4, N6 114.9
+     - P3 71.8, N6 51.6
      - met
    * - str_boost_settled
      - at most 1 uA
@@ -520,7 +524,7 @@ its lines, levels and polarities, and for ``str_boost`` and
      - at most 10 % of VDD
      - 0.0006
      - 0.0012
-     - 0.00045
+     - 0.00046
      - 0.00085
      - met
    * - str_noise_d
@@ -528,7 +532,7 @@ its lines, levels and polarities, and for ``str_boost`` and
      - 0.0022
      - 0.021
      - 0.0017
-     - 0.0187
+     - 0.0184
      - met
    * - str_dc_hold
      - at most 1 D edge
@@ -542,14 +546,14 @@ its lines, levels and polarities, and for ``str_boost`` and
      - 0.0060
      - 0.015
      - 0.0057
-     - 0.0140
+     - 0.0139
      - met
    * - speedup_pct
      - printed
      - -14.1 to -2.6
      - -15.0 to -2.4
-     - -15.25 to -2.69
-     - -16.25 to -2.53
+     - -15.32 to -2.71
+     - -16.32 to -2.55
      - slower than the bare line
 
 ``str_width`` is met at both corners since the loop was sized on the wired
@@ -674,8 +678,8 @@ minimum-width Metal3 line of 515 ohm/mm is an RC line.
 The Liberty view follows the kit's ``sg13g2_sighold``. Pin A is ``inout`` with
 no function, and the cell is ``dont_use`` and ``dont_touch`` (chase-wire
 architecture, Section 5.1), so static timing sees it only as a load on the
-net. The area is 74.39 um2. The figures of the view are listed below, from
-``make views`` on commit ee2f859, which characterises the extracted cell. The
+net. The area is 72.58 um2. The figures of the view are listed below, from
+``make views`` on commit 4169911, which characterises the extracted cell. The
 energy is the internal energy per edge on A over the seven input transitions
 of the table (0.0186 to 2.51 ns). ``checks/str_liberty.py``, which compares
 the leakage states and energies with a second ngspice run, passes on the view
@@ -689,8 +693,8 @@ at both corners.
      - tt (1.20 V, 25 C)
      - ss (1.08 V, 125 C)
    * - Capacitance of A (fF)
-     - 12.72
-     - 12.58
+     - 12.83
+     - 12.70
    * - Leakage, A high (pW)
      - 432.9
      - 2429
@@ -698,11 +702,11 @@ at both corners.
      - 458.2
      - 2903
    * - Energy per rising edge (fJ)
-     - 47.9 to 119.6
-     - 38.6 to 98.0
+     - 48.0 to 116.8
+     - 38.6 to 95.5
    * - Energy per falling edge (fJ)
-     - 67.3 to 74.7
-     - 54.6 to 56.7
+     - 64.5 to 71.9
+     - 52.3 to 54.3
 
 The weakest kit driver that held a net with this cell against a steady 1 mA
 injection through 0.5 mm of Metal3, with at most one D edge, was sg13g2_inv_1

@@ -144,8 +144,8 @@ groups. The groups abut at whole sites and share no diffusion, so the width is
 the sum of the group widths and is optimal only within this partition. The
 groups are listed from left to right, and none is mirrored. The solver effort
 is the rlimit of all checks of one solve on one core in incremental mode, from
-``make cells`` at commit f0069ea. The layouts are unchanged up to commit
-ee2f859.
+``make cells`` at commit 4169911, where the engine repair laid every group
+out again at its former width.
 
 .. list-table::
    :header-rows: 1
@@ -158,33 +158,37 @@ ee2f859.
    * - ``str2_chain_b``
      - the chain stage from B and N3
      - 5
-     - 0.93
+     - 0.91
    * - ``str2_rise``
      - P1, N1, N2, P2 and the driver P3
      - 16
-     - 21.62
+     - 18.67
    * - ``str2_keeper``
      - the weak keeper on D
      - 5
-     - 1.72
+     - 1.33
    * - ``str2_late``
      - the late copy DL
      - 8
-     - 2.63
+     - 1.97
    * - ``str2_fall``
      - N4, P4, P5, N5 and the driver N6
      - 16
-     - 16.19
+     - 9.06
    * - ``str2_chain_c``
      - the chain stage from C and P6
      - 5
-     - 1.00
+     - 0.92
 
 The chain groups are chw_str_2's own, because its chain stages, N3 and P6
-differ from those of chw_str_1. ``str2_rise`` spends more than the 20 M target
-of a stage group (chase-wire architecture, Section 4.3). A second finger of P2
-makes that group unsat at 18 sites, and the miss is listed in the pending
-list. The keeper is solved at the widened contact pitch of 0.57 um, which its
+differ from those of chw_str_1. Every group stays inside the 20 M target of a
+stage group (chase-wire architecture, Section 4.3); ``str2_rise`` spent 21.62 M
+before the routing tie-breaks held the placement. No merge of neighbouring
+groups narrows the cell within that target, and a merge of the late copy and
+the falling detector, 54 sites, costs 251.1 M ("STR partition study", Section 3).
+Each STR was to be at least 20 % narrower than its six groups abutted, which
+for this cell is at most 44 sites, and the pending list holds the miss
+(``plan:chwgen:str_partition``). The keeper is solved at the widened contact pitch of 0.57 um, which its
 0.15 um fingers force, and every other group at 0.51 um. The order problem
 used 0.017 M.
 
@@ -203,6 +207,10 @@ signoff/central.toml`` (signoff 1.6c) on the extracted netlist of the layouts
 at commit ee2f859, with the cell at the middle of the line and sg13g2_inv_4
 driving. The trip point is the level of A when B (rising) or C (falling)
 crosses 50 %. The pulse width covers both edges, isolated and 2 ns apart.
+These figures are of the layout of commit ee2f859. The layout of commit
+4169911, laid out again at the same width, gave pulse widths of 243.0 to
+274.3 ps at tt and 392.1 to 443.2 ps at ss in the central run; the trip points
+were not read again.
 
 .. list-table::
    :header-rows: 1
@@ -260,7 +268,7 @@ The rows of chase-wire specification, Section 2, are run at both corners on
 the netlist that signoff extracts. The landed columns come from ``signoff run
 signoff/central.toml`` (signoff 1.6c) on the layouts of commit 136ec76, before
 the loop was sized again. The extracted columns come from the same command on
-the layouts of commit ee2f859. The table gives the worst value of each row over
+the layouts of commit 4169911. The table gives the worst value of each row over
 its lines, levels and polarities, and for ``str_boost`` and
 ``str_boost_settled`` the value of each driver.
 
@@ -286,9 +294,9 @@ its lines, levels and polarities, and for ``str_boost`` and
      - 40 to 600 ps
      - 481 to 524
      - 793 to 870
-     - 243.7 to 276.9
-     - 393.1 to 447.5
-     - met, 152.5 ps under the limit at ss
+     - 243.0 to 274.3
+     - 392.1 to 443.2
+     - met, 156.8 ps under the limit at ss
    * - str_rate
      - exactly 1
      - 1
@@ -300,29 +308,29 @@ its lines, levels and polarities, and for ``str_boost`` and
      - below 1
      - 1.480
      - 1.455
-     - 1.4803
-     - 1.4555
+     - 1.4734
+     - 1.4489
      - unmet, out of reach
    * - str_overlap_up
      - at most 1 uA
      - 0.0018
      - 0.0038
-     - 0.0033
-     - 0.0047
+     - 0.0034
+     - 0.0048
      - met
    * - str_overlap_dn
      - at most 1 uA
      - 0.0095
      - 0.016
-     - 0.0156
-     - 0.0181
+     - 0.0159
+     - 0.0184
      - met
    * - str_boost
      - at least 10 uA
      - no row
      - no row
-     - P3 330.8, N6 282.7
-     - P3 174.6, N6 137.1
+     - P3 330.1, N6 284.1
+     - P3 173.8, N6 137.5
      - met
    * - str_boost_settled
      - at most 1 uA
@@ -343,7 +351,7 @@ its lines, levels and polarities, and for ``str_boost`` and
      - 0.0060
      - 0.038
      - 0.0052
-     - 0.0414
+     - 0.0418
      - met
    * - str_dc_hold
      - at most 1 D edge
@@ -356,15 +364,15 @@ its lines, levels and polarities, and for ``str_boost`` and
      - at most 10 % of VDD
      - 0.013
      - 0.034
-     - 0.0125
-     - 0.0310
+     - 0.0126
+     - 0.0313
      - met
    * - speedup_pct
      - printed
      - -25.0 to -4.7
      - -26.6 to -4.3
-     - -25.87 to -4.76
-     - -27.54 to -4.41
+     - -25.49 to -4.70
+     - -27.14 to -4.35
      - slower than the bare line
 
 ``str_width`` is met at both corners since the loop was sized on the wired
@@ -465,7 +473,7 @@ The Liberty view follows the kit's ``sg13g2_sighold``, as chw_str_1's does.
 Pin A is ``inout`` with no function, and the cell is ``dont_use`` and
 ``dont_touch``, so static timing sees it only as a load on the net. The area
 is 99.79 um2. The figures of the view are listed below, from ``make views`` on
-commit ee2f859, which characterises the extracted cell. The energy is the
+commit 4169911, which characterises the extracted cell. The energy is the
 internal energy per edge on A over the seven input transitions of the table
 (0.0186 to 2.51 ns). ``checks/str_liberty.py``, which compares the leakage
 states and energies with a second ngspice run, passes on the view at both
@@ -479,8 +487,8 @@ corners.
      - tt (1.20 V, 25 C)
      - ss (1.08 V, 125 C)
    * - Capacitance of A (fF)
-     - 21.99
-     - 21.71
+     - 21.67
+     - 21.39
    * - Leakage, A high (pW)
      - 642.9
      - 3637
@@ -488,11 +496,11 @@ corners.
      - 751.0
      - 5102
    * - Energy per rising edge (fJ)
-     - 54.5 to 181.2
-     - 43.6 to 144.9
+     - 53.8 to 178.6
+     - 43.0 to 142.5
    * - Energy per falling edge (fJ)
-     - 93.0 to 107.9
-     - 75.1 to 79.4
+     - 91.5 to 106.5
+     - 73.8 to 78.1
 
 The weakest kit driver that held a net with this cell against a steady 1 mA
 injection through 0.5 mm of Metal3 was sg13g2_inv_1 at both corners, on the
