@@ -1,13 +1,9 @@
 #!/usr/bin/env python3
 # ========================================================================
-# stage_counts.py: the rlimit of each chwgen stage, and the tie-breaks held
-# against the width search
+# stage_counts.py: rlimit of each chwgen stage, tie-breaks against width
 # ========================================================================
-# Every solve's result line ends with 'counts STAGE:N ...', width first. The chase-wire architecture,
-# Section 4.2, asks that no tie-break (pitch, ends, metal2, trunks, contacts) cost more than the width
-# search of the same solve. This check reads the result lines of the built cells, cases and stage groups,
-# prints one table row per solve and fails on a tie-break over its width search, on a solve that is not
-# sat, and on a line it cannot read.
+# Reads the result lines of the built solves ('counts STAGE:N ...', width first), prints a table and
+# fails when a tie-break of a solve costs more than its width search, or on a line it cannot read.
 
 import argparse
 import sys

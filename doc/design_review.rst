@@ -816,14 +816,14 @@ contact rules imply. The result line names the pitch the bound assumed
 (``bound_pitch_nm``).
 
 * The keeper groups and the merged groups with a keeper are bounded at
-  0.57 um; ``merged_pass`` went from a bound of 8 to 9 sites, and solves at
+  0.57 um. ``merged_pass`` went from a bound of 8 to 9 sites, and solves at
   13.
 * ``and3_narrow`` (an AND3 whose 0.20 um middle NMOS sits between two series
   nodes, with a two-finger output inverter) keeps the 0.51 um bound of 7
   sites and solves at 9 sites at 0.57 um, as ``chwgen --plain`` finds from one
   site. It has no layout at 7 or 8 sites at either pitch, and none at 9 sites
   at 0.51 um, so a bound at the wide pitch (8 sites) would not have cut this
-  case's optimum; the finding's 7 sites at 0.51 um were not reproduced with
+  case's optimum. The finding's 7 sites at 0.51 um were not reproduced with
   these sizes.
 * ``tests/test_chwgen.py`` holds fingers of 0.30 and 0.295 um on a supply and
   on a pin, a folded narrow device, and an inverter of five fingers a row whose
@@ -1226,7 +1226,7 @@ from the bound up unsat, and the last of those proofs is the dear one.
 
 "STR partition study" gives the method and every candidate. It laid out 34
 partitions of the two STRs, merged neighbours, shared boundary columns and
-both, and judged each one that solved with signoff drc, lvs and lef; all of
+both, and judged each one that solved with signoff drc, lvs and lef. All of
 those were clean. Within 20 M a solve the narrowest are 40 sites for
 chw_str_1, with its keeper and late copy merged, and 55 for chw_str_2, in its
 six groups. The cells take those two partitions. The 20 % target, at most 32
@@ -1244,7 +1244,7 @@ clean in drc, lvs and lef. The order problem does not count shared diffusion
 yet (``plan:chwgen:group_columns``).
 
 ``str2_rise`` spends 18.67 M after the change, within the 20 M target of a
-stage group, where it spent 21.62 M before; ``plan:chwgen:effort_str2_rise``
+stage group, where it spent 21.62 M before, so ``plan:chwgen:effort_str2_rise``
 goes. Its width search (14.28 M) is most of it.
 
 
@@ -1295,4 +1295,4 @@ signoff/cases.toml --only drc,lvs,lef`` (clean), and crossed with ``chwgen
 
 ``ao21_folded`` spends 28.3 M, its width search alone 23.5 M, against the
 20 M that Section 4.3 of the plan sets for netlists of up to 10 devices in the
-property test; ``plan:chwgen:effort_ao21_folded`` holds it.
+property test. ``plan:chwgen:effort_ao21_folded`` holds it.

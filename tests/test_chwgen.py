@@ -190,7 +190,7 @@ def test_finger_just_past_the_row_fails(tmp_path, row, finger_um, fits):
         assert "over the " + ("1120" if row == "pmos" else "850") + " nm that its row holds" in r.stderr
 
 
-# ---- the lower bound at the pitch the fingers allow (chase-wire architecture, Section 4.2) ----
+# ---- the lower bound at the pitch the fingers allow ----
 # A NAND2 of one-finger devices; the widths of its NMOS decide whether a narrow finger must be contacted.
 def nand2(tmp_path, n_top, n_bottom, ng_bottom=1):
     cdl = tmp_path / "nand2.cdl"

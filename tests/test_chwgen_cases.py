@@ -133,8 +133,8 @@ def test_metal2_only_where_metal1_falls_short():
     assert "Metal2" in lef_layers(BUILT / "lef" / "nor2_series.lef")
 
 
-# design review finding 26: a 0.20 um NMOS between two series nodes needs no contact, so the AND3 keeps the
-# bound at 0.51 um (7 sites); the keeper's 0.15 um fingers on D and DN raise the merged group's to 0.57 um
+# a 0.20 um NMOS between two series nodes needs no contact, so the AND3 keeps the bound at 0.51 um (7 sites);
+# the keeper's 0.15 um fingers on D and DN raise the merged group's to 0.57 um
 @pytest.mark.parametrize("cell, bound, pitch", [("and3_narrow", "7", "510"), ("merged_pass", "9", "570")])
 def test_the_bound_takes_the_pitch_its_fingers_force(cell, bound, pitch):
     words = built_result(cell)

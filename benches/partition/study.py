@@ -1,15 +1,10 @@
 #!/usr/bin/env python3
 # ========================================================================
-# study.py: stage partitions of the STR cells, each laid out by chwgen and
-# judged by signoff drc, lvs and lef
+# study.py: STR stage partitions, laid out and drawn-checked
 # ========================================================================
-# The chase-wire architecture, Section 4.2, has the STR laid out as stage groups, with the partition chosen
-# by measurement: the fewest sites whose every solve stays inside the effort target of Section 4.3 (20 M of
-# rlimit). This study lays each STR out in the six functional groups of the sizing repair abutted, with each
-# pair of neighbouring groups merged into one solve, with three neighbours merged, with each boundary
-# column shared (*.SHARE), and with the keeper and late copy merged and one boundary of the five shared. Every candidate is a cell of its own in build/partition/, solved under a limit of
-# its own (--limit, 400 M by default) with its group solves in parallel (--jobs), and then drawn through
-# signoff run --only drc,lvs,lef. The table goes to benches/partition/partition.csv.
+# Lays each STR out in its six functional groups, with neighbours merged, with boundary columns shared
+# (*.SHARE), and with both, each candidate a cell of its own in build/partition/, then runs signoff drc,
+# lvs and lef on the ones that solved and writes partition.csv beside this script.
 #
 #   python3 benches/partition/study.py [--jobs N] [--limit RLIMIT] [--only CANDIDATE ...]
 

@@ -368,7 +368,7 @@ core in incremental mode, from ``make cells`` at commit 4169911.
 The keeper's 0.15 um fingers hold its group at the widened contact pitch of
 0.57 um, and every other group is at 0.51 um. The order problem used 0.012 M.
 Each STR was to be at least 20 % narrower than its six groups abutted, which
-for this cell is at most 32 sites; the narrowest partition within the effort
+for this cell is at most 32 sites. The narrowest partition within the effort
 targets is 40, and the pending list holds the miss (``plan:chwgen:str_partition``).
 
 The nets between groups run on Metal1 tracks fixed for the whole cell (D at
@@ -390,7 +390,7 @@ the gate of P3, it lies far above the DC threshold of the B gate. The pulse
 width covers both edges, isolated and 2 ns apart. These figures are of the
 41-site layout of commit ee2f859. On the 40-site layout of commit 4169911,
 the same bench in the central run gave pulse widths of 256.4 to 299.2 ps at tt
-and 417.9 to 486.4 ps at ss over the three lines; the trip points were not read
+and 417.9 to 486.4 ps at ss over the three lines. The trip points were not read
 again.
 
 .. list-table::

@@ -182,7 +182,7 @@ out again at its former width.
 
 The chain groups are chw_str_2's own, because its chain stages, N3 and P6
 differ from those of chw_str_1. Every group stays inside the 20 M target of a
-stage group (chase-wire architecture, Section 4.3); ``str2_rise`` spent 21.62 M
+stage group (chase-wire architecture, Section 4.3). ``str2_rise`` spent 21.62 M
 before the routing tie-breaks held the placement. No merge of neighbouring
 groups narrows the cell within that target, and a merge of the late copy and
 the falling detector, 54 sites, costs 251.1 M ("STR partition study", Section 3).
@@ -209,7 +209,7 @@ driving. The trip point is the level of A when B (rising) or C (falling)
 crosses 50 %. The pulse width covers both edges, isolated and 2 ns apart.
 These figures are of the layout of commit ee2f859. The layout of commit
 4169911, laid out again at the same width, gave pulse widths of 243.0 to
-274.3 ps at tt and 392.1 to 443.2 ps at ss in the central run; the trip points
+274.3 ps at tt and 392.1 to 443.2 ps at ss in the central run. The trip points
 were not read again.
 
 .. list-table::
