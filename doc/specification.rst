@@ -309,3 +309,46 @@ finger does not fit in the 13 sites of sg13g2_buf_8, and a wider NMOS alone
 speeds the rising output but slows the falling one. At these widths the row is
 met only with a short n1 net, so the layout keeps the trunks of inner nets as
 short as its width allows.
+
+The Liberty of the inverters and buffers must give the delay of a whole path
+of kit and chw cells, as OpenSTA computes it, within 5 % or 2 ps of ngspice.
+The path bench drives each path from sg13g2_buf_2, whose input is a straight
+ramp with an 80 ps 20 to 80 % time, and measures from the output of
+sg13g2_buf_2 to the end of the path, at 50 %, for a rising and a falling edge.
+The kit cells are taken from the kit's SPICE netlist and read with the kit's
+Liberty of the same corner. Each wire is a capacitor to ground, given to
+OpenSTA by ``set_load``. The paths are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Path
+     - Cells and loads
+   * - chain
+     - six chw_inv_4 in series, each output with 40 fF of wire and one
+       sg13g2_inv_4
+   * - buf_inv
+     - chw_buf_8 into 150 fF and three sg13g2_inv_4, then chw_inv_4 into
+       40 fF and two sg13g2_inv_4
+   * - inv_stage
+     - the chw_inv_4 stage of buf_inv alone, from the output of chw_buf_8
+
+Every path is longer than 40 ps in ngspice, so that 5 % is the wider of the
+two bounds. The row is judged on the worst path and edge. The same paths built
+of kit cells alone (sg13g2_inv_4 and sg13g2_buf_8) and read with the kit's
+Liberty are printed beside it as the bench's own reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 40 17 26
+
+   * - Row
+     - Figure
+     - Limit
+     - Meaning
+   * - sta_path
+     - OpenSTA's path delay against ngspice's, worst path and edge, in
+       per cent of ngspice
+     - -5 to 5 %
+     - static timing with the shipped Liberty gives the delay of real paths
