@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from char import cells, corners, kit, spice  # noqa: E402
+from char import cells, corners, kit, spice, waveform  # noqa: E402
 
 NETLISTS  = ROOT / "build" / "extracted"
 LEF       = ROOT / "lef"
@@ -56,7 +56,7 @@ def estimates(library, twin, slew):
             for load in range(kit.POINTS)]
 
 
-def plan(cell_names, corner_names, netlists):
+def plan(cell_names, corner_names, netlists, shape):
     """Jobs, slowest first, and the facts of each (cell, corner)."""
     jobs, facts, libraries = [], {}, {}
     for corner in corner_names:
@@ -86,10 +86,10 @@ def plan(cell_names, corner_names, netlists):
             facts[cell, corner] = {"slews": library.slews, "loads": loads, "area": area}
 
             # one run per slew with its seven loads, and one for leakage
-            base = {"cell": cell, "corner": corner, "netlist": str(netlist)}
+            base = {"cell": cell, "corner": corner, "netlist": str(netlist), "shape": shape}
             jobs.append(dict(base, kind="leakage", cost=0))
             for slew in range(kit.POINTS):
-                cost = sum(spice.window_ns(library.slews[slew], row) for row in rows[slew])
+                cost = sum(spice.window_ns(library.slews[slew], row, shape) for row in rows[slew])
                 jobs.append(dict(base, kind="timing", slew_index=slew, slew=library.slews[slew], loads=loads,
                                  estimates=rows[slew], cost=cost))
     jobs.sort(key=lambda job: -job["cost"])
@@ -125,7 +125,7 @@ def run_timing(job):
     where = f"{cell} {corner} slew {slew:g} ns"
     blocks = [spice.block_name(load) for load in job["loads"]]
     try:
-        deck = spice.timing_deck(cell, corner, job["netlist"], slew, job["loads"], job["estimates"])
+        deck = spice.timing_deck(cell, corner, job["netlist"], slew, job["loads"], job["estimates"], job["shape"])
         figures = spice.read_figures(spice.simulate(deck, _folder), blocks, spice.figure_names(cell))
     except spice.SpiceError as error:
         raise CharError(f"{where}: {error}") from None
@@ -133,7 +133,7 @@ def run_timing(job):
     points = []
     for block, load, estimate in zip(blocks, job["loads"], job["estimates"]):
         try:
-            points.append(spice.timing_point(cell, corner, figures[block], slew, load, estimate))
+            points.append(spice.timing_point(cell, corner, figures[block], slew, load, estimate, job["shape"]))
         except spice.SpiceError as error:
             raise CharError(f"{where} load {load:g} pF: {error}") from None
     return dict(job, points=points)
@@ -218,6 +218,7 @@ def main(argv=None):
                         help="ngspice processes at a time (default: the cores this process may use)")
     parser.add_argument("--netlists", default=str(NETLISTS), help="folder of CELL.spice from signoff extract")
     parser.add_argument("--out", default=str(RESULTS), help="folder of CORNER/CELL.json")
+    parser.add_argument("--config", default=str(waveform.CONFIG), help="sign-off configuration with the input waveform")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
@@ -225,10 +226,11 @@ def main(argv=None):
 
     start = time.monotonic()
     try:
-        jobs, facts = plan(args.cells, args.corners, args.netlists)
+        shape = waveform.read(args.config)
+        jobs, facts = plan(args.cells, args.corners, args.netlists, shape)
         done = run_all(jobs, min(args.jobs, len(jobs)))
         records = [assemble(cell, corner, facts[cell, corner], done) for cell, corner in facts]
-    except CharError as error:
+    except (CharError, waveform.WaveformError) as error:
         print(f"characterise: FAILED: {error}", file=sys.stderr)
         return 1
 

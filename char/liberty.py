@@ -36,7 +36,8 @@ OUT       = ROOT / "lib"
 GENERATOR = "char/liberty.py"
 TIMING    = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER     = ("rise_power", "fall_power")
-COMMENT   = "chase-wire cells, characterised in ngspice on their extracted netlists"
+COMMENT   = ("chase-wire cells, characterised in ngspice on their extracted netlists, with timing inputs "
+             "driven by the output edge of a kit inverter at a fan-out of four")
 
 
 class WriterError(Exception):

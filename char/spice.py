@@ -6,15 +6,13 @@ import re
 import subprocess
 from pathlib import Path
 
-from char import cells, corners
+from char import cells, corners, waveform
+from char.waveform import LOWER_SHARE, UPPER_SHARE
 
 SPICEINIT      = f"set num_threads=1\nosdi {corners.OSDI}\n"
 OPTIONS        = "klu method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-13"
 LEAD_NS        = 0.05                 # input held low before the first edge
 DELAY_SHARE    = 0.5
-LOWER_SHARE    = 0.2
-UPPER_SHARE    = 0.8
-SLEW_SPAN      = UPPER_SHARE - LOWER_SHARE
 SETTLED_SHARE  = 1e-4                 # output this near its rail, so that the load's charge is all in
 STEPS          = 400                  # most time steps per edge window
 TAIL           = 0.02                 # run past the last window so that its end can be read
@@ -94,25 +92,27 @@ def block_name(load):
     return f"{load:g}pF"
 
 
-def window_ns(slew, estimate):
-    """An edge's window: its ramp, then time to settle from the kit twin's delay and transition.
+def window_ns(slew, estimate, shape):
+    """An edge's window: the whole input edge, then time to settle from the kit twin's delay and transition.
 
     The output must come to within SETTLED_SHARE of its rail, since the charge
     still owed to a heavy load would show as internal energy."""
     delay, transition = estimate
-    return slew / SLEW_SPAN + 1.5 * (delay + 5 * transition) + 0.05
+    return waveform.duration_ns(shape, slew) + 1.5 * (delay + 5 * transition) + 0.05
 
 
-def points(slew, window, vdd):
-    """Input PWL: low, rising edge at the lead, falling edge one window later."""
-    ramp, second = slew / SLEW_SPAN, LEAD_NS + window
-    return [(0, 0), (LEAD_NS, 0), (LEAD_NS + ramp, vdd), (second, vdd), (second + ramp, 0), (second + window, 0)]
+def points(slew, window, vdd, shape):
+    """Input PWL: low, the rising edge at the lead, the falling edge one window later."""
+    second = LEAD_NS + window
+    return ([(0, 0)] + waveform.edge(shape, slew, LEAD_NS, vdd, True) +
+            waveform.edge(shape, slew, second, vdd, False) + [(second + window, 0)])
 
 
-def timing_deck(cell, corner, netlist, slew, loads, estimates):
+def timing_deck(cell, corner, netlist, slew, loads, estimates, shape):
     """One ngspice run: a rising and a falling input edge at each load, at one slew.
 
-    loads in pF, estimates [(delay, transition) ns] of the kit twin at each load."""
+    loads in pF, estimates [(delay, transition) ns] of the kit twin at each load, shape the
+    library's input waveform [(time, share)]."""
     facts, vdd = cells.TIMED[cell], corners.CORNERS[corner]["vdd"]
     node_in, node_out = facts["input"].lower(), facts["output"].lower()
     up, down = edge_names(cell)
@@ -120,8 +120,8 @@ def timing_deck(cell, corner, netlist, slew, loads, estimates):
                       f"and input charge at {len(loads)} loads")
     lines += [f"vin {node_in} 0 pwl(0 0 1 0)", f"cload {node_out} 0 1f", ".control"]
     for load, estimate in zip(loads, estimates):
-        window = window_ns(slew, estimate)
-        pwl = " ".join(f"{time:.9g}n {volts:.9g}" for time, volts in points(slew, window, vdd))
+        window = window_ns(slew, estimate, shape)
+        pwl = " ".join(f"{time:.9g}n {volts:.9g}" for time, volts in points(slew, window, vdd, shape))
         first, second, end = LEAD_NS, LEAD_NS + window, LEAD_NS + 2 * window
         lines += [f"echo \"block {block_name(load)}\"",
                   f"alter @vin[pwl] = [ {pwl} ]",
@@ -243,9 +243,9 @@ def check_thresholds(header):
             raise SpiceError(f"{header.where}: {key} is {header.number(key):g}, and the decks measure at {wanted:g}")
 
 
-def timing_point(cell, corner, figures, slew, load, estimate):
+def timing_point(cell, corner, figures, slew, load, estimate, shape):
     """Liberty figures of one (slew, load) point: ns, pJ and pF."""
-    vdd, window = corners.CORNERS[corner]["vdd"], window_ns(slew, estimate) * 1e-9
+    vdd, window = corners.CORNERS[corner]["vdd"], window_ns(slew, estimate, shape) * 1e-9
     up, down = edge_names(cell)
     point = {}
     for way, edge, level in (("up", up, vdd if up == "rise" else 0.0), ("down", down, vdd if down == "rise" else 0.0)):

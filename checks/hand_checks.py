@@ -12,11 +12,12 @@ Pin capacitance
 
 Delay
     cell_rise and cell_fall at table point [1][1] of the typical Liberty
-    against a second ngspice run: a deck written here, a straight ramp whose
-    20-80 % time is the table's slew, a capacitor of the table's load, the
-    50 % crossings by .meas and a quarter of the characteriser's largest
-    time step. Of the characteriser it shares only the thresholds and the
-    running of ngspice (char.spice, through str_liberty's ngspice()), of
+    against a second ngspice run: a deck written here, the library's input
+    waveform whose 20-80 % time is the table's slew, a capacitor of the
+    table's load, the 50 % crossings by .meas and a quarter of the
+    characteriser's largest time step. Of the characteriser it shares only
+    the thresholds, the waveform's reading and scaling (char.waveform) and
+    the running of ngspice (char.spice, through str_liberty's ngspice()), of
     str_liberty also the netlist reading and the per-um device figures.
 """
 
@@ -33,7 +34,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.append(str(ROOT))
 
-from char.spice import DELAY_SHARE, ERROR_MARKERS, SLEW_SPAN, THRESHOLDS, SpiceError  # noqa: E402
+from char import waveform  # noqa: E402
+from char.spice import DELAY_SHARE, ERROR_MARKERS, THRESHOLDS, SpiceError  # noqa: E402
 from lefread import ReadError  # noqa: E402
 from str_liberty import (MEAS, CheckError, gate_swing, net_capacitance, ngspice, number,  # noqa: E402
                          read_liberty, value)
@@ -263,16 +265,18 @@ def edge_names(cell):
     return ("cell_fall", "cell_rise") if CELLS[cell]["inverting"] else ("cell_rise", "cell_fall")
 
 
-def delay_deck(cell, netlist_path, ports, slew_ns, load_pf):
-    """A rising and then a falling input ramp into a load capacitor."""
+def delay_deck(cell, netlist_path, ports, slew_ns, load_pf, shape):
+    """A rising and then a falling input edge of the waveform shape into a load capacitor."""
     spec     = CORNERS[DELAY_CORNER]
     vdd      = spec["vdd"]
     node_in  = CELLS[cell]["input"].lower()
     node_out = CELLS[cell]["output"].lower()
-    ramp     = slew_ns / SLEW_SPAN
-    down     = LEAD_NS + ramp + SETTLE_NS
-    stop     = down + ramp + SETTLE_NS
+    length   = waveform.duration_ns(shape, slew_ns)
+    down     = LEAD_NS + length + SETTLE_NS
+    stop     = down + length + SETTLE_NS
     middle   = DELAY_SHARE * vdd
+    edges    = waveform.edge(shape, slew_ns, LEAD_NS, vdd, True) + waveform.edge(shape, slew_ns, down, vdd, False)
+    pwl      = " ".join(f"{time:.6f}n {volts:.6g}" for time, volts in edges)
     up_edge, down_edge = edge_names(cell)
     up_out,  down_out  = up_edge.split("_")[1].upper(), down_edge.split("_")[1].upper()
     return "\n".join([
@@ -284,8 +288,7 @@ def delay_deck(cell, netlist_path, ports, slew_ns, load_pf):
         "",
         f"VDD   vdd 0 {vdd}",
         "VSS   vss 0 0",
-        f"VIN   {node_in} 0 PWL(0 0 {LEAD_NS:.6f}n 0 {LEAD_NS + ramp:.6f}n {vdd} {down:.6f}n {vdd} "
-        f"{down + ramp:.6f}n 0)",
+        f"VIN   {node_in} 0 PWL(0 0 {pwl})",
         f"XDUT  {' '.join(ports)} {cell}",
         f"CLOAD {node_out} 0 {load_pf:.9g}p",
         "",
@@ -320,11 +323,11 @@ def measured(log, names, where):
     return found
 
 
-def second_run(cell, netlist_path, ports, tables, folder):
+def second_run(cell, netlist_path, ports, tables, folder, shape):
     """{cell_rise, cell_fall: ns} of the cell at POINT."""
     row, column = POINT
     slew_ns, load_pf = tables["cell_rise"].index_1[row], tables["cell_rise"].index_2[column]
-    log    = ngspice(folder, delay_deck(cell, netlist_path, ports, slew_ns, load_pf))
+    log    = ngspice(folder, delay_deck(cell, netlist_path, ports, slew_ns, load_pf, shape))
     names  = ("cell_rise", "cell_fall", "output_end_up", "output_end_down")
     found  = measured(log, names, folder)
     vdd    = CORNERS[DELAY_CORNER]["vdd"]
@@ -362,9 +365,13 @@ def check_delays(cell, tables, simulated):
 # command line
 # ========================================================================
 
-def inputs(libraries, netlists):
-    """Every Liberty figure and netlist the checks use, read before any run."""
-    found = {"capacitance": {}, "tables": {}, "netlists": {}}
+def inputs(libraries, netlists, config):
+    """Every Liberty figure, netlist and the waveform the checks use, read before any run."""
+    try:
+        shape = waveform.read(config)
+    except waveform.WaveformError as error:
+        raise CheckError(str(error)) from None
+    found = {"capacitance": {}, "tables": {}, "netlists": {}, "shape": shape}
     for corner, path in libraries.items():
         if not Path(path).is_file():
             raise CheckError(f"no Liberty file {path}")
@@ -388,11 +395,12 @@ def main(argv=None):
     parser.add_argument("--lib-ss", default=str(LIB_SS), help="slow Liberty file")
     parser.add_argument("--netlists", default=str(NETLISTS), help="folder of the extracted CELL.spice")
     parser.add_argument("--runs", default=str(RUNS), help="folder of the ngspice runs")
+    parser.add_argument("--config", default=str(waveform.CONFIG), help="sign-off configuration with the input waveform")
     args  = parser.parse_args(argv)
     began = time.monotonic()
 
     try:
-        found = inputs({"tt": args.lib_tt, "ss": args.lib_ss}, args.netlists)
+        found = inputs({"tt": args.lib_tt, "ss": args.lib_ss}, args.netlists, args.config)
     except CheckError as error:
         print(f"hand_checks: FAIL: {error}", file=sys.stderr)
         return 1
@@ -400,7 +408,7 @@ def main(argv=None):
     # second runs, one per cell, while the sums are made
     def run(cell):
         path, netlist = found["netlists"][cell]
-        return second_run(cell, path, netlist.ports, found["tables"][cell], Path(args.runs) / cell)
+        return second_run(cell, path, netlist.ports, found["tables"][cell], Path(args.runs) / cell, found["shape"])
 
     with ThreadPoolExecutor(len(CELLS)) as pool:
         runs = {cell: pool.submit(run, cell) for cell in CELLS}

@@ -11,9 +11,10 @@ ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "char"
 sys.path.insert(0, str(ROOT))
 
-from char import characterise, corners, kit, spice  # noqa: E402
+from char import characterise, corners, kit, spice, waveform  # noqa: E402
 
 BLOCKS = ["0.001pF", "0.0936pF"]
+RAMP   = [(0.0, 0.0), (1.0, 1.0)]
 
 
 def read_case(name):
@@ -104,7 +105,8 @@ def test_settled_limit():
     with pytest.raises(spice.SpiceError, match="end of its window"):
         spice.settled(1.2 - 1.01 * limit, 1.2, 1.2)
     with pytest.raises(spice.SpiceError, match="end of its window"):
-        spice.timing_point("chw_inv_4", "tt", inverter_figures(output_up=1.01 * limit), 0.0966, 0.1, (0.1, 0.1))
+        spice.timing_point("chw_inv_4", "tt", inverter_figures(output_up=1.01 * limit), 0.0966, 0.1, (0.1, 0.1),
+                           RAMP)
 
 
 # ---- energy bookkeeping ----
@@ -118,10 +120,10 @@ def test_energy_hand_sum():
 
 def test_energy_on_the_right_edges():
     """Inverter: the falling input makes Y rise, where VDD charges the load; buffer the other way."""
-    window = spice.window_ns(0.0966, (0.1, 0.1)) * 1e-9
+    window = spice.window_ns(0.0966, (0.1, 0.1), RAMP) * 1e-9
     rise = 1.2 * (1.5e-13 - 2e-6 * window) * 1e12 - 0.1 * 1.2 ** 2
     fall = 1.2 * (2e-14 - 1e-6 * window) * 1e12
-    point = spice.timing_point("chw_inv_4", "tt", inverter_figures(), 0.0966, 0.1, (0.1, 0.1))
+    point = spice.timing_point("chw_inv_4", "tt", inverter_figures(), 0.0966, 0.1, (0.1, 0.1), RAMP)
     assert point["rise_power"] == pytest.approx(rise)
     assert point["fall_power"] == pytest.approx(fall)
     assert point["cell_rise"] == pytest.approx(0.040)
@@ -132,7 +134,7 @@ def test_energy_on_the_right_edges():
     buffer = {name.replace("cell_fall", "cell_x").replace("cell_rise", "cell_fall").replace("cell_x", "cell_rise")
               .replace("fall_transition", "x_transition").replace("rise_transition", "fall_transition")
               .replace("x_transition", "rise_transition"): value for name, value in buffer.items()}
-    point = spice.timing_point("chw_buf_8", "tt", buffer, 0.0966, 0.1, (0.1, 0.1))
+    point = spice.timing_point("chw_buf_8", "tt", buffer, 0.0966, 0.1, (0.1, 0.1), RAMP)
     assert point["rise_power"] == pytest.approx(1.2 * (2e-14 - 1e-6 * window) * 1e12 - 0.1 * 1.2 ** 2)
     assert point["fall_power"] == pytest.approx(1.2 * (1.5e-13 - 2e-6 * window) * 1e12)
 
@@ -141,7 +143,7 @@ def test_energy_on_the_right_edges():
 
 def test_timing_deck():
     netlist = CASES / "netlists" / "chw_inv_4.spice"
-    deck = spice.timing_deck("chw_inv_4", "tt", netlist, 0.0966, [0.001, 0.0936], [(0.03, 0.02), (0.1, 0.1)])
+    deck = spice.timing_deck("chw_inv_4", "tt", netlist, 0.0966, [0.001, 0.0936], [(0.03, 0.02), (0.1, 0.1)], RAMP)
     lines = deck.splitlines()
     assert lines[0].startswith("* chw_inv_4 tt slew 0.0966 ns: delay, transition")
     assert f".lib {corners.MODELS} mos_tt" in lines
@@ -152,9 +154,34 @@ def test_timing_deck():
 
 
 def test_ramp_is_slew_over_share():
-    times = [time for time, _ in spice.points(0.3, 2.0, 1.2)]
-    assert times[2] - times[1] == pytest.approx(0.5)
-    assert times[4] - times[3] == pytest.approx(0.5)
+    found = [value for point in spice.points(0.3, 2.0, 1.2, RAMP) for value in point]
+    assert found == pytest.approx([0, 0, 0.05, 0, 0.55, 1.2, 2.05, 1.2, 2.55, 0, 4.05, 0])
+
+
+def test_shaped_edges_in_the_deck():
+    """A falling edge mirrors the rising one, and both lie inside their windows."""
+    shape = waveform.read(CASES / "waveform_good.toml")
+    found = spice.points(0.3, 2.0, 1.2, shape)
+    rising, falling = found[1:1 + len(shape)], found[1 + len(shape):1 + 2 * len(shape)]
+    assert [volts for _, volts in rising] == pytest.approx([1.2 * share for _, share in shape])
+    assert [volts for _, volts in falling] == pytest.approx([1.2 * (1 - share) for _, share in shape])
+    assert rising[0][0] == spice.LEAD_NS and falling[0][0] == pytest.approx(spice.LEAD_NS + 2.0)
+    times = [time for time, _ in found]
+    assert all(b > a for a, b in zip(times, times[1:]))
+
+
+def test_window_holds_the_whole_edge():
+    shape = waveform.read(CASES / "waveform_good.toml")
+    assert spice.window_ns(0.3, (0.1, 0.02), shape) == pytest.approx(
+        waveform.duration_ns(shape, 0.3) + 1.5 * (0.1 + 5 * 0.02) + 0.05)
+
+
+def test_missing_waveform_stops_the_run(tmp_path, capsys):
+    (tmp_path / "none.toml").write_text("[models]\n")
+    assert characterise.main(["--cells", "chw_inv_4", "--config", str(tmp_path / "none.toml"),
+                              "--out", str(tmp_path / "out")]) == 1
+    assert "no [models] waveform" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
 
 
 def test_wrong_ports_fail():
@@ -164,7 +191,7 @@ def test_wrong_ports_fail():
 
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(characterise.CharError, match="chw_inv_4: the netlist .* is missing"):
-        characterise.plan(["chw_inv_4"], ["tt"], tmp_path)
+        characterise.plan(["chw_inv_4"], ["tt"], tmp_path, RAMP)
 
 
 def test_area_from_lef():

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 import hand_checks  # noqa: E402
 from hand_checks import CheckError  # noqa: E402
+from char import waveform  # noqa: E402
 from str_liberty import DEVICE_FF  # noqa: E402
 
 GOOD    = CASES / "good.lib"
@@ -53,9 +54,10 @@ def hand_sum(cell):
     return hand_checks.hand_capacitance(netlist, "a")
 
 
-def main_args(tmp_path, lib_tt=GOOD, lib_ss=None, netlists=NETLISTS):
-    return ["--lib-tt", str(lib_tt), "--lib-ss", str(lib_ss or slow_copy(tmp_path)),
+def main_args(tmp_path, lib_tt=GOOD, lib_ss=None, netlists=NETLISTS, config=None):
+    args = ["--lib-tt", str(lib_tt), "--lib-ss", str(lib_ss or slow_copy(tmp_path)),
             "--netlists", str(netlists), "--runs", str(tmp_path / "runs")]
+    return args + (["--config", str(config)] if config else [])
 
 
 # ---- Liberty reading ----
@@ -237,20 +239,35 @@ def test_unparsed_ngspice_output_fails(log, message):
         hand_checks.measured(log, ("cell_rise", "cell_fall"), "log")
 
 
+def test_input_source_follows_the_waveform():
+    shape = waveform.read(ROOT / "tests" / "cases" / "char" / "waveform_good.toml")
+    deck  = hand_checks.delay_deck("chw_inv_4", NETLISTS / "chw_inv_4.spice", ["A", "Y", "VDD", "VSS"],
+                                   0.25, 0.1, shape)
+    source = next(line for line in deck.splitlines() if line.startswith("VIN"))
+    words  = source.split("PWL(")[1].rstrip(")").split()
+    volts  = [float(word) for word in words[1::2]]
+    times  = [float(word.rstrip("n")) for word in words[0::2]]
+    up     = [share * 1.2 for _, share in shape]
+    assert volts == pytest.approx([0.0] + up + [1.2 - level for level in up])
+    assert times[2] - times[1] == pytest.approx(0.1)
+    assert times[len(shape)] - times[1] == pytest.approx(0.7)
+
+
 def test_step_is_a_quarter_of_the_characterisers():
     from char import characterise, kit, spice
     library = kit.open_corner(hand_checks.DELAY_CORNER)
     for cell in CELLS:
         twin     = characterise.cells.TIMED[cell]["kit"]
         estimate = characterise.estimates(library, twin, ROW)[COLUMN]
-        step_ps  = spice.window_ns(library.slews[ROW], estimate) / spice.STEPS * 1e3
+        step_ps  = spice.window_ns(library.slews[ROW], estimate, waveform.read()) / spice.STEPS * 1e3
         assert hand_checks.MAX_STEP_PS <= step_ps / 4
 
 
 def test_one_tiny_run(tmp_path):
     path    = NETLISTS / "chw_inv_4.spice"
     netlist = hand_checks.read_netlist(path, "chw_inv_4")
-    found   = hand_checks.second_run("chw_inv_4", path, netlist.ports, tables(GOOD, "chw_inv_4"), tmp_path)
+    found   = hand_checks.second_run("chw_inv_4", path, netlist.ports, tables(GOOD, "chw_inv_4"), tmp_path,
+                                     waveform.read())
     assert (tmp_path / ".spiceinit").read_text().startswith("set num_threads=1\nosdi ")
     assert set(found) == {"cell_rise", "cell_fall"}
     assert all(0.01 < value < 1.0 for value in found.values())
@@ -264,6 +281,7 @@ def test_one_tiny_run(tmp_path):
     (lambda tmp: {"lib_tt": edited(tmp, "cell (chw_inv_4)", "cell (chw_inv_5)")}, "cell chw_inv_4 is missing"),
     (lambda tmp: {"lib_tt": edited(tmp, "cell_rise (TIMING", "rise_delay (TIMING")}, "0 cell_rise tables"),
     (lambda tmp: {"lib_ss": GOOD},                                           "nom_voltage is 1.2"),
+    (lambda tmp: {"config": tmp / "absent.toml"},                            "cannot read"),
 ])
 def test_main_fails_before_any_run(tmp_path, capsys, change, message):
     assert hand_checks.main(main_args(tmp_path, **change(tmp_path))) == 1

@@ -13,7 +13,7 @@ module chw_buf_8 (X, A);
 	// Timing
 
 	specify
-		(A +=> X) = (0.149271, 0.146397);
+		(A +=> X) = (0.158314, 0.156027);
 	endspecify
 
 endmodule

@@ -13,7 +13,7 @@ module chw_inv_4 (Y, A);
 	// Timing
 
 	specify
-		(A -=> Y) = (0.114689, 0.102403);
+		(A -=> Y) = (0.129236, 0.116602);
 	endspecify
 
 endmodule
