@@ -1304,3 +1304,24 @@ signoff/cases.toml --only drc,lvs,lef`` (clean), and crossed with ``chwgen
 ``ao21_folded`` spends 28.3 M, its width search alone 23.5 M, against the
 20 M that Section 4.3 of the plan sets for netlists of up to 10 devices in the
 property test. ``plan:chwgen:effort_ao21_folded`` holds it.
+
+
+6. Timing view repair
+=====================
+
+The finding below came from a path bench after the central Liberty landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 30
+     - Tables made with a straight ramp read chw_inv_4 paths 10 to 15 % short.
+     - breaks
+     - Inputs take a kit inverter's edge, declared as signoff's waveform.
+     - row ``sta_path``

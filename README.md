@@ -17,9 +17,19 @@ All four pass drc, abutment, lvs, pex, lef and original in `signoff run signoff/
 
 chwgen solves one model of placement and routing per width, from a lower bound up, on z3's finite-domain core. The lower bound is taken at the least pitch that the cell's fingers allow: 0.57 um where a finger under 0.30 um has a terminal that every layout must contact, and 0.51 um otherwise, and the result line names the pitch it assumed (`bound_pitch_nm`). At the least width it takes the least pitch and the fewest signal nets on unshared diffusion ends among the placements, then holds the placement and takes the fewest Metal2 joiners and the shortest trunks of inner nets among its routings, in that order, which keeps the wiring of nets such as a buffer's middle node short. Each result line ends with the rlimit of every stage, and `checks/stage_counts.py` (`make stage-counts`) fails when a tie-break of a built cell, case or stage group costs more than its width search. It routes on the six usable Metal1 tracks, adds vertical Metal2 between two trunks of a net only where Metal1 falls short, can stack an NMOS and a PMOS of two gate nets in one column on split poly, and widens the Activ at the contacts of fingers under 0.30 um. A cell whose CDL has a `*.GROUPS` line, as the STR cells have, is solved as stage groups (`cells/groups/`), each a cell of its own with the nets between groups on fixed tracks (`*.PASS` lines). A second small z3 problem first sets the order and flips of the groups so that those tracks meet at every boundary. The groups are then solved left to right in the cell's orientation and joined side by side. Two neighbours named on a `*.SHARE` line share the diffusion column at their boundary, which holds a supply or nothing in each row. A group whose problem is unchanged keeps its saved model. `chwgen --from-model build/solve/CELL` writes the GDS and LEF again from the saved models without solving, and gives the same bytes as the solved run. The solver cases (`tests/cases/chwgen/`) and the STR stage groups are laid out by `make chwgen-cases` and judged by `signoff run signoff/cases.toml`.
 
-The central cells are characterised on their extracted netlists by the project's own ngspice runs (`char/`, `make char`), at the kit's typical (1.20 V, 25 C) and slow (1.08 V, 125 C) corners, with the kit's input-transition index and each kit cell's load index. `lib/chw_typ_1p20V_25C.lib` and `lib/chw_slow_1p08V_125C.lib` hold every built cell and `lib/central/` the central cells alone, which `signoff/central.toml` reads. `verilog/CELL.v` takes its `specify` delays from the typical tables. The STR cells follow the kit's `sg13g2_sighold`: pin A is `inout` with no function, and the cells are `dont_touch` and `dont_use`. chw_inv_4 and chw_buf_8 pass logic, liberty and arcs at both corners, and `checks/str_liberty.py` and `checks/hand_checks.py` check the figures that signoff does not simulate again.
+The central cells are characterised on their extracted netlists by the project's own ngspice runs (`char/`, `make char`), at the kit's typical (1.20 V, 25 C) and slow (1.08 V, 125 C) corners, with the kit's input-transition index and each kit cell's load index. The input of every timing table is driven by the edge that sg13g2_inv_4 makes inside a chain of kit inverters at a fan-out of four, scaled so that its 20 to 80 % time is the table's slew. `char/driver_edge.py` takes that edge from the kit's SPICE netlist at both corners and both edges and prints their mean, and `signoff/central.toml` declares it as `[models] waveform`. The characteriser reads it from there, and signoff's arcs check simulates every table again with the same edge. The STR passive energies are characterised with a straight ramp on A. `lib/chw_typ_1p20V_25C.lib` and `lib/chw_slow_1p08V_125C.lib` hold every built cell and `lib/central/` the central cells alone, which `signoff/central.toml` reads. `verilog/CELL.v` takes its `specify` delays from the typical tables. The STR cells follow the kit's `sg13g2_sighold`: pin A is `inout` with no function, and the cells are `dont_touch` and `dont_use`. chw_inv_4 and chw_buf_8 pass logic, liberty and arcs at both corners, and `checks/str_liberty.py` and `checks/hand_checks.py` check the figures that signoff does not simulate again.
 
-`checks/kit_compare.py` compares the tables with those of the kit cells at every point of the kit's tables. The first table below compares them with the kit cells characterised the same way, from the netlists that `signoff extract` writes for them. The second compares them with the kit's own Liberty files. Each figure is the ratio of ours to the kit's: the greatest over the table points for delay, transition and input capacitance, the mean for the internal energy, and `cell_leakage_power` for leakage. Both tables come from `make char kit-compare` on commit 4169911. chw_inv_4 is unchanged since commit 136ec76, and chw_buf_8 was laid out again when the routing tie-breaks began to hold the placement.
+The row `sta_path` of the specification compares OpenSTA on the shipped Liberty with ngspice on three paths of kit and chw cells (`benches/path/sta_path.py`). The table below gives each path's error in `signoff run signoff/central.toml` on commit 4b084ae, for a rising and a falling edge at the path's start, in per cent of ngspice.
+
+| path | tt rise | tt fall | ss rise | ss fall |
+|---|---:|---:|---:|---:|
+| six chw_inv_4 in series | +0.61 | +0.52 | +1.64 | +1.42 |
+| chw_buf_8, then chw_inv_4 | +0.62 | +3.23 | +0.26 | +2.70 |
+| the chw_inv_4 stage alone | -4.37 | -0.33 | -4.61 | -0.97 |
+
+The worst path is the chw_inv_4 stage after chw_buf_8, at -4.37 % (tt) and -4.61 % (ss), within the 5 % of the specification. The same paths built of kit cells and read with the kit's own Liberty err by up to +9.4 % (tt) and +7.9 % (ss) in the same runs.
+
+`checks/kit_compare.py` compares the tables with those of the kit cells at every point of the kit's tables. The first table below compares them with the kit cells characterised the same way, from the netlists that `signoff extract` writes for them. The second compares them with the kit's own Liberty files. Each figure is the ratio of ours to the kit's: the greatest over the table points for delay, transition and input capacitance, the mean for the internal energy, and `cell_leakage_power` for leakage. Both tables come from `make char kit-compare` on commit 4b084ae. chw_inv_4 is unchanged since commit 136ec76, and chw_buf_8 was laid out again when the routing tie-breaks began to hold the placement.
 
 Against the kit cells characterised the same way:
 
@@ -34,12 +44,12 @@ Against the kit's Liberty:
 
 | cell | kit cell | corner | delay rise | delay fall | transition | input cap | energy (mean) | leakage |
 |---|---|---|---:|---:|---:|---:|---:|---:|
-| chw_inv_4 | sg13g2_inv_4 | tt | 1.060 | 1.081 | 1.130 | 1.103 | 1.101 | 0.921 |
-| chw_inv_4 | sg13g2_inv_4 | ss | 1.060 | 1.052 | 1.057 | 1.128 | 1.119 | 0.990 |
-| chw_buf_8 | sg13g2_buf_8 | tt | 0.976 | 0.961 | 0.988 | 1.091 | 0.924 | 0.921 |
-| chw_buf_8 | sg13g2_buf_8 | ss | 0.981 | 0.972 | 0.991 | 1.123 | 0.926 | 0.990 |
+| chw_inv_4 | sg13g2_inv_4 | tt | 1.097 | 1.048 | 1.130 | 1.103 | 1.045 | 0.921 |
+| chw_inv_4 | sg13g2_inv_4 | ss | 1.070 | 1.056 | 1.174 | 1.128 | 1.097 | 0.990 |
+| chw_buf_8 | sg13g2_buf_8 | tt | 0.983 | 0.970 | 1.050 | 1.092 | 0.900 | 0.921 |
+| chw_buf_8 | sg13g2_buf_8 | ss | 0.986 | 0.978 | 1.117 | 1.124 | 0.915 | 0.990 |
 
-The two references differ. The kit cells characterised here come out 0.83 to 1.09 times the kit's Liberty in delay and 1.05 to 1.14 times in input capacitance, so the first table is the one that compares like with like.
+The greatest ratio hides the rest of the table. In the same run, chw_inv_4's delays lie 0.944 to 1.097 times the kit's Liberty at tt and 0.949 to 1.070 at ss, with means of 1.001 to 1.024, and chw_buf_8's lie 0.841 to 0.986, with means of 0.926 to 0.957. The two references differ, so the first table is the one that compares like with like.
 
 chw_buf_8 is at most as slow as the kit buffer characterised the same way at every point of the kit's tables (worst ratio 0.999 at both corners), which the specification's row `buf_delay` requires. Its first stage uses the widest PMOS finger that the row template holds (1.12 um), and its n1 net is kept short.
 
@@ -80,7 +90,7 @@ The project needs these tools on PATH or in place.
 | `tech/` | template extractor (KLayout Python) |
 | `gen/` | chwgen sources and the generated template header |
 | `cells/` | hand-written CDL, the STR stage groups (`groups/`) and per-cell solver limits |
-| `benches/` | Metal3 ladder library, STR benches with the line length study and the `str_drive` attempt records (`str/`), the STR sizing sweep and the loop sizing on the wired stand-in (`str_sizing/`) |
+| `benches/` | Metal3 ladder library, the OpenSTA path bench (`path/`), STR benches with the line length study and the `str_drive` attempt records (`str/`), the STR sizing sweep and the loop sizing on the wired stand-in (`str_sizing/`) |
 | `block/` | the central routed block: an OpenROAD-flow-scripts design with its hooks, ODB dump and access-point report |
 | `checks/` | pin access, area table, GDS and LEF read-back, the routed block's tracks and line |
 | `lef/` | committed LEF abstracts |
