@@ -73,15 +73,15 @@ def circuit():
 
     A path is (name, first net, last net, judged). The kit paths, read with the kit's Liberty
     alone, are printed as the bench's own reference and judge nothing."""
-    chain, chain_loads = repeater_chain("c", "chw_inv_4")
-    kit, kit_loads     = repeater_chain("k", "sg13g2_inv_4")
-    pair, pair_loads   = buffer_then_inverter("s")
+    chain,    chain_loads    = repeater_chain("c", "chw_inv_4")
+    kit,      kit_loads      = repeater_chain("k", "sg13g2_inv_4")
+    pair,     pair_loads     = buffer_then_inverter("s")
     kit_pair, kit_pair_loads = buffer_then_inverter("t", "sg13g2_buf_8", "sg13g2_inv_4")
-    paths = [("chain",     "c0", "c6", True),
-             ("buf_inv",   "s0", "s2", True),
-             ("inv_stage", "s1", "s2", True),
-             ("kit_chain", "k0", "k6", False),
-             ("kit_buf_inv", "t0", "t2", False),
+    paths = [("chain",         "c0", "c6", True),
+             ("buf_inv",       "s0", "s2", True),
+             ("inv_stage",     "s1", "s2", True),
+             ("kit_chain",     "k0", "k6", False),
+             ("kit_buf_inv",   "t0", "t2", False),
              ("kit_inv_stage", "t1", "t2", False)]
     return chain + kit + pair + kit_pair, chain_loads | kit_loads | pair_loads | kit_pair_loads, paths
 
@@ -137,7 +137,7 @@ def instance_lines(instances, ports):
 
 
 def deck_text(header, netlist, ports, instances, loads, paths, vdd):
-    ramp = SLEW_NS / 0.6
+    ramp = SLEW_NS / (0.8 - 0.2)
     lines = ["* STA path bench: delays of kit and chw cell paths for OpenSTA to match",
              f'.include "{header}"', f'.include "{netlist}"', f'.include "{KIT_SPICE}"', "",
              "VDD vdd 0 {vdd}", "VSS vss 0 0",
