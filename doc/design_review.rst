@@ -1321,7 +1321,8 @@ The finding below came from a path bench after the central Liberty landed.
      - Fix
      - Test or run
    * - 30
-     - Tables made with a straight ramp read chw_inv_4 paths 10 to 15 % short.
+     - Tables made with a straight ramp read chw_inv_4 paths 10 to 15 % short
+       (``sta_path`` on commit d3f134a).
      - breaks
      - Inputs take a kit inverter's edge, declared as signoff's waveform.
      - row ``sta_path``

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches" / "path"))
 
 import sta_path                          # noqa: E402
 from bench_support import FAILED_RUNS    # noqa: E402
+from command_bench import BenchError     # noqa: E402
 from sta_path import PathError           # noqa: E402
 
 PORTS = {"sg13g2_buf_2": ["X", "A", "VDD", "VSS"], "sg13g2_inv_4": ["Y", "A", "VDD", "VSS"],
@@ -130,7 +131,7 @@ def test_ngspice_delays_in_ps():
 @pytest.mark.parametrize("script", FAILED_RUNS)
 def test_failed_ngspice_run_is_refused(tmp_path, monkeypatch, script):
     stand_in(tmp_path, monkeypatch, "ngspice", script)
-    with pytest.raises(PathError, match="ngspice failed|printed no both_rise"):
+    with pytest.raises((BenchError, PathError), match="ngspice failed|printed no both_rise"):
         sta_path.spice_delays(sta_path.run_spice(tmp_path, "* deck\n.end\n"), [("both", "n0", "n2", True)])
 
 

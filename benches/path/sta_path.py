@@ -4,7 +4,6 @@
 # ========================================================================
 
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -12,11 +11,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "str"))
+sys.path.insert(0, str(ROOT / "benches"))
 
 import command_bench                  # noqa: E402
 from command_bench import BenchError  # noqa: E402
+from kit_deck import PDK              # noqa: E402
 
-PDK       = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 KIT_SPICE = PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 KIT_LIB   = PDK / "libs.ref" / "sg13g2_stdcell" / "lib"
 LIBERTY   = {"tt": ("sg13g2_stdcell_typ_1p20V_25C.lib",  "lib/chw_typ_1p20V_25C.lib"),
@@ -181,14 +181,9 @@ def spice_delays(log, paths):
 
 
 def run_spice(folder, deck):
-    (folder / "paths.sp").write_text(deck)
-    with open(folder / "paths.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "paths.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL)
-    text = (folder / "paths.log").read_text(errors="replace")
-    if done.returncode != 0 or command_bench.RUN_ERROR.search(text):
-        raise PathError(f"ngspice failed (exit {done.returncode}); see {folder / 'paths.log'}")
-    return text
+    """The log of the deck's run, which holds the .meas lines."""
+    command_bench.simulate(folder, "paths", deck)
+    return (folder / "paths.log").read_text(errors="replace")
 
 
 # ========================================================================
