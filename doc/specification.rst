@@ -37,7 +37,7 @@ The rows run on the netlist that ``signoff extract`` writes.
 =========================
 
 The rows below are benches of ``signoff/central.toml`` and run on both STR
-cells at both corners.
+cells at both corners, except ``str_dc_hold_mismatch`` (slow corner).
 
 2.1 Bench conditions
 --------------------
@@ -68,6 +68,9 @@ setups below.
        3 ns after the injection reaches half its height.
    * - steady injection
      - A steady current into A from 0 to 1 mA.
+   * - mismatch
+     - The noise bench with the kit's mismatch sections of the corner's
+       process, 40 samples of each cell with fixed seeds, at the slow corner.
    * - upset
      - D is clamped to the wrong rail through 10 ohm for 2 ns on the noise
        bench with no injection, then released. The error is read 3 ns after
@@ -140,6 +143,11 @@ The rows below apply to chw_str_1 and chw_str_2. Pulse widths run from 50 % to
        all current steps
      - at most 1
      - the cell does not oscillate under DC noise
+   * - str_dc_hold_mismatch
+     - D edges during a steady injection on the noise bench with mismatch,
+       worst count over the current steps and the chosen samples
+     - at most 1
+     - the cell does not oscillate under DC noise on any chip
    * - str_upset
      - error of D 3 ns after D is forced to the wrong state
      - at most 10 % of VDD
@@ -152,6 +160,16 @@ The rows below apply to chw_str_1 and chw_str_2. Pulse widths run from 50 % to
 In ``str_dc_hold``, neighbouring current steps must move the settled A by at
 most 20 mV. Each step starts from the settled held state and is held for
 10 ns. A D edge is a swing of D through both 40 % and 60 % of VDD.
+
+In ``str_dc_hold_mismatch``, a threshold run of each sample reads the input
+thresholds of the B gate (D forced high) and of the C gate (D forced low) with
+A forced and swept, at B or C at half VDD, and the trip current of each held
+level with D forced. The three samples of each cell with the least margin
+between the two thresholds are then held at both levels, at steady currents
+from 5 uA under to 20 uA over the trip current, 0.5 uA apart up to 6 uA over
+it and 1 uA apart beyond, each for 41 ns with D started in the state that
+matches A. A D edge is counted as in ``str_dc_hold``. The row binds at the
+slow corner, where the two thresholds lie closest.
 
 A line-test point at which any STR gives more than one pulse after an edge is
 rejected.
