@@ -5,7 +5,7 @@
 *.GROUPS str1_chain_b str1_rise str1_keeper_late str1_fall str1_chain_c
 * rising half: B = NAND(A, D), pull-up driver P3
 * P2 ends the B pulse against P3's gate and the wiring of B, so it is 1.00 um.
-MP1  B   A   VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=2
+MP1  B   A   VDD VDD sg13_lv_pmos w=1.68u l=0.13u ng=2
 MN1  B   A   n1  VSS sg13_lv_nmos w=0.75u l=0.13u ng=1
 MN2  n1  D   VSS VSS sg13_lv_nmos w=1.12u l=0.13u ng=2
 MP2  B   DL  VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
@@ -13,7 +13,7 @@ MP3  A   B   VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2
 MN3  D   BQ  VSS VSS sg13_lv_nmos w=1.11u l=0.13u ng=2
 * falling half: C = NOR(A, D), pull-down driver N6
 * N5 ends the C pulse against N6's gate and the wiring of C, so it is 0.80 um.
-MN4  C   A   VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=2
+MN4  C   A   VSS VSS sg13_lv_nmos w=1.70u l=0.13u ng=2
 MP4  C   A   p4  VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
 MP5  p4  D   VDD VDD sg13_lv_pmos w=1.69u l=0.13u ng=2
 MN5  C   DL  VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1

@@ -5,7 +5,7 @@
 *.GROUPS str2_chain_b str2_rise str2_keeper str2_late str2_fall str2_chain_c
 * rising half: B = NAND(A, D), pull-up driver P3
 * P2 ends the B pulse against the doubled P3 gate, so it is one full finger of 1.12 um.
-MP1  B   A   VDD VDD sg13_lv_pmos w=2.40u l=0.13u ng=3
+MP1  B   A   VDD VDD sg13_lv_pmos w=2.85u l=0.13u ng=3
 MN1  B   A   n1  VSS sg13_lv_nmos w=1.50u l=0.13u ng=2
 MN2  n1  D   VSS VSS sg13_lv_nmos w=2.24u l=0.13u ng=4
 MP2  B   DL  VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
@@ -13,7 +13,7 @@ MP3  A   B   VDD VDD sg13_lv_pmos w=4.48u l=0.13u ng=4
 MN3  D   BQ  VSS VSS sg13_lv_nmos w=1.70u l=0.13u ng=2
 * falling half: C = NOR(A, D), pull-down driver N6
 * N5 ends the C pulse against the doubled N6 gate, so it is one full finger of 0.85 um.
-MN4  C   A   VSS VSS sg13_lv_nmos w=2.40u l=0.13u ng=4
+MN4  C   A   VSS VSS sg13_lv_nmos w=3.40u l=0.13u ng=4
 MP4  C   A   p4  VDD sg13_lv_pmos w=2.24u l=0.13u ng=2
 MP5  p4  D   VDD VDD sg13_lv_pmos w=3.38u l=0.13u ng=4
 MN5  C   DL  VSS VSS sg13_lv_nmos w=0.85u l=0.13u ng=1

@@ -91,9 +91,12 @@ def test_least_margins_fails_with_too_few_samples():
 
 def test_margin_lines_name_the_least_sample():
     lines = dm.margin_lines("chw_str_1", [sample(1, 30.0, "chw_str_1"), sample(2, 10.0, "chw_str_1"),
-                                         sample(3, 20.0, "chw_str_1")])
-    assert lines[0].startswith("str_dc_margin_mv = 10.00 chw_str_1 least of 3 samples, seed 2; mean 20.00 mV")
-    assert lines[1] == "str_dc_margin_sigma_mv = 10.00 chw_str_1 over 3 samples"
+                                         sample(3, 20.0, "chw_str_1")], sample(None, 27.5, "chw_str_1"))
+    assert lines[:3] == ["str_dc_threshold_b_v = 0.5500 chw_str_1 nominal devices",
+                         "str_dc_threshold_c_v = 0.5225 chw_str_1 nominal devices",
+                         "str_dc_margin_nominal_mv = 27.50 chw_str_1 nominal devices"]
+    assert lines[3].startswith("str_dc_margin_mv = 10.00 chw_str_1 least of 3 samples, seed 2; mean 20.00 mV")
+    assert lines[4] == "str_dc_margin_sigma_mv = 10.00 chw_str_1 over 3 samples"
 
 
 # ---- ngspice output ----

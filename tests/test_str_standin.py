@@ -173,12 +173,19 @@ def test_summary_takes_the_greatest_and_least_width(order):
     assert resize.summary(picked) == (500.0, 300.0, 1.2, True)
 
 
-def test_cdl_of_the_chosen_points_matches_the_cells():
+def test_cdl_of_the_landed_sizes_matches_the_cells():
     for cell in resize.CELLS:
-        written = resize.cdl_text(cell, resize.points(cell)["chosen"])
+        written = resize.cdl_text(cell, resize.landed(cell))
         committed = (ROOT / "cells" / f"{cell}.cdl").read_text()
         assert sorted(standin.schematic_devices(written, cell)[0]) == \
-            sorted(standin.schematic_devices(committed, cell)[0]), f"{cell} differs from the study's chosen point"
+            sorted(standin.schematic_devices(committed, cell)[0]), f"{cell} differs from the landed sizes"
+
+
+def test_landed_sizes_differ_from_the_chosen_point_in_p1_and_n4_alone():
+    for cell in resize.CELLS:
+        chosen, landed = resize.points(cell)["chosen"], resize.landed(cell)
+        assert {key for key in landed if landed[key] != chosen.get(key)} == {"p1", "n4"}
+        assert landed["p1"] > chosen["p1"] and landed["n4"] > chosen["n4"]
 
 
 # ========================================================================

@@ -172,16 +172,17 @@ def echoed(log, tag, count):
     return values
 
 
-def run_folder(folder, cell, seed, what):
-    path = Path(folder) / f"{cell}_s{seed}_{what}"
+def run_folder(folder, cell, sample, what):
+    path = Path(folder) / f"{cell}_{sample}_{what}"
     path.mkdir(parents=True, exist_ok=True)
     return path
 
 
 def threshold_run(job):
+    """Thresholds and trip currents of one sample, or of nominal devices for seed None."""
     folder, cell, seed, header_text, netlist, vdd = job
-    path = run_folder(folder, cell, seed, "threshold")
-    (path / "header.spice").write_text(mismatch_header(header_text, seed))
+    path = run_folder(folder, cell, seed or "nominal", "threshold")
+    (path / "header.spice").write_text(header_text if seed is None else mismatch_header(header_text, seed))
     deck = deck_text(cell, path / "header.spice", netlist, vdd, threshold_control(vdd))
     command_bench.simulate(path, "run", deck)
     log = (path / "run.log").read_text(errors="replace")
@@ -241,10 +242,12 @@ def least_margins(samples, count):
     return sorted(samples, key=lambda sample: (sample["margin"], sample["seed"]))[:count]
 
 
-def margin_lines(cell, samples):
+def margin_lines(cell, samples, nominal):
     margins = [sample["margin"] * 1e3 for sample in samples]
     least = least_margins(samples, 1)[0]
-    return [f"str_dc_margin_mv = {least['margin'] * 1e3:.2f} {cell} least of {len(samples)} samples, seed "
+    return [f"str_dc_threshold_b_v = {nominal['vth_b']:.4f} {cell} nominal devices",
+            f"str_dc_threshold_c_v = {nominal['vth_c']:.4f} {cell} nominal devices",
+            f"str_dc_margin_nominal_mv = {nominal['margin'] * 1e3:.2f} {cell} nominal devices",f"str_dc_margin_mv = {least['margin'] * 1e3:.2f} {cell} least of {len(samples)} samples, seed "
             f"{least['seed']}; mean {statistics.mean(margins):.2f} mV, sigma {statistics.stdev(margins):.2f} mV",
             f"str_dc_margin_sigma_mv = {statistics.stdev(margins):.2f} {cell} over {len(samples)} samples"]
 
@@ -264,6 +267,8 @@ def run(cells, samples, least, jobs):
     vdd = float(command_bench.environment("SIGNOFF_VDD"))
     header_text = Path(header).read_text()
     with ThreadPoolExecutor(jobs) as pool:
+        nominal = dict(zip(cells, pool.map(threshold_run, [(folder, cell, None, header_text, netlist, vdd)
+                                                           for cell in cells])))
         found = list(pool.map(threshold_run, [(folder, cell, seed, header_text, netlist, vdd)
                                               for cell in cells for seed in range(1, samples + 1)]))
         chosen = {cell: least_margins([s for s in found if s["cell"] == cell], least) for cell in cells}
@@ -271,7 +276,7 @@ def run(cells, samples, least, jobs):
                                          for cell in cells for sample in chosen[cell] for held in (0, 1)]))
     lines = []
     for cell in cells:
-        lines += margin_lines(cell, [s for s in found if s["cell"] == cell])
+        lines += margin_lines(cell, [s for s in found if s["cell"] == cell], nominal[cell])
     return lines + [hold_line(result) for result in holds]
 
 

@@ -62,7 +62,7 @@ TOPOLOGY = (
     ("MNL2", "DL",  "DL1", "VSS", "n", "late2_n"),
 )
 
-# the front ends of the landed cells, which the sizing sweep chose
+# the front ends that the sizing sweep chose, which this search kept
 FRONT = {
     "chw_str_1": {"p1": 1.20, "n1": 0.75, "n2": 1.12, "p3": 2.24, "n4": 1.20, "p4": 1.12, "p5": 1.69, "n6": 1.12},
     "chw_str_2": {"p1": 2.40, "n1": 1.50, "n2": 2.24, "p3": 4.48, "n4": 2.40, "p4": 2.24, "p5": 3.38, "n6": 2.24,
@@ -84,6 +84,14 @@ CHOSEN = {
     "chw_str_1": {"chain_b_n": 0.30, "late2_p": 1.12, "late2_n": 0.56, "late1_p_ng": 2, "late2_p_ng": 2},
     "chw_str_2": {"p2": 1.12, "n5": 0.85, "chain_b_n": 0.30, "late2_p": 1.12, "late2_n": 0.56,
                   "late1_p_ng": 2, "late2_p_ng": 2},
+}
+
+# The cells carry the chosen point with P1 and N4 widened after this search, so that the B gate
+# threshold lies above the C gate's by a margin that is large against device mismatch
+# (row str_dc_hold_mismatch; chw_str_1 datasheet, Section 4).
+THRESHOLD = {
+    "chw_str_1": {"p1": 1.68, "n4": 1.70},
+    "chw_str_2": {"p1": 2.85, "n4": 3.40},
 }
 
 SIZE_KEYS = tuple(dict.fromkeys(row[5] for row in TOPOLOGY))
@@ -147,6 +155,11 @@ def points(cell):
         step("one_finger_loop", p2=0.56, n5=0.53, chain_b_n=2.0, n3=0.5, p6=0.5)
     found["chosen"] = dict(base, **CHOSEN[cell])
     return found
+
+
+def landed(cell):
+    """Sizes of the cell as drawn: the chosen point with the threshold repair's P1 and N4."""
+    return dict(points(cell)["chosen"], **THRESHOLD[cell])
 
 
 # ========================================================================

@@ -3,7 +3,7 @@
 .SUBCKT str1_rise A B D DL VDD VSS
 *.PININFO A:B B:O D:I DL:I VDD:B VSS:B
 *.PASS A:1.68:R B:1.26:L D:2.10 DL:2.52:R
-MP1  B   A   VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=2
+MP1  B   A   VDD VDD sg13_lv_pmos w=1.68u l=0.13u ng=2
 MN1  B   A   n1  VSS sg13_lv_nmos w=0.75u l=0.13u ng=1
 MN2  n1  D   VSS VSS sg13_lv_nmos w=1.12u l=0.13u ng=2
 MP2  B   DL  VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1

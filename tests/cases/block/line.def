@@ -25,13 +25,13 @@ NETS 1 ;
 - line ( u_drv Y ) ( u_str1 A ) ( u_rcv A )
   + ROUTED Metal3 ( 20160 23520 ) ( 225120 * )
   NEW Metal2 ( 225120 23520 ) ( * 24780 )
-  NEW Metal2 ( 116160 23520 ) ( * 24780 )
+  NEW Metal2 ( 117120 23520 ) ( * 24780 )
   NEW Metal1 ( 20160 23520 ) Via1_YY
   NEW Metal2 ( 20160 23520 ) Via2_YX
   NEW Metal2 ( 225120 23520 ) Via2_YX
   NEW Metal1 ( 225120 24780 ) Via1_XY
-  NEW Metal2 ( 116160 23520 ) Via2_YX
-  NEW Metal1 ( 116160 24780 ) Via1_XY ;
+  NEW Metal2 ( 117120 23520 ) Via2_YX
+  NEW Metal1 ( 117120 24780 ) Via1_XY ;
 END NETS
 
 END DESIGN
