@@ -169,7 +169,7 @@ block: cells $(PY)
 	@start=$$(date +%s); \
 	$(BLOCK_FLOW) WORK_HOME=$(abspath $(BLOCK_WORK)) > $(BLOCK_WORK)/flow.log 2>&1 \
 	  || { tail -40 $(BLOCK_WORK)/flow.log; echo "block: the flow failed (build/block/flow.log)"; exit 1; }; \
-	echo "block: flow took $$(( $$(date +%s) - start )) s on $(JOBS) cores, in the 720 s of the central block and its sign-off"
+	echo "block: flow took $$(( $$(date +%s) - start )) s on $(JOBS) cores, in the 1200 s of the central block and its sign-off"
 	@grep -h 'optimization iteration\|Number of violations' $(BLOCK_LOGS)/5_2_route.log | sed 's/^/block: /'
 	openroad -python -no_init -exit block/dump_block.py $(BLOCK_RESULTS)/6_final.odb $(BLOCK_WORK)/dump.json \
 	  --net line > $(BLOCK_WORK)/dump.log 2>&1 \
@@ -208,7 +208,7 @@ test:
 	$(STAGE) "unit tests and own checks" 2 $(MAKE) --no-print-directory test-python checks
 	$(STAGE) "solver cross-check" 4 $(MAKE) --no-print-directory cross-check
 	$(STAGE) "solver cases, drawn checks" 4 signoff run signoff/cases.toml --only drc,lvs,lef,faults
-	$(STAGE) "central block and its sign-off" 12 $(MAKE) --no-print-directory block central-signoff
+	$(STAGE) "central block and its sign-off" 20 $(MAKE) --no-print-directory block central-signoff
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 

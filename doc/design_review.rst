@@ -1326,3 +1326,26 @@ The finding below came from a path bench after the central Liberty landed.
      - breaks
      - Inputs take a kit inverter's edge, declared as signoff's waveform.
      - row ``sta_path``
+
+
+7. DC hold repair
+=================
+
+The finding below came from a mismatch run after the STR cells landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 31
+     - Low-margin mismatch samples at ss oscillate under steady injection,
+       5 to 11 D edges (``str_dc_mismatch`` on commit 37067fc).
+     - blocks
+     - Wider P1 and N4: margin 58 to 65 mV, sigma 5.8 to 8.5 mV
+       (commit c3ef229).
+     - row ``str_dc_hold_mismatch``

@@ -83,7 +83,7 @@ L = 0.13 um, and ng is the finger count of the schematic.
      - B
      - A
      - VDD
-     - 1.20
+     - 1.68
      - 2
      - holds B high while A is low
    * - N1
@@ -125,7 +125,7 @@ L = 0.13 um, and ng is the finger count of the schematic.
      - C
      - A
      - VSS
-     - 1.20
+     - 1.70
      - 2
      - holds C low while A is high
    * - P4
@@ -272,8 +272,9 @@ schematic, so that benches can probe them.
 3.2 Sizing of the pulse loop
 ----------------------------
 
-The front end (P1, N1, N2, P3, N4, P4, P5 and N6) comes from the first sizing
-sweep on the schematic (Section 7). The rest of the pulse loop (N3, P6, P2,
+The front end (N1, N2, P3, P4, P5 and N6) comes from the first sizing sweep on
+the schematic (Section 7), and P1 and N4 are sized for the threshold margin of
+Section 4. The rest of the pulse loop (N3, P6, P2,
 N5, the chains and the late copy) was sized again on a stand-in that carries
 the wiring of the last layout. The first layout put about 10 fF of wire on D
 and about 6 fF on DL. That wiring doubled the delay of the near-minimum loop
@@ -311,10 +312,11 @@ The port differs from the document in the four points below.
    3.62 uA (tt).
 2. SG13G2 has no low-Vt device, so N1 and P4 are ordinary ``sg13_lv``
    devices and the detection speed is set by sizing alone.
-3. P1 and N4 are not weak. They are at least as wide as the detectors, so
-   that the input threshold of the B gate stays above that of the C gate.
-   With weaker P1 and N4 both halves fire for A between the two thresholds,
-   and the cell oscillates under a steady injection (Section 4).
+3. P1 and N4 are not weak. P1 is 2.2 times as wide as N1 and N4 1.5 times
+   as wide as P4, so that the input threshold of the B gate lies above that
+   of the C gate by a margin that device mismatch does not close (Section 4).
+   Where the margin closes, both halves fire for A between the two
+   thresholds, and the cell oscillates under a steady injection.
 4. The ratio N2/N1 = P5/P4 is 1.5, not 1:5. The text copy may have lost a
    decimal point there. The first sizing sweep supports 1.5, but only by
    1.0 % in delay score.
@@ -334,7 +336,7 @@ Section 3). The groups abut at whole sites and share no
 diffusion, so the width is the sum of the group widths and is optimal only
 within this partition. The groups are listed from left to right, and none is
 mirrored. The solver effort is the rlimit of all checks of one solve on one
-core in incremental mode, from ``make cells`` at commit 4169911.
+core in incremental mode, from ``make cells`` at commit c3ef229.
 
 .. list-table::
    :header-rows: 1
@@ -351,7 +353,7 @@ core in incremental mode, from ``make cells`` at commit 4169911.
    * - ``str1_rise``
      - P1, N1, N2, P2 and the driver P3
      - 9
-     - 4.69
+     - 4.57
    * - ``str1_keeper_late``
      - the weak keeper on D and the late copy DL
      - 12
@@ -359,7 +361,7 @@ core in incremental mode, from ``make cells`` at commit 4169911.
    * - ``str1_fall``
      - N4, P4, P5, N5 and the driver N6
      - 9
-     - 4.54
+     - 4.64
    * - ``str1_chain_c``
      - the chain stage from C and P6
      - 5
@@ -383,15 +385,11 @@ probe them. Only A, VDD and VSS are pins in the LEF, and A is ``INOUT``.
 
 The figures below are from the line bench ``str_line`` in ``signoff run
 signoff/central.toml`` (signoff 1.6c) on the extracted netlist of the layouts
-at commit ee2f859, with the cell at the middle of the line and sg13g2_inv_4
+of commit c3ef229, with the cell at the middle of the line and sg13g2_inv_4
 driving. The trip point is the level of A when B crosses 50 % on a rising
 edge, and when C crosses 50 % on a falling edge. Because B must also discharge
 the gate of P3, it lies far above the DC threshold of the B gate. The pulse
-width covers both edges, isolated and 2 ns apart. These figures are of the
-41-site layout of commit ee2f859. On the 40-site layout of commit 4169911,
-the same bench in the central run gave pulse widths of 256.4 to 299.2 ps at tt
-and 417.9 to 486.4 ps at ss over the three lines. The trip points were not read
-again.
+width covers both edges, isolated and 2 ns apart.
 
 .. list-table::
    :header-rows: 1
@@ -404,42 +402,46 @@ again.
      - Pulse width (ps)
    * - 0.5 mm
      - tt
-     - 1.076
-     - 0.047
-     - 264.0 to 264.6
+     - 1.084
+     - 0.042
+     - 265.2 to 266.7
    * - 2 mm
      - tt
-     - 0.884
-     - 0.255
-     - 274.8 to 275.5
+     - 0.895
+     - 0.244
+     - 275.4 to 277.9
    * - 5 mm
      - tt
-     - 0.755
-     - 0.424
-     - 296.7 to 297.1
+     - 0.767
+     - 0.410
+     - 296.7 to 300.1
    * - 0.5 mm
      - ss
-     - 0.988
-     - 0.035
-     - 430.6 to 431.4
+     - 0.995
+     - 0.031
+     - 432.7 to 434.8
    * - 2 mm
      - ss
-     - 0.829
-     - 0.195
-     - 446.2 to 448.8
+     - 0.838
+     - 0.185
+     - 447.5 to 452.9
    * - 5 mm
      - ss
-     - 0.710
-     - 0.344
-     - 480.5 to 483.4
+     - 0.721
+     - 0.334
+     - 481.1 to 488.8
 
-The DC thresholds of the two gates were measured only on the schematic, in the
-first sizing sweep, from a sweep of A with D forced. The front end that sets
-them has not changed since. They are 0.610 V (B gate) and 0.574 V (C gate) at
-tt, and 0.548 V and 0.521 V at ss ("STR sizing sweep", Section 5). The B gate
-trips 36 mV (tt) and 27 mV (ss) above the C gate, so there is no band of A in
-which both halves fire. Note that this margin is small. It was not measured
-again on the extracted cell, where ``str_dc_hold`` is met (Section 5).
+The DC thresholds of the two gates are read with A and D forced, at B or C at
+half VDD, by the bench of row ``str_dc_hold_mismatch`` (chase-wire
+specification, Section 2.2), at ss alone, where they lie closest. On the
+extracted cell with nominal devices they are 0.565 V (B gate) and 0.500 V
+(C gate), so the B gate trips 65.2 mV above the C gate and there is no band of
+A in which both halves fire. With the kit's mismatch models the margin over 40
+samples is 65.8 mV with a sigma of 8.5 mV, and the least is 46.5 mV. The three
+samples of least margin give at most one D edge at every steady current from
+5 uA under to 20 uA over their trip currents, at both held levels (Section 5).
+These figures are from ``signoff sim signoff/central.toml str_dc_mismatch
+--corner ss`` on the layouts of commit c3ef229.
 
 
 5. Specification rows
@@ -449,7 +451,7 @@ The rows of chase-wire specification, Section 2, are run at both corners on
 the netlist that signoff extracts. The landed columns come from ``signoff run
 signoff/central.toml`` (signoff 1.6c) on the layouts of commit 136ec76, before
 the loop was sized again. The extracted columns come from the same command on
-the 40-site layouts of commit 4169911. The table gives the worst value of each row over
+the layouts of commit c3ef229. The table gives the worst value of each row over
 its lines, levels and polarities, and for ``str_boost`` and
 ``str_boost_settled`` the value of each driver.
 
@@ -475,9 +477,9 @@ its lines, levels and polarities, and for ``str_boost`` and
      - 40 to 600 ps
      - 477 to 543
      - 798 to 899
-     - 256.4 to 299.2
-     - 417.9 to 486.4
-     - met, 113.6 ps under the limit at ss
+     - 265.2 to 300.1
+     - 432.7 to 488.8
+     - met, 111.2 ps under the limit at ss
    * - str_rate
      - exactly 1
      - 1
@@ -489,29 +491,29 @@ its lines, levels and polarities, and for ``str_boost`` and
      - below 1
      - 1.251
      - 1.241
-     - 1.261
-     - 1.252
+     - 1.266
+     - 1.256
      - unmet, out of reach
    * - str_overlap_up
      - at most 1 uA
      - 0.0005
      - 0.0016
-     - 0.0076
-     - 0.0047
+     - 0.0059
+     - 0.0040
      - met
    * - str_overlap_dn
      - at most 1 uA
      - 0.0032
      - 0.0058
-     - 0.018
-     - 0.0125
+     - 0.016
+     - 0.0118
      - met
    * - str_boost
      - at least 10 uA
      - no row
      - no row
-     - P3 142.4, N6 114.9
-     - P3 71.8, N6 51.6
+     - P3 142.3, N6 108.1
+     - P3 71.8, N6 48.1
      - met
    * - str_boost_settled
      - at most 1 uA
@@ -525,14 +527,14 @@ its lines, levels and polarities, and for ``str_boost`` and
      - 0.0006
      - 0.0012
      - 0.00046
-     - 0.00085
+     - 0.00084
      - met
    * - str_noise_d
      - at most 10 % of VDD
      - 0.0022
      - 0.021
-     - 0.0017
-     - 0.0184
+     - 0.0018
+     - 0.0194
      - met
    * - str_dc_hold
      - at most 1 D edge
@@ -541,19 +543,26 @@ its lines, levels and polarities, and for ``str_boost`` and
      - 1
      - 1
      - met
+   * - str_dc_hold_mismatch
+     - at most 1 D edge
+     - no row
+     - no row
+     - not run (ss alone)
+     - 1
+     - met
    * - str_upset
      - at most 10 % of VDD
      - 0.0060
      - 0.015
-     - 0.0057
-     - 0.0139
+     - 0.0059
+     - 0.0146
      - met
    * - speedup_pct
      - printed
      - -14.1 to -2.6
      - -15.0 to -2.4
-     - -15.32 to -2.71
-     - -16.32 to -2.55
+     - -15.74 to -2.72
+     - -16.71 to -2.56
      - slower than the bare line
 
 ``str_width`` is met at both corners since the loop was sized on the wired
@@ -573,7 +582,7 @@ reaches. The row is listed in the pending list.
 on the 2 mm line, with each driver found by its drain and source. In
 ``str_dc_hold`` the worst count of 1 is the single D edge when the injection
 pushes A past the trip point, and no step gave a second edge. The largest move
-of A between neighbouring steps was 17.8 mV in the run on commit ee2f859.
+of A between neighbouring steps was 17.8 mV.
 
 
 6. Line length
@@ -581,7 +590,8 @@ of A between neighbouring steps was 17.8 mV in the run on commit ee2f859.
 
 The STR line length study ran the extracted cell at mid-line on lines of 0.5,
 1, 2, 3 and 5 mm, driven by sg13g2_inv_4, at both corners
-(``python3 benches/str/length_study.py`` on commit f0069ea, 24 ngspice runs).
+(``python3 benches/str/length_study.py`` on commit f0069ea, 24 ngspice runs),
+with P1 and N4 at 1.20 um; it has not been run again at the present sizes.
 A line counts as sped at the cell when the 20 to 80 % edge time ratio is below
 1 on both edges, and as faster at the far end when the mean of the rise and
 fall delays is below that of the bare line. The shortest such lines are listed
@@ -679,7 +689,7 @@ The Liberty view follows the kit's ``sg13g2_sighold``. Pin A is ``inout`` with
 no function, and the cell is ``dont_use`` and ``dont_touch`` (chase-wire
 architecture, Section 5.1), so static timing sees it only as a load on the
 net. The area is 72.58 um2. The figures of the view are listed below, from
-``make views`` on commit 4169911, which characterises the extracted cell. The
+``make views`` on commit c3ef229, which characterises the extracted cell. The
 energy is the internal energy per edge on A over the seven input transitions
 of the table (0.0186 to 2.51 ns). ``checks/str_liberty.py``, which compares
 the leakage states and energies with a second ngspice run, passes on the view
@@ -693,20 +703,20 @@ at both corners.
      - tt (1.20 V, 25 C)
      - ss (1.08 V, 125 C)
    * - Capacitance of A (fF)
-     - 12.83
-     - 12.70
+     - 13.00
+     - 12.82
    * - Leakage, A high (pW)
-     - 432.9
-     - 2429
+     - 453.5
+     - 2433
    * - Leakage, A low (pW)
-     - 458.2
-     - 2903
+     - 466.9
+     - 2905
    * - Energy per rising edge (fJ)
-     - 48.0 to 116.8
-     - 38.6 to 95.5
+     - 48.0 to 117.6
+     - 38.7 to 96.4
    * - Energy per falling edge (fJ)
-     - 64.5 to 71.9
-     - 52.3 to 54.3
+     - 66.8 to 75.6
+     - 54.1 to 56.7
 
 The weakest kit driver that held a net with this cell against a steady 1 mA
 injection through 0.5 mm of Metal3, with at most one D edge, was sg13g2_inv_1

@@ -26,8 +26,9 @@ The pins are those of chw_str_1 (A inout, VDD, VSS).
 
 The devices that differ from chw_str_1 are listed below. Widths are in um at
 L = 0.13 um, and ng is the finger count of the schematic. Besides the driver
-(P3, N6) and the detector (N1, N2, P4, P5), P1 and N4 are doubled to keep the
-B gate threshold above the C gate threshold. The doubled N2 and P5 load D, so
+(P3, N6) and the detector (N1, N2, P4, P5), P1 and N4 are widened to hold the
+B gate threshold above the C gate threshold by a margin that device mismatch
+does not close (Section 3). The doubled N2 and P5 load D, so
 N3 and P6 are wider, and so is the strong device of each chain stage that
 drives them. P2 and N5 end the pulse on the doubled driver gates, each in one
 finger.
@@ -43,9 +44,9 @@ finger.
      - ng
      - Role
    * - P1
-     - 1.20
+     - 1.68
      - 2
-     - 2.40
+     - 2.85
      - 3
      - holds B high while A is low
    * - N1
@@ -79,9 +80,9 @@ finger.
      - 2
      - sets D low after the rising pulse
    * - N4
-     - 1.20
+     - 1.70
      - 2
-     - 2.40
+     - 3.40
      - 4
      - holds C low while A is high
    * - P4
@@ -144,8 +145,7 @@ groups. The groups abut at whole sites and share no diffusion, so the width is
 the sum of the group widths and is optimal only within this partition. The
 groups are listed from left to right, and none is mirrored. The solver effort
 is the rlimit of all checks of one solve on one core in incremental mode, from
-``make cells`` at commit 4169911, where the engine repair laid every group
-out again at its former width.
+``make cells`` at commit c3ef229.
 
 .. list-table::
    :header-rows: 1
@@ -162,7 +162,7 @@ out again at its former width.
    * - ``str2_rise``
      - P1, N1, N2, P2 and the driver P3
      - 16
-     - 18.67
+     - 19.23
    * - ``str2_keeper``
      - the weak keeper on D
      - 5
@@ -174,7 +174,7 @@ out again at its former width.
    * - ``str2_fall``
      - N4, P4, P5, N5 and the driver N6
      - 16
-     - 9.06
+     - 9.36
    * - ``str2_chain_c``
      - the chain stage from C and P6
      - 5
@@ -204,13 +204,9 @@ probe them. Only A, VDD and VSS are pins in the LEF, and A is ``INOUT``.
 
 The figures below are from the line bench ``str_line`` in ``signoff run
 signoff/central.toml`` (signoff 1.6c) on the extracted netlist of the layouts
-at commit ee2f859, with the cell at the middle of the line and sg13g2_inv_4
+of commit c3ef229, with the cell at the middle of the line and sg13g2_inv_4
 driving. The trip point is the level of A when B (rising) or C (falling)
 crosses 50 %. The pulse width covers both edges, isolated and 2 ns apart.
-These figures are of the layout of commit ee2f859. The layout of commit
-4169911, laid out again at the same width, gave pulse widths of 243.0 to
-274.3 ps at tt and 392.1 to 443.2 ps at ss in the central run. The trip points
-were not read again.
 
 .. list-table::
    :header-rows: 1
@@ -223,42 +219,45 @@ were not read again.
      - Pulse width (ps)
    * - 0.5 mm
      - tt
-     - 1.019
-     - 0.106
-     - 243.7 to 251.7
+     - 1.015
+     - 0.109
+     - 254.1 to 259.1
    * - 2 mm
      - tt
-     - 0.849
-     - 0.312
-     - 250.7 to 260.9
+     - 0.850
+     - 0.308
+     - 261.0 to 267.9
    * - 5 mm
      - tt
-     - 0.738
-     - 0.453
-     - 264.6 to 276.9
+     - 0.742
+     - 0.443
+     - 274.0 to 282.6
    * - 0.5 mm
      - ss
-     - 0.940
-     - 0.084
-     - 393.1 to 408.1
+     - 0.936
+     - 0.086
+     - 410.9 to 419.6
    * - 2 mm
      - ss
-     - 0.795
-     - 0.249
-     - 405.5 to 422.2
+     - 0.796
+     - 0.246
+     - 423.1 to 433.2
    * - 5 mm
      - ss
-     - 0.691
-     - 0.377
-     - 428.5 to 447.5
+     - 0.694
+     - 0.370
+     - 445.0 to 456.8
 
-The DC thresholds of the two gates were measured only on the schematic, in the
-first sizing sweep, and the front end that sets them has not changed since.
-They are 0.612 V (B gate) and 0.572 V (C gate) at tt, and 0.550 V and 0.517 V
-at ss ("STR sizing sweep", Section 5). The B gate trips 41 mV (tt) and 33 mV
-(ss) above the C gate, so there is no band of A in which both halves fire.
-Note that this margin is small. It was not measured again on the extracted
-cell, where ``str_dc_hold`` is met (Section 4).
+The DC thresholds of the two gates are read as for chw_str_1 (chw_str_1
+datasheet, Section 4), at ss alone. On the extracted cell with nominal devices
+they are 0.558 V (B gate) and 0.500 V (C gate), so the B gate trips 58.3 mV
+above the C gate and there is no band of A in which both halves fire. With
+the kit's mismatch models the margin over 40 samples is 58.5 mV with a sigma
+of 5.8 mV, and the least is 46.5 mV. The three samples of least margin give
+at most one D edge at every steady current from 5 uA under to 20 uA over
+their trip currents, at both held levels (Section 4). These figures are from
+``signoff sim signoff/central.toml str_dc_mismatch --corner ss`` on the
+layouts of commit c3ef229.
 
 
 4. Specification rows
@@ -268,7 +267,7 @@ The rows of chase-wire specification, Section 2, are run at both corners on
 the netlist that signoff extracts. The landed columns come from ``signoff run
 signoff/central.toml`` (signoff 1.6c) on the layouts of commit 136ec76, before
 the loop was sized again. The extracted columns come from the same command on
-the layouts of commit 4169911. The table gives the worst value of each row over
+the layouts of commit c3ef229. The table gives the worst value of each row over
 its lines, levels and polarities, and for ``str_boost`` and
 ``str_boost_settled`` the value of each driver.
 
@@ -294,9 +293,9 @@ its lines, levels and polarities, and for ``str_boost`` and
      - 40 to 600 ps
      - 481 to 524
      - 793 to 870
-     - 243.0 to 274.3
-     - 392.1 to 443.2
-     - met, 156.8 ps under the limit at ss
+     - 254.1 to 282.6
+     - 410.9 to 456.8
+     - met, 143.2 ps under the limit at ss
    * - str_rate
      - exactly 1
      - 1
@@ -308,29 +307,29 @@ its lines, levels and polarities, and for ``str_boost`` and
      - below 1
      - 1.480
      - 1.455
-     - 1.4734
-     - 1.4489
+     - 1.5399
+     - 1.5121
      - unmet, out of reach
    * - str_overlap_up
      - at most 1 uA
      - 0.0018
      - 0.0038
-     - 0.0034
-     - 0.0048
+     - 0.0035
+     - 0.0049
      - met
    * - str_overlap_dn
      - at most 1 uA
      - 0.0095
      - 0.016
-     - 0.0159
-     - 0.0184
+     - 0.0162
+     - 0.0185
      - met
    * - str_boost
      - at least 10 uA
      - no row
      - no row
-     - P3 330.1, N6 284.1
-     - P3 173.8, N6 137.5
+     - P3 332.9, N6 283.5
+     - P3 175.1, N6 137.8
      - met
    * - str_boost_settled
      - at most 1 uA
@@ -343,15 +342,15 @@ its lines, levels and polarities, and for ``str_boost`` and
      - at most 10 % of VDD
      - 0.0007
      - 0.0015
-     - 0.00061
-     - 0.00110
+     - 0.00060
+     - 0.00114
      - met
    * - str_noise_d
      - at most 10 % of VDD
      - 0.0060
      - 0.038
      - 0.0052
-     - 0.0418
+     - 0.0414
      - met
    * - str_dc_hold
      - at most 1 D edge
@@ -360,19 +359,26 @@ its lines, levels and polarities, and for ``str_boost`` and
      - 1
      - 1
      - met
+   * - str_dc_hold_mismatch
+     - at most 1 D edge
+     - no row
+     - no row
+     - not run (ss alone)
+     - 1
+     - met
    * - str_upset
      - at most 10 % of VDD
      - 0.013
      - 0.034
      - 0.0126
-     - 0.0313
+     - 0.0312
      - met
    * - speedup_pct
      - printed
      - -25.0 to -4.7
      - -26.6 to -4.3
-     - -25.49 to -4.70
-     - -27.14 to -4.35
+     - -29.28 to -5.29
+     - -31.04 to -4.92
      - slower than the bare line
 
 ``str_width`` is met at both corners since the loop was sized on the wired
@@ -385,7 +391,8 @@ listed in the pending list.
 ==============
 
 The STR line length study ran chw_str_2 as it ran chw_str_1 (chw_str_1
-datasheet, Section 6). The shortest lines on which the cell speeds the 20 to
+datasheet, Section 6), with P1 and N4 at 2.40 um; it has not been run again at
+the present sizes. The shortest lines on which the cell speeds the 20 to
 80 % edge at its position and on which it cuts the far-end delay are listed
 below ("STR line length study", Section 4).
 
@@ -473,7 +480,7 @@ The Liberty view follows the kit's ``sg13g2_sighold``, as chw_str_1's does.
 Pin A is ``inout`` with no function, and the cell is ``dont_use`` and
 ``dont_touch``, so static timing sees it only as a load on the net. The area
 is 99.79 um2. The figures of the view are listed below, from ``make views`` on
-commit 4169911, which characterises the extracted cell. The energy is the
+commit c3ef229, which characterises the extracted cell. The energy is the
 internal energy per edge on A over the seven input transitions of the table
 (0.0186 to 2.51 ns). ``checks/str_liberty.py``, which compares the leakage
 states and energies with a second ngspice run, passes on the view at both
@@ -487,20 +494,20 @@ corners.
      - tt (1.20 V, 25 C)
      - ss (1.08 V, 125 C)
    * - Capacitance of A (fF)
-     - 21.67
-     - 21.39
+     - 24.92
+     - 24.58
    * - Leakage, A high (pW)
-     - 642.9
-     - 3637
+     - 684.1
+     - 3644
    * - Leakage, A low (pW)
-     - 751.0
-     - 5102
+     - 759.1
+     - 5104
    * - Energy per rising edge (fJ)
-     - 53.8 to 178.6
-     - 43.0 to 142.5
+     - 53.2 to 184.7
+     - 42.5 to 147.9
    * - Energy per falling edge (fJ)
-     - 91.5 to 106.5
-     - 73.8 to 78.1
+     - 93.7 to 112.6
+     - 75.6 to 81.7
 
 The weakest kit driver that held a net with this cell against a steady 1 mA
 injection through 0.5 mm of Metal3 was sg13g2_inv_1 at both corners, on the
