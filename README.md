@@ -53,7 +53,7 @@ The greatest ratio hides the rest of the table. In the same run, chw_inv_4's del
 
 chw_buf_8 is at most as slow as the kit buffer characterised the same way at every point of the kit's tables (worst ratio 0.999 at both corners), which the specification's row `buf_delay` requires. Its first stage uses the widest PMOS finger that the row template holds (1.12 um), and its n1 net is kept short.
 
-The four central cells are placed and routed in a block beside kit cells (`block/`, `make block`, described in its README). The block is an OpenROAD-flow-scripts design on the `ihp-sg13g2` platform, with tracks at the tech LEF's pitches on the site grid and a line of 204.96 um on Metal3 alone. The line is driven by `sg13g2_inv_4`, has chw_str_1 tapped at mid-line and ends at `sg13g2_inv_1`. In `make block JOBS=2` on the layouts of this change, detailed routing ended with 0 violations, the line's extracted capacitance was 16.42 fF against 18.86 fF by hand, and the flow took 34 s on two cores. `signoff run signoff/central.toml` passes `routed` on the block's final ODB and GDS (`lvs: 408 devices match`, `drc/KLayout: no violation`). In the same run the central configuration ends `SIGNOFF OPEN central (not signed off): 12 passed; open: logic, spec, faults`. The open items are the row `str_drive`, which is out of reach, the STR line bench that binds it (`logic`), and the fault `str_node_b_cut_tran`, which that row alone keeps from being credited. All three are listed with their reasons.
+The four central cells are placed and routed in a block beside kit cells (`block/`, `make block`, described in its README). The block is an OpenROAD-flow-scripts design on the `ihp-sg13g2` platform, with tracks at the tech LEF's pitches on the site grid and a line of 204.96 um on Metal3 alone. The line is driven by `sg13g2_inv_4`, has chw_str_1 tapped at mid-line and ends at `sg13g2_inv_1`. In `make block JOBS=2` in the `.ci/run` of commit 60d3c9e, detailed routing ended with 0 violations, the line's extracted capacitance was 16.43 fF against 18.86 fF by hand, and the flow took 56 s on two cores. `signoff run signoff/central.toml` passes `routed` on the block's final ODB and GDS (`lvs: 408 devices match`, `drc/KLayout: no violation`). In the same run the central configuration ends `SIGNOFF OPEN central (not signed off): 12 passed; open: logic, spec, faults`. The open items are the row `str_drive`, which is out of reach, the STR line bench that binds it (`logic`), and the fault `str_node_b_cut_tran`, which that row alone keeps from being credited. All three are listed with their reasons.
 
 Everything else in the plan is listed in `signoff/pending`, which CI prints.
 

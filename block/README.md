@@ -67,23 +67,23 @@ The flow's detailed routing then keeps the line's wire as routed and routes the 
 
 ## Figures
 
-In `make block JOBS=2`, run alone on two cores of this machine on the layouts of this change, the flow took 34 s. Detailed routing ended its first iteration with 0 violations, and `checks/block_line.py` printed the following:
+In `make block JOBS=2` in the `.ci/run` of commit 60d3c9e, alone on two cores of this machine, the flow took 56 s. Detailed routing ended its first iteration with 0 violations, and `checks/block_line.py` printed the following:
 
     line: 204.96 um on Metal3 from (20.16, 23.52) to (225.12, 23.52) um; hook-ups to u_drv/Y and u_rcv/A 0 and 1.26 um off Metal3
-    u_str1/A taps the line at x = 116.16 um (midpoint 122.64 um) through 1.26 um of Metal2
-    line: extracted 16.42 fF, by hand 18.86 fF (204.96 um of Metal3 at the header's C per um), ratio 0.87
+    u_str1/A taps the line at x = 127.68 um (midpoint 122.64 um) through 1.26 um of Metal2
+    line: extracted 16.43 fF, by hand 18.86 fF (204.96 um of Metal3 at the header's C per um), ratio 0.87
 
 The extracted figure is OpenRCX's total for the net in the flow's SPEF, with the platform's extraction rules. The hand figure is the Metal3 length times the capacitance per um that the header takes from the tech LEF (about 92 fF/mm to ground at minimum width). The check fails when the ratio leaves 0.5 to 2.
 
-`block/access_points.py` on the placed block (`4_cts.odb`) runs the router's pin access for one instance at a time. Each row below gives the counts from the router's log for one instance. The report also prints the access point that the ODB keeps for each pin.
+`block/access_points.py` on the placed block (`4_cts.odb`) runs the router's pin access for one instance at a time. Each row below gives the counts from the router's log for one instance, on the placed blocks of `make block` and `make block-stock` with the layouts of commit 60d3c9e. The report also prints the access point that the ODB keeps for each pin.
 
 | Instance | Cell | Generated, tech LEF tracks | Valid via points, tech LEF tracks | Generated, stock tracks | Valid via points, stock tracks |
 |---|---|---:|---:|---:|---:|
 | u_buf | chw_buf_8 (A, X) | 26 | 25 | 23 | 17 |
-| u_inv | chw_inv_4 (A, Y) | 16 | 13 | 10 | 8 |
-| u_str1 | chw_str_1 (A) | 30 | 16 | 70 | 13 |
-| u_str2 | chw_str_2 (A) | 49 | 33 | 15 | 4 |
+| u_inv | chw_inv_4 (A, Y) | 16 | 13 | 12 | 8 |
+| u_str1 | chw_str_1 (A) | 27 | 14 | 57 | 12 |
+| u_str2 | chw_str_2 (A) | 54 | 36 | 65 | 3 |
 | u_drv | sg13g2_inv_4 (A, Y) | 13 | 11 | 9 | 8 |
 | u_rcv | sg13g2_inv_1 (A, Y) | 36 | 34 | 35 | 30 |
 
-No pin was left without an access point on either grid, and none was planar. On the stock tracks (`make block-stock JOBS=2`, run alone on two cores) the flow took 36 s. Pin access took 2 s in each of global and detailed routing, against under 1 s on the tech LEF tracks. Detailed routing also ended with 0 violations. `checks/block_tracks.py` fails that block (Metal2 at 420 DBU against the header's 480), and its line passes `checks/block_line.py` (204.96 um of Metal3, extracted 17.18 fF). The routed check was not run on the stock block.
+No pin was left without an access point on either grid, and none was planar. On the stock tracks (`make block-stock JOBS=2`, run alone on two cores) the flow took 66 s. Pin access took 2 s in each of global and detailed routing, against under 1 s on the tech LEF tracks. Detailed routing also ended with 0 violations. `checks/block_tracks.py` fails that block (Metal2 at 420 DBU against the header's 480), and its line passes `checks/block_line.py` (204.96 um of Metal3, extracted 17.20 fF). The routed check was not run on the stock block.
