@@ -194,3 +194,8 @@ def test_hold_control_composes_every_step_and_no_negative_value(held):
     values = line.split()[3:]
     assert "-" not in line and len(values) == len(dm.STEPS_UA)
     assert [float(value) + dm.STEPS_UA[0] for value in values] == list(dm.STEPS_UA)
+
+
+def test_thresholds_are_read_on_a_and_not_on_its_forcing_source():
+    measures = [line for line in dm.threshold_control(VDD) if line.startswith("meas dc vth")]
+    assert len(measures) == 2 and all("find v(a) when" in line for line in measures)
