@@ -441,7 +441,7 @@ samples is 65.8 mV with a sigma of 8.5 mV, and the least is 46.5 mV. The three
 samples of least margin give at most one D edge at every steady current from
 5 uA under to 20 uA over their trip currents, at both held levels (Section 5).
 These figures are from ``signoff sim signoff/central.toml str_dc_mismatch
---corner ss`` on the layouts of commit c3ef229.
+--corner ss`` on commit 51b2abf, whose layouts are those of commit c3ef229.
 
 
 5. Specification rows
@@ -582,7 +582,7 @@ reaches. The row is listed in the pending list.
 on the 2 mm line, with each driver found by its drain and source. In
 ``str_dc_hold`` the worst count of 1 is the single D edge when the injection
 pushes A past the trip point, and no step gave a second edge. The largest move
-of A between neighbouring steps was 17.8 mV.
+of A between neighbouring steps was 17.8 mV in the same run.
 
 
 6. Line length

@@ -250,14 +250,14 @@ crosses 50 %. The pulse width covers both edges, isolated and 2 ns apart.
 
 The DC thresholds of the two gates are read as for chw_str_1 (chw_str_1
 datasheet, Section 4), at ss alone. On the extracted cell with nominal devices
-they are 0.558 V (B gate) and 0.500 V (C gate), so the B gate trips 58.3 mV
+they are 0.559 V (B gate) and 0.500 V (C gate), so the B gate trips 58.35 mV
 above the C gate and there is no band of A in which both halves fire. With
-the kit's mismatch models the margin over 40 samples is 58.5 mV with a sigma
-of 5.8 mV, and the least is 46.5 mV. The three samples of least margin give
+the kit's mismatch models the margin over 40 samples is 58.6 mV with a sigma
+of 5.8 mV, and the least is 46.6 mV. The three samples of least margin give
 at most one D edge at every steady current from 5 uA under to 20 uA over
 their trip currents, at both held levels (Section 4). These figures are from
-``signoff sim signoff/central.toml str_dc_mismatch --corner ss`` on the
-layouts of commit c3ef229.
+``signoff sim signoff/central.toml str_dc_mismatch --corner ss`` on commit
+51b2abf, whose layouts are those of commit c3ef229.
 
 
 4. Specification rows

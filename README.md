@@ -13,7 +13,7 @@ Four cells are built. The widths below are the result lines that chwgen writes t
 | chw_str_1 | self-timed regenerator on A | 40 sites | sg13g2_buf_2, 5 sites |
 | chw_str_2 | self-timed regenerator on A, double driver | 55 sites | sg13g2_buf_4, 8 sites |
 
-All four pass drc, abutment, lvs, pex, lef and original in `signoff run signoff/central.toml`. The STR cells come with a sizing study (`benches/str_sizing/report.rst`) and draft datasheets (`doc/datasheets/`), and every STR row of the specification runs on their extracted netlists at both corners, including `str_boost` and `str_boost_settled` on the channel currents of the drivers, except `str_dc_hold_mismatch`, which holds the three samples of least gate-threshold margin out of 40 drawn from the kit's mismatch models at a steady injection, at ss. P1 and N4 are sized so that the B gate trips above the C gate by 65.2 mV (chw_str_1) and 58.3 mV (chw_str_2) at ss on nominal devices, with a sigma of 8.5 and 5.8 mV over the samples, in `signoff sim signoff/central.toml str_dc_mismatch --corner ss` on commit c3ef229 (chw_str_1 datasheet, Section 4). The pulse loop of each STR was sized again on a stand-in that carries the wiring of the last layout (`benches/str_sizing/resize.py`, report "STR loop sizing on the wired stand-in"), with one skewed chain stage per half. `str_width` is met after extraction at both corners, with 111.2 ps (chw_str_1) and 143.2 ps (chw_str_2) to spare at ss in `signoff run signoff/central.toml` on commit c3ef229. On SG13G2 Metal3 the cells do not speed up the lines studied. `str_drive` is unmet and out of reach on the 0.5 and 2 mm lines, and it carries the records of three measured attempts (`benches/str/drive_attempts/`). A line length study ("STR line length study", Section 4) gives the shortest lines on which each cell speeds the edge and cuts the far-end delay. Each STR is laid out in the narrowest stage partition whose every solve stays within 20 M of rlimit ("STR partition study", Section 3): 40 sites for chw_str_1, whose keeper and late copy are one solve, and 55 for chw_str_2, against the 32 and 44 sites that the plan asks for, which the pending list holds.
+All four pass drc, abutment, lvs, pex, lef and original in `signoff run signoff/central.toml`. The STR cells come with a sizing study (`benches/str_sizing/report.rst`) and draft datasheets (`doc/datasheets/`), and every STR row of the specification runs on their extracted netlists at both corners, including `str_boost` and `str_boost_settled` on the channel currents of the drivers, except `str_dc_hold_mismatch`, which holds the three samples of least gate-threshold margin out of 40 drawn from the kit's mismatch models at a steady injection, at ss. P1 and N4 are sized so that the B gate trips above the C gate by 65.2 mV (chw_str_1) and 58.35 mV (chw_str_2) at ss on nominal devices, with a sigma of 8.5 and 5.8 mV over the samples, in `signoff sim signoff/central.toml str_dc_mismatch --corner ss` on commit 51b2abf (chw_str_1 datasheet, Section 4). The pulse loop of each STR was sized again on a stand-in that carries the wiring of the last layout (`benches/str_sizing/resize.py`, report "STR loop sizing on the wired stand-in"), with one skewed chain stage per half. `str_width` is met after extraction at both corners, with 111.2 ps (chw_str_1) and 143.2 ps (chw_str_2) to spare at ss in `signoff run signoff/central.toml` on commit c3ef229. On SG13G2 Metal3 the cells do not speed up the lines studied. `str_drive` is unmet and out of reach on the 0.5 and 2 mm lines, and it carries the records of three measured attempts (`benches/str/drive_attempts/`). A line length study ("STR line length study", Section 4) gives the shortest lines on which each cell speeds the edge and cuts the far-end delay. Each STR is laid out in the narrowest stage partition whose every solve stays within 20 M of rlimit ("STR partition study", Section 3): 40 sites for chw_str_1, whose keeper and late copy are one solve, and 55 for chw_str_2, against the 32 and 44 sites that the plan asks for, which the pending list holds.
 
 chwgen solves one model of placement and routing per width, from a lower bound up, on z3's finite-domain core. The lower bound is taken at the least pitch that the cell's fingers allow: 0.57 um where a finger under 0.30 um has a terminal that every layout must contact, and 0.51 um otherwise, and the result line names the pitch it assumed (`bound_pitch_nm`). At the least width it takes the least pitch and the fewest signal nets on unshared diffusion ends among the placements, then holds the placement and takes the fewest Metal2 joiners and the shortest trunks of inner nets among its routings, in that order, which keeps the wiring of nets such as a buffer's middle node short. Each result line ends with the rlimit of every stage, and `checks/stage_counts.py` (`make stage-counts`) fails when a tie-break of a built cell, case or stage group costs more than its width search. It routes on the six usable Metal1 tracks, adds vertical Metal2 between two trunks of a net only where Metal1 falls short, can stack an NMOS and a PMOS of two gate nets in one column on split poly, and widens the Activ at the contacts of fingers under 0.30 um. A cell whose CDL has a `*.GROUPS` line, as the STR cells have, is solved as stage groups (`cells/groups/`), each a cell of its own with the nets between groups on fixed tracks (`*.PASS` lines). A second small z3 problem first sets the order and flips of the groups so that those tracks meet at every boundary. The groups are then solved left to right in the cell's orientation and joined side by side. Two neighbours named on a `*.SHARE` line share the diffusion column at their boundary, which holds a supply or nothing in each row. A group whose problem is unchanged keeps its saved model. `chwgen --from-model build/solve/CELL` writes the GDS and LEF again from the saved models without solving, and gives the same bytes as the solved run. The solver cases (`tests/cases/chwgen/`) and the STR stage groups are laid out by `make chwgen-cases` and judged by `signoff run signoff/cases.toml`.
 
